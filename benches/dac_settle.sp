@@ -1,0 +1,46 @@
+dac_settle: full-scale steps 0 -> 255 -> 0 of the whole DAC, settling from the clock edge
+* mapli_dac on transistors (logic as standard cells), load {cload} || 25 kOhm.
+* RST_N is low at the operating point, so the register starts at code 0 with the buffer
+* settled; RST_N rises at 50 ns. Code 255 is loaded by the CLK edge at 1 us and code 0 by the
+* edge at 6 us (D set up 100 ns before, LD high around each edge). The clock toggles only there.
+* Windows: 1-6 us and 6-11 us; tolerance 0.59 mV (half an LSB). v4_out_us: last time V4 is
+* outside 0.2 .. 0.85 V after an edge (R3: M401 and M402 saturated).
+.param cload=100p
+.include cells/mapli_dac.sp
+* Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
+* ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vdd}
+Vrh VRH0 0 0.45
+Rrh VRH0 VREFH 50
+Vrl VRL0 0 0.15
+Rrl VRL0 VREFL 50
+Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
+Rrst RST0 RST_N 50
+Vclk CLK0 0 pwl(0 0 1u 0 1.001u {vdd} 1.011u {vdd} 1.012u 0 6u 0 6.001u {vdd} 6.011u {vdd} 6.012u 0)
+Rclk CLK0 CLK 50
+Vld LD0 0 pwl(0 0 0.9u 0 0.901u {vdd} 1.1u {vdd} 1.101u 0 5.9u 0 5.901u {vdd} 6.1u {vdd} 6.101u 0)
+Rld LD0 LD 50
+Vd DD0 0 pwl(0 0 0.9u 0 0.901u {vdd} 5.9u {vdd} 5.901u 0)
+Rd0 DD0 D0 50
+Rd1 DD0 D1 50
+Rd2 DD0 D2 50
+Rd3 DD0 D3 50
+Rd4 DD0 D4 50
+Rd5 DD0 D5 50
+Rd6 DD0 D6 50
+Rd7 DD0 D7 50
+Xdut VDD VDDD 0 VREFH VREFL CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7 OUT mapli_dac
+CL OUT 0 {cload}
+RL OUT 0 25k
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(OUT) v(xdut.xcore.xamp.v4)
+tran 1n 11u 0 2n
+wrdata settle.txt v(OUT)
+wrdata v4.txt v(xdut.xcore.xamp.v4)
+echo "edge 1e-6 6e-6" > settle_edges.txt
+echo "edge 6e-6 11e-6" >> settle_edges.txt
+.endc
+.end

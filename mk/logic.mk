@@ -1,0 +1,52 @@
+# mk/logic.mk: the logic netlist, the typed-out string and switch cells, and
+# the switch-length bench. Included by the top Makefile; run from the project root.
+#
+#   make logic   synthesise rtl/ to sg13g2 cells: build/logic/mapli_logic.spice
+#   make cells   type out the string and switch cells into build/cells/ and fail
+#                if they differ from the committed cells/ (make cells-update writes them)
+#   make vth     the Vth-against-L bench at ss_cold and ff_hot (doc/switch_length.rst)
+
+TCLSH      ?= tclsh
+YOSYS      ?= yosys
+SIGNOFF    ?= signoff
+VTH_CONFIG ?= signoff/mapli.toml
+
+LOGIC_RTL   := rtl/mapli_decoder.sv rtl/mapli_logic.sv
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+TYPED_CELLS := mapli_rstring mapli_switches
+
+.PHONY: logic cells cells-update vth
+
+logic: build/logic/mapli_logic.spice
+
+build/logic/mapli_logic.blif: $(LOGIC_RTL) synth/synth.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/logic
+	TMPDIR=/tmp $(YOSYS) -q -l build/logic/yosys.log -c synth/synth.tcl
+
+build/logic/mapli_logic.spice: build/logic/mapli_logic.blif scripts/logic_spice.tcl
+	$(TCLSH) scripts/logic_spice.tcl $< $(STDCELL_SPICE) $@
+
+# Always typed out afresh, so that the comparison never meets a stale copy.
+build/cells/mapli_rstring.sp: scripts/gen_rstring.tcl FORCE
+	$(TCLSH) $< $@
+build/cells/mapli_switches.sp: scripts/gen_switches.tcl FORCE
+	$(TCLSH) $< $@
+FORCE:
+
+cells: $(TYPED_CELLS:%=build/cells/%.sp)
+	@status=0; for c in $(TYPED_CELLS); do \
+	  if cmp -s build/cells/$$c.sp cells/$$c.sp; then \
+	    echo "cells/$$c.sp matches its script"; \
+	  else \
+	    echo "cells/$$c.sp differs from build/cells/$$c.sp: run make cells-update and commit" >&2; \
+	    status=1; \
+	  fi; \
+	done; exit $$status
+
+cells-update: $(TYPED_CELLS:%=build/cells/%.sp)
+	for c in $(TYPED_CELLS); do cp build/cells/$$c.sp cells/$$c.sp; done
+
+vth:
+	$(SIGNOFF) sim $(VTH_CONFIG) vth_vs_l --corner ss_cold
+	$(SIGNOFF) sim $(VTH_CONFIG) vth_vs_l --corner ff_hot

@@ -1,0 +1,21 @@
+// mapli_decoder: row and column select of the 16 x 16 tap-switch matrix.
+//
+// Tap k = 16 r + j lies in row r = D[7:4]. The string runs as a serpentine, so
+// on even rows tap j sits under column line j and on odd rows under column
+// line 15 - j; codes 16r+15 and 16(r+1) then share a column line.
+// Purely combinational: exactly one ROW and one COL line is high for every code.
+module mapli_decoder (
+    input  logic [7:0]  D,
+    output logic [15:0] ROW,
+    output logic [15:0] COL
+);
+    logic [3:0] row_idx;
+    logic [3:0] col_idx;
+
+    assign row_idx = D[7:4];
+    // Odd rows run right to left: 15 - j is the bitwise complement of j.
+    assign col_idx = D[4] ? ~D[3:0] : D[3:0];
+
+    assign ROW = 16'b1 << row_idx;
+    assign COL = 16'b1 << col_idx;
+endmodule
