@@ -2,9 +2,9 @@ dac_settle: full-scale steps 0 -> 255 -> 0 of the whole DAC, settling from the c
 * mapli_dac on transistors (logic as standard cells), load {cload} || 25 kOhm.
 * RST_N is low at the operating point, so the register starts at code 0 with the buffer
 * settled; RST_N rises at 50 ns. Code 255 is loaded by the CLK edge at 1 us and code 0 by the
-* edge at 6 us (D set up 100 ns before, LD high around each edge). The clock toggles only there.
+* edge at 6 us (D set up 100 ns and LD 50 ns before each edge). The clock toggles only there.
 * Windows: 1-6 us and 6-11 us; tolerance 0.59 mV (half an LSB). v4_out_us: last time V4 is
-* outside 0.2 .. 0.85 V after an edge (R3: M401 and M402 saturated).
+* outside 0.35 .. 0.75 V after an edge (R3: M401, M402 and their cascodes saturated at 1.08 V).
 .param cload=100p
 .include cells/mapli_dac.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
@@ -19,7 +19,7 @@ Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
 Vclk CLK0 0 pwl(0 0 1u 0 1.001u {vdd} 1.011u {vdd} 1.012u 0 6u 0 6.001u {vdd} 6.011u {vdd} 6.012u 0)
 Rclk CLK0 CLK 50
-Vld LD0 0 pwl(0 0 0.9u 0 0.901u {vdd} 1.1u {vdd} 1.101u 0 5.9u 0 5.901u {vdd} 6.1u {vdd} 6.101u 0)
+Vld LD0 0 pwl(0 0 0.95u 0 0.951u {vdd} 1.1u {vdd} 1.101u 0 5.95u 0 5.951u {vdd} 6.1u {vdd} 6.101u 0)
 Rld LD0 LD 50
 Vd DD0 0 pwl(0 0 0.9u 0 0.901u {vdd} 5.9u {vdd} 5.901u 0)
 Rd0 DD0 D0 50

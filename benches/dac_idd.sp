@@ -1,0 +1,48 @@
+dac_idd: supply current of the whole DAC at mid-scale (code 128), from a transient
+* mapli_dac on transistors (logic as standard cells), load 100 pF || 25 kOhm.
+* RST_N is low at the operating point (code 0) and rises at 50 ns; one CLK edge at 0.2 us loads
+* code 128 (D set up 100 ns and LD 50 ns before). The clock stays low afterwards. idd.txt holds
+* i(Vdd), i(Vddd) and v(OUT); scripts/post_idd.tcl averages -(I(VDD) + I(VDDD)) - V(OUT)/25k over
+* 2 .. 7 us (R4). The references' current is not in it (their own sources).
+.include cells/mapli_dac.sp
+* Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
+* ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vdd}
+Vrh VRH0 0 0.45
+Rrh VRH0 VREFH 50
+Vrl VRL0 0 0.15
+Rrl VRL0 VREFL 50
+Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
+Rrst RST0 RST_N 50
+Vclk CLK0 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.211u {vdd} 0.212u 0)
+Rclk CLK0 CLK 50
+Vld LD0 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.3u {vdd} 0.301u 0)
+Rld LD0 LD 50
+Vd0 DD0 0 pwl(0 0)
+Rd0 DD0 D0 50
+Vd1 DD1 0 pwl(0 0)
+Rd1 DD1 D1 50
+Vd2 DD2 0 pwl(0 0)
+Rd2 DD2 D2 50
+Vd3 DD3 0 pwl(0 0)
+Rd3 DD3 D3 50
+Vd4 DD4 0 pwl(0 0)
+Rd4 DD4 D4 50
+Vd5 DD5 0 pwl(0 0)
+Rd5 DD5 D5 50
+Vd6 DD6 0 pwl(0 0)
+Rd6 DD6 D6 50
+Vd7 DD7 0 pwl(0 0 0.1u 0 0.101u {vdd})
+Rd7 DD7 D7 50
+Xdut VDD VDDD 0 VREFH VREFL CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7 OUT mapli_dac
+CL OUT 0 100p
+RL OUT 0 25k
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(OUT) i(Vdd) i(Vddd)
+tran 1n 7u 0 10n
+wrdata idd.txt i(Vdd) i(Vddd) v(OUT)
+.endc
+.end
