@@ -16,6 +16,9 @@ Vrh VRH0 0 0.45
 Rrh VRH0 VREFH 50
 Vrl VRL0 0 0.15
 Rrl VRL0 VREFL 50
+* pad and wire capacitance at each reference pin
+Crh VREFH 0 1p
+Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
 Vclk CLK0 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.211u {vdd} 0.212u 0 4.2u 0 4.201u {vdd} 4.211u {vdd} 4.212u 0 8.2u 0 8.201u {vdd} 8.211u {vdd} 8.212u 0 12.2u 0 12.201u {vdd} 12.211u {vdd} 12.212u 0 16.2u 0 16.201u {vdd} 16.211u {vdd} 16.212u 0 20.2u 0 20.201u {vdd} 20.211u {vdd} 20.212u 0)
@@ -43,7 +46,7 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(OUT) v(VREFH) v(VREFL)
 tran 1n 24.2u 0 4n
 meas tran vo0 find v(OUT) at=4.1u

@@ -13,6 +13,9 @@ Vrh VRH0 0 0.45
 Rrh VRH0 VREFH 50
 Vrl VRL0 0 0.15
 Rrl VRL0 VREFL 50
+* pad and wire capacitance at each reference pin
+Crh VREFH 0 1p
+Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
 Vclk CLK0 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.211u {vdd} 0.212u 0)
@@ -40,7 +43,7 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(OUT) i(Vdd) i(Vddd)
 tran 1n 7u 0 10n
 wrdata idd.txt i(Vdd) i(Vddd) v(OUT)

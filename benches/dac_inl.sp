@@ -15,6 +15,9 @@ Vrh VRH0 0 0.45
 Rrh VRH0 VREFH 50
 Vrl VRL0 0 0.15
 Rrl VRL0 VREFL 50
+* pad and wire capacitance at each reference pin
+Crh VREFH 0 1p
+Crl VREFL 0 1p
 Vcode CODE 0 0
 BD0 D0 0 V = {vdd} * ((floor(floor(v(CODE))/1) - 2*floor(floor(v(CODE))/2)) + ((floor((floor(v(CODE)) + 1)/1) - 2*floor((floor(v(CODE)) + 1)/2)) - (floor(floor(v(CODE))/1) - 2*floor(floor(v(CODE))/2))) * min(max((v(CODE) - floor(v(CODE)) - 0.3)/0.4, 0), 1))
 BD1 D1 0 V = {vdd} * ((floor(floor(v(CODE))/2) - 2*floor(floor(v(CODE))/4)) + ((floor((floor(v(CODE)) + 1)/2) - 2*floor((floor(v(CODE)) + 1)/4)) - (floor(floor(v(CODE))/2) - 2*floor(floor(v(CODE))/4))) * min(max((v(CODE) - floor(v(CODE)) - 0.3)/0.4, 0), 1))
@@ -30,7 +33,7 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option itl2=500
+option itl2=500 klu
 save v(OUT)
 dc Vcode 0 255 0.25
 let n = 0

@@ -15,6 +15,9 @@ Vrh VRH0 0 0.45
 Rrh VRH0 VREFH 50
 Vrl VRL0 0 0.15
 Rrl VRL0 VREFL 50
+* pad and wire capacitance at each reference pin
+Crh VREFH 0 1p
+Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
 Vclk CLK0 0 pwl(0 0 1u 0 1.001u {vdd} 1.011u {vdd} 1.012u 0 6u 0 6.001u {vdd} 6.011u {vdd} 6.012u 0)
@@ -35,7 +38,7 @@ CL OUT 0 {cload}
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(OUT) v(xdut.xcore.xamp.v4)
 tran 1n 11u 0 2n
 wrdata settle.txt v(OUT)

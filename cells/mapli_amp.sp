@@ -21,8 +21,10 @@ XM102 F1 INN S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 XM103 F2 INP S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 * folding sinks 10 uA = 4 NMOS units at VBN (5 uA pair + 5 uA cascode branch);
 * 32 um2 each, weighted by gm_sink/gm1 ~ 0.8: ~0.55 mV input referred (budget 0.8 mV)
-XM104 F1 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XM105 F2 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMsd SN SN VSS VSS sg13_lv_nmos w=8u l=4u ng=2
+XM104 F1 SN VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+XM105 F2 SN VSS VSS sg13_lv_nmos w=16u l=4u ng=4
 * NMOS cascodes at 5 uA (2x the VBNC reference density): hold F1/F2 ~0.22 V
 XM106 X1 VBNC F1 VSS sg13_lv_nmos w=16u l=4u ng=4
 XM107 V1 VBNC F2 VSS sg13_lv_nmos w=16u l=4u ng=4
@@ -51,10 +53,10 @@ XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=16
 * gate is Mc2's; Mc2 = 2 x Mcb2 returns exactly what Mc1 = 2 x Mcb1 injects, at every corner.
 * With Mc2 cascoded, Mc2's drain sits at the replica's level whatever V1 does, so the replica
 * needs no copy of V1's level.
-XMcb1 RA PG VDD VDD sg13_lv_pmos w=48u l=4u ng=8
-XMab NG VBPC RA VDD sg13_lv_pmos w=16u l=2u ng=2
-XMcb2c NG NG RC VSS sg13_lv_nmos w=32u l=8u ng=4
-XMcb2 RC RC VSS VSS sg13_lv_nmos w=16u l=8u ng=4
+XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=16
+XMab NG VBPC RA VDD sg13_lv_pmos w=32u l=2u ng=4
+XMcb2c NG NG RC VSS sg13_lv_nmos w=64u l=8u ng=8
+XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=8
 * Ca: OUT to Ma's source (eq. 5 of the compensation paper at CL = 150 pF, then Ca > Cb):
 * 3 pF = 1.5 fF/um2 x 44.7 um x 44.7 um
 XCa OUT A cap_cmim w=68.3u l=68.3u
@@ -73,7 +75,7 @@ XM203c V2 VBPC Y3 VDD sg13_lv_pmos w=16u l=1u ng=4
 * ---- Av4: damping-factor stage with local bias loop ----------------------------------------
 * M401: same gate and L as M301 at 2/3 of its width: ~2/3 of M301's current (~30 uA at tt),
 * gm4 ~ 0.7 mS, so that the V2 pole gm4/C2 stays above the nondominant pair at 20 pF (R1)
-XM401 D401 V2 VSS VSS sg13_lv_nmos w=16u l=0.15u ng=4
+XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (the reference density: 2u/1u per 2.5 uA), so that R4 ~ 1 MOhm and the
 * local loop keeps ~30 dB of gain below its crossover (R3)
 XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=4
