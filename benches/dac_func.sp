@@ -46,7 +46,7 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option reltol=1e-4 klu
 save v(OUT) v(VREFH) v(VREFL)
 tran 1n 24.2u 0 4n
 meas tran vo0 find v(OUT) at=4.1u

@@ -43,7 +43,7 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option reltol=1e-4 klu
 save v(OUT) i(Vdd) i(Vddd)
 tran 1n 7u 0 10n
 wrdata idd.txt i(Vdd) i(Vddd) v(OUT)

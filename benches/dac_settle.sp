@@ -38,7 +38,7 @@ CL OUT 0 {cload}
 RL OUT 0 25k
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option reltol=1e-4 klu
 save v(OUT) v(xdut.xcore.xamp.v4)
 tran 1n 11u 0 2n
 wrdata settle.txt v(OUT)

@@ -47,7 +47,9 @@ Benches and tools
 -----------------
 
 13. dac_settle stopped with "timestep too small, trouble with node vrefh" at the D and LD
-    edges (1 ns edges into the standard cells). Fix: LD 50 ns after D, a 2 ns maximum step,
+    edges (1 ns edges into the standard cells), at tt and again at ff_hot with 20 pF. The
+    kit's note that method=gear helps did not hold here: the same runs pass with the default
+    trapezoidal method. Fix: trapezoidal integration, LD 50 ns after D, a 2 ns maximum step,
     1 pF of pad and wire capacitance at each reference pin, KLU.
 14. dac_inl: 256 separate operating points took ~4 s each (gmin stepping at every code), and
     a DC sweep with stepped bits did the same. Fix: the bits ramp between codes and the sweep

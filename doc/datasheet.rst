@@ -1,0 +1,85 @@
+Mapli datasheet (first cut, schematic)
+======================================
+
+Every figure on this page is from the schematic (hand-written SPICE with estimated wire loads,
+the logic as synthesised standard-cell transistors), simulated in ngspice 45 with the kit's
+models through ``signoff``; no layout exists yet. The run that made each figure is named with
+it. Limits are the specification's (signoff/mapli.limits.toml).
+
+Pins
+----
+
+``mapli_dac VDD VDDD VSS VREFH VREFL CLK RST_N LD D0..D7 OUT`` (cells/mapli_dac.sp).
+
+- VDD: analog supply, 1.08-1.32 V. VDDD: logic supply (same range).
+- VREFH, VREFL: string references, 0.45 V and 0.15 V from the bench; they carry the string's
+  ~6 uA and are not part of the supply current.
+- CLK, LD, D0..D7: the code is loaded at a rising CLK edge while LD = 1. RST_N low clears the
+  register to code 0 (asynchronous).
+- OUT: buffered tap voltage, VREFL + code/256 (VREFH - VREFL), for 20-150 pF || 25 kOhm.
+
+Figures
+-------
+
+The figures at every corner are in README.md's table (``signoff run signoff/mapli.toml``).
+The plots below are from the same kind of run at tt; ``tclsh scripts/plots.tcl`` redraws them
+from build/signoff/mapli/spec after a run.
+
+.. image:: img/settle_tt.png
+
+Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm): code 255 is clocked in
+at 1 us and code 0 at 6 us.
+
+.. image:: img/loop_tt.png
+
+Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V) at 20, 100 and 150 pF.
+
+.. image:: img/inl_tt.png
+
+Endpoint INL through the synthesised decoder (dac_inl, tt).
+
+Offset budget (R2)
+------------------
+
+Input offset per +1 mV of threshold on each device of mapli_amp (``amp_sens`` at tt, typed out
+by scripts/gen_amp_sens.tcl) times the device's sigma(Vth) from the Pelgrom figures of the kit's
+process specification (A_VT 3.9 mV um NMOS, 2.2 mV um PMOS, taken as the sigma of a pair's
+difference); table by ``tclsh scripts/sens_table.tcl``. Its root sum of squares, 1.11 mV, is
+below the 1.56 mV that the 50-sample mismatch run of the kit's statistical models gives
+(offset_sigma, amp_offset): the kit's mismatch models are wider than these two figures.
+
+======== ==== ======== ======== ============ ============ ==============
+device   type W (um)   L (um)   mV per mV    sigma Vth    contribution
+                                              (mV)         (mV)
+======== ==== ======== ======== ============ ============ ==============
+MCB2     n    32       8        3.217        0.172        0.555
+M105     n    16       4        -1.430       0.345        0.493
+M104     n    16       4        1.428        0.345        0.492
+MC2      n    64       8        -3.193       0.122        0.389
+MCB1     p    96       4        -3.694       0.079        0.293
+M109     p    8        2        0.550        0.389        0.214
+M108     p    8        2        -0.549       0.389        0.213
+MC1      p    192      4        3.696        0.056        0.207
+M103     p    40       2        1.005        0.174        0.175
+M102     p    40       2        -1.005       0.174        0.175
+M107     n    16       4        -0.042       0.345        0.015
+M106     n    16       4        0.042        0.345        0.015
+======== ==== ======== ======== ============ ============ ==============
+
+Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset
+--samples 0``): 0.12 mV tt, -0.26 mV ss_cold, -0.28 mV ss_hot, 0.64 mV ff_hot. The ff_hot
+figure is above the 0.4 mV the plan aims at; function_corners still holds (0.69 LSB at ff_hot).
+
+Switches and string
+-------------------
+
+Tap and column switches W = 2 um, L = 0.5 um (doc/switch_length.rst). String: 256 rhigh units
+of 10 um x 1.3 um, 49.7 kOhm at tt (30.2 kOhm ff_hot, 71.1 kOhm ss_cold).
+
+Known limits of this cut
+------------------------
+
+- ugbw_2mhz (stretch): 1.73 MHz at ss_hot, vin 0.15 V.
+- After the rising full-scale step V4 leaves its 0.35-0.75 V window for up to ~2 us at ss_cold
+  (v4_out_us; the plan aims at 0.3 us); settling still meets 3 us at every corner.
+- No layout, no model, no logic bench or flow yet: signoff/pending.

@@ -1,0 +1,38 @@
+# sens_table.tcl - the offset budget per device (R2) as an RST table, from an amp_sens run.
+#
+# Usage: tclsh scripts/sens_table.tcl RUNLOG
+#   RUNLOG  run.log of amp_sens (signoff sim signoff/mapli.toml amp_sens --corner tt), whose
+#           lines "sens_<device> = <mV per mV>" give the input offset per +1 mV of threshold.
+# sigma(Vth) of one device = A_VT / sqrt(2 W L), with A_VT = 3.9 mV um (NMOS) and 2.2 mV um
+# (PMOS), the Pelgrom figures of the kit's process specification for a pair; the contribution
+# is |sens| x sigma(Vth). Prints the devices whose contribution is above 0.01 mV, largest
+# first, and the root sum of squares. The amp_offset mismatch run is the measured total.
+
+if {[llength $argv] != 1} { error "usage: sens_table.tcl RUNLOG" }
+set fh [open [lindex $argv 0] r]; set log [read $fh]; close $fh
+set fh [open cells/mapli_amp.sp r]; set net [read $fh]; close $fh
+set rows {}
+foreach {- dev s} [regexp -all -inline -line {^sens_(\w+) = (\S+)$} $log] {
+    if {![regexp -line -nocase "^X${dev}\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+sg13_lv_(n|p)mos\\s+w=(\[0-9.\]+)u\\s+l=(\[0-9.\]+)u" \
+            $net - type w l]} {
+        error "device $dev not found in cells/mapli_amp.sp"
+    }
+    set avt [expr {$type eq "n" ? 3.9 : 2.2}]
+    set sig [expr {$avt / sqrt(2.0 * $w * $l)}]
+    lappend rows [list [expr {abs($s) * $sig}] $dev $type $w $l $s $sig]
+}
+if {![llength $rows]} { error "no sens_ lines in [lindex $argv 0]" }
+set rows [lsort -real -decreasing -index 0 $rows]
+set sum 0.0
+puts "======== ==== ======== ======== ============ ============ =============="
+puts "device   type W (um)   L (um)   mV per mV    sigma Vth    contribution"
+puts "                                              (mV)         (mV)"
+puts "======== ==== ======== ======== ============ ============ =============="
+foreach r $rows {
+    lassign $r c d t w l s sig
+    set sum [expr {$sum + $c * $c}]
+    if {$c < 0.01} continue
+    puts [format "%-8s %-4s %-8s %-8s %-12.3f %-12.3f %-14.3f" [string toupper $d] $t $w $l $s $sig $c]
+}
+puts "======== ==== ======== ======== ============ ============ =============="
+puts [format "root sum of squares: %.2f mV" [expr {sqrt($sum)}]]
