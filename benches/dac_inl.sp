@@ -36,6 +36,12 @@ set num_threads=1
 option itl2=500 klu
 save v(OUT)
 dc Vcode 0 255 0.25
+* a sweep that stopped early would leave too few points: fail rather than index past the end
+let npts = length(v(OUT))
+if npts lt 1021
+  echo "dac_inl: error: the DC sweep gave $&npts of 1021 points"
+  quit 1
+end
 let n = 0
 while n < 256
   let cc = n
