@@ -2,20 +2,22 @@
 * mapli_amp, mapli_rstring, mapli_switches, and the synthesised mapli_logic / mapli_decoder);
 * benches .include this file.
 *
-* mapli_dac_core: the analog part driven by the decoded selects, so that dac_inl can feed it
-* from the synthesised decoder alone (the register left out).
-*   ROW/COL select one tap through mapli_switches onto DACV; mapli_amp buffers DACV in unity
-*   gain (INN = OUT at the amplifier); mapli_bias biases the amplifier.
+* mapli_dac_path: string and switch matrix: ROW/COL select one tap onto DACV, which runs to
+*   the buffer's input as DACVA. Kept as its own level so that dac_inl can drive it from the
+*   synthesised decoder alone (the register left out).
+* mapli_dac_core: mapli_dac_path, and mapli_amp buffering DACVA in unity gain (INN = OUT at
+*   the amplifier), biased by mapli_bias.
+* mapli_dac: the synthesised register and decoder (on VDDD) driving mapli_dac_core.
 * Estimated wire loads on the long nets outside the leaf cells (the leaf cells carry their own
 * on the column lines, DACV inside the matrix, the select lines and the taps):
 *   DACV from the matrix edge to the buffer input: ~300 um of Metal2, 20 Ohm and 40 fF.
 *   OUT from the buffer to its pin: ~200 um of wide Metal, 5 Ohm and 60 fF; the buffer's
 *   feedback (INN) is taken at the amplifier, before that wire.
 *   Bias lines: ~150 um each, 15 fF.
-.subckt mapli_dac_core VDD VSS VREFH VREFL
+.subckt mapli_dac_path VSS VREFH VREFL
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
-+ OUT
++ DACVA
 Xstr VREFH VREFL VSS
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
@@ -57,6 +59,16 @@ Xsw VSS
 * DACV wire to the buffer input (estimated)
 RWdacv DACV DACVA 20
 CWdacv DACVA VSS 40f
+.ends mapli_dac_path
+
+.subckt mapli_dac_core VDD VSS VREFH VREFL
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
++ COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
++ OUT
+Xpath VSS VREFH VREFL
++ ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
++ COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
++ DACVA mapli_dac_path
 Xbias VDD VSS VBP VBPC VBN VBNC mapli_bias
 CWvbp VBP VSS 15f
 CWvbpc VBPC VSS 15f
@@ -68,7 +80,6 @@ RWout OUTA OUT 5
 CWout OUT VSS 60f
 .ends mapli_dac_core
 
-* mapli_dac: code register and decoder (synthesised logic on VDDD) driving mapli_dac_core.
 .subckt mapli_dac VDD VDDD VSS VREFH VREFL CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7 OUT
 Xlogic VDDD VSS CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15

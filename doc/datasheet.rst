@@ -22,21 +22,24 @@ Figures
 -------
 
 The figures at every corner are in README.md's table (``signoff run signoff/mapli.toml``).
-The plots below are from the same kind of run at tt; ``tclsh scripts/plots.tcl`` redraws them
-from build/signoff/mapli/spec after a run.
+The plots below are from the run folders of such a run (schematic); ``tclsh scripts/plots.tcl
+build/signoff/mapli/spec tt ff_hot`` redraws them after a run.
 
 .. image:: img/settle_tt.png
 
 Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm): code 255 is clocked in
-at 1 us and code 0 at 6 us.
+at 1 us and code 0 at 6 us. Both edges ring once after slewing (about 45 mV below VREFL on the
+falling step) before they settle; settling to 0.59 mV still takes 1.1 us at tt and 2.0 us at
+ss_cold, within the 3 us limit.
 
 .. image:: img/loop_tt.png
 
 Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V) at 20, 100 and 150 pF.
 
-.. image:: img/inl_tt.png
+.. image:: img/inl_ff_hot.png
 
-Endpoint INL through the synthesised decoder (dac_inl, tt).
+Endpoint INL through the synthesised decoder (dac_inl, ff_hot, the corner with the most switch
+leakage, R6): the steps at every 16th code are the row changes; 0.16 LSB worst.
 
 Offset budget (R2)
 ------------------

@@ -70,7 +70,9 @@ README.md (no layout exists yet).
        rows read as ~0 INL.
      - moderate
      - The decoder is its own module, kept through synthesis; dac_inl drives D as DC levels
-       into the synthesised decoder.
+       into the synthesised decoder, which drives the transistor switch matrix and string; the
+       buffer's DC transfer is swept in the same deck and composed at its gate input
+       (doc/failures.rst, 14).
      - inl (dac_inl). The logic fault (odd rows not reversed) is pending with logic_sim.
    * - R8
      - 6 um2 string units give ~1.8 % probability of a code over 0.5 LSB INL from mismatch.
@@ -81,7 +83,7 @@ README.md (no layout exists yet).
      - CI time: dac_func with 8 codes and faults aimed at settling exceeded 30 minutes.
      - moderate
      - dac_func 6 codes x 4 us; the one fault so far is aimed at phase_margin (amp_ac);
-       dac_inl by DC continuation with KLU.
+       dac_inl split at the buffer's input (~4 minutes a corner instead of 15-30).
      - CI wall time and bench times in README.md.
    * - S1
      - bias_startup could pass a bias cell that stays in its zero-current state: the settled

@@ -51,9 +51,16 @@ Benches and tools
     kit's note that method=gear helps did not hold here: the same runs pass with the default
     trapezoidal method. Fix: trapezoidal integration, LD 50 ns after D, a 2 ns maximum step,
     1 pF of pad and wire capacitance at each reference pin, KLU.
-14. dac_inl: 256 separate operating points took ~4 s each (gmin stepping at every code), and
-    a DC sweep with stepped bits did the same. Fix: the bits ramp between codes and the sweep
-    walks by continuation in steps of 0.25 code, with KLU.
+14. dac_inl as one DC sweep of the joined circuit (decoder, matrix, string and buffer) took
+    15-30 minutes a corner: ngspice fell back to gmin stepping at one code in three or four,
+    whatever the code order (binary, Gray), step (0.1-1 code), KLU, itl2 (up to 5000), gmin,
+    abstol or rshunt; at ss_cold it stopped at code 64 ("source stepping failed") and the
+    first deck then indexed past the end of the sweep. The decoder alone (23 s) and the matrix
+    without the buffer (14 s for 64 codes) converge quickly; the slow points need the real
+    decoder and the buffer together. Fix: the operating point is split at the buffer's input
+    (a MOS gate, 30 pA at tt): one DC sweep of the code through decoder, matrix and string,
+    one DC sweep of the buffer's input, composed per code (post_inl.tcl --compose); ~4 minutes
+    a corner. The deck fails if a sweep stops early.
 15. signoff run reads every cell's schematic: the logic netlist given as `netlist` failed
     with "no file cells/mapli_logic.sp". Fix: the generated netlist is the logic's
     `schematic`.

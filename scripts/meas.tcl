@@ -433,6 +433,26 @@ proc mapli::meas::inl_figures {rows} {
     dict create inl_lsb $inl dnl_lsb $dnl
 }
 
+# compose_transfer TAPROWS VIN VOUT: the DAC's output per code from two DC sweeps of one deck:
+# TAPROWS {code vtap} (the tap voltage at the buffer's input for each code) and the buffer's DC
+# transfer VOUT(VIN) (VIN non-decreasing). Returns rows {code vout} with vout = VOUT interpolated
+# linearly at vtap. Errors: a tap voltage outside the buffer sweep, fewer than two buffer points.
+proc mapli::meas::compose_transfer {taprows vin vout} {
+    if {[llength $vin] < 2 || [llength $vin] != [llength $vout]} {
+        error "buffer transfer: need two or more points with equal columns"
+    }
+    set out {}
+    foreach row $taprows {
+        lassign $row code vtap
+        if {$vtap < [lindex $vin 0] || $vtap > [lindex $vin end]} {
+            error "code $code: tap voltage $vtap outside the buffer sweep\
+                   ([lindex $vin 0] .. [lindex $vin end])"
+        }
+        lappend out [list $code [interp $vin $vout $vtap]]
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------------------------------------
 # 4. Function error
 

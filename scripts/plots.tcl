@@ -1,8 +1,9 @@
 # plots.tcl - the datasheet's plots, from the run folders of a signoff run.
 #
-# Usage: tclsh scripts/plots.tcl ?RUNDIR? ?CORNER?
+# Usage: tclsh scripts/plots.tcl ?RUNDIR? ?CORNER? ?INLCORNER?
 #   RUNDIR  the spec folder of a run (default build/signoff/mapli/spec, left by make test or
-#           signoff run signoff/mapli.toml); CORNER default tt.
+#           signoff run signoff/mapli.toml); CORNER default tt; INLCORNER (default CORNER) the
+#           corner of the INL plot.
 # Writes doc/img/settle_CORNER.png (dac_settle at 100 pF), doc/img/loop_CORNER.png (amp_ac loop
 # gain at vin 0.3 V, 20/100/150 pF) and doc/img/inl_CORNER.png (dac_inl, endpoint INL) with
 # gnuplot. The figures are from the schematic; each plot's title names the bench and corner.
@@ -11,6 +12,7 @@ source [file join [file dirname [info script]] meas.tcl]
 
 set rundir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/mapli/spec"}]
 set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]
+set icorner [expr {[llength $argv] > 2 ? [lindex $argv 2] : $corner}]
 file mkdir doc/img
 set tmp [file join /tmp mapli_plots_[pid]]
 file mkdir $tmp
@@ -28,7 +30,7 @@ set fin_hi [lindex $v [lsearch -sorted -real -bisect $t 5.9e-6]]
 set f [open $tmp/settle.dat w]
 foreach ti $t vi $v { puts $f "[expr {$ti * 1e6}] $vi" }
 close $f
-gnuplot "set terminal pngcairo size 800,420 font ',10'
+gnuplot "set terminal pngcairo noenhanced size 800,420 font ',10'
 set output 'doc/img/settle_$corner.png'
 set title 'dac_settle, $corner, 100 pF || 25 kOhm: code 0 -> 255 at 1 us, 255 -> 0 at 6 us (schematic)'
 set xlabel 'time (us)'; set ylabel 'OUT (V)'; set grid
@@ -53,10 +55,10 @@ foreach c {20p 100p 150p} {
     }
     close $o
 }
-gnuplot "set terminal pngcairo size 800,560 font ',10'
+gnuplot "set terminal pngcairo noenhanced size 800,560 font ',10'
 set output 'doc/img/loop_$corner.png'
-set multiplot layout 2,1 title 'amp\\_ac, $corner, vin 0.3 V: loop gain T (schematic)'
-set logscale x; set grid; set format x '10^{%L}'
+set multiplot layout 2,1 title 'amp_ac, $corner, vin 0.3 V: loop gain T (schematic)'
+set logscale x; set grid; set format x '%.0e'
 set ylabel '|T| (dB)'; set yrange \[-60:110\]
 plot '$tmp/loop_20p.dat' u 1:2 w l lw 2 t '20 pF', '$tmp/loop_100p.dat' u 1:2 w l lw 2 t '100 pF', '$tmp/loop_150p.dat' u 1:2 w l lw 2 t '150 pF'
 set ylabel 'phase (deg)'; set xlabel 'frequency (Hz)'; set yrange \[-270:0\]
@@ -64,7 +66,7 @@ plot '$tmp/loop_20p.dat' u 1:3 w l lw 2 t '20 pF', '$tmp/loop_100p.dat' u 1:3 w 
 unset multiplot"
 
 # ---- INL against code (endpoint line)
-set rows [mapli::meas::read_rows [file join $rundir dac_inl $corner inl.txt] 2]
+set rows [mapli::meas::read_rows [file join $rundir dac_inl $icorner inl.txt] 2]
 set vv [dict create]
 foreach r $rows { dict set vv [expr {round([lindex $r 0])}] [lindex $r 1] }
 set v0 [dict get $vv 0]
@@ -74,10 +76,10 @@ for {set k 0} {$k < 256} {incr k} {
     puts $o "$k [expr {([dict get $vv $k] - $v0 - $k * $lsb) / $lsb}]"
 }
 close $o
-gnuplot "set terminal pngcairo size 800,360 font ',10'
-set output 'doc/img/inl_$corner.png'
-set title 'dac\\_inl, $corner: endpoint INL through the synthesised decoder (schematic)'
+gnuplot "set terminal pngcairo noenhanced size 800,360 font ',10'
+set output 'doc/img/inl_$icorner.png'
+set title 'dac_inl, $icorner: endpoint INL through the synthesised decoder (schematic)'
 set xlabel 'code'; set ylabel 'INL (LSB)'; set grid; set xrange \[0:255\]
 plot '$tmp/inl.dat' u 1:2 w lp pt 7 ps 0.3 lw 1 t 'INL'"
 file delete -force $tmp
-puts "wrote doc/img/settle_$corner.png doc/img/loop_$corner.png doc/img/inl_$corner.png"
+puts "wrote doc/img/settle_$corner.png doc/img/loop_$corner.png doc/img/inl_$icorner.png"

@@ -450,6 +450,46 @@ test inl-1.4 {one code off by 0.3 LSB: inl 0.3 and dnl 0.3} -body {
     list [near [dict get $d inl_lsb] 0.3 1e-9] [near [dict get $d dnl_lsb] 0.3 1e-9]
 } -result {1 1}
 
+# bufcurve K: a buffer transfer sampled every 0.1 mV over 0.148 .. 0.452 V,
+# vout = vin + 1 mV + K (vin - 0.3)^2 (an offset and a bow of K).
+proc bufcurve {k} {
+    set vin {}; set vout {}
+    for {set i 0} {$i <= 3040} {incr i} {
+        set x [expr {0.148 + $i * 1e-4}]
+        lappend vin $x
+        lappend vout [expr {$x + 1e-3 + $k * ($x - 0.3) ** 2}]
+    }
+    list $vin $vout
+}
+
+test inl-3.1 {composed: a straight tap line through an offset buffer gives zero INL} -body {
+    lassign [bufcurve 0.0] vin vout
+    set rows [mapli::meas::compose_transfer [inlrows 0.0] $vin $vout]
+    list [near [lindex $rows 0 1] [expr {0.15 + 1e-3}] 1e-12] \
+        [near [dict get [mapli::meas::inl_figures $rows] inl_lsb] 0.0 1e-6]
+} -result {1 1}
+
+test inl-3.2 {composed: the tap bow passes through; a buffer bow adds its own, both signs} -body {
+    lassign [bufcurve 0.0] vin vout
+    set a [dict get [mapli::meas::inl_figures \
+        [mapli::meas::compose_transfer [inlrows $bow] $vin $vout]] inl_lsb]
+    # buffer bow K: over the 0.15 .. 0.448 span the INL peak is K (span/2)^2 / LSB
+    set k [expr {0.3 * $lsb / (0.5 * 255 * $lsb) ** 2}]
+    lassign [bufcurve $k] vin vout
+    set b [dict get [mapli::meas::inl_figures \
+        [mapli::meas::compose_transfer [inlrows 0.0] $vin $vout]] inl_lsb]
+    lassign [bufcurve [expr {-$k}]] vin vout
+    set c [dict get [mapli::meas::inl_figures \
+        [mapli::meas::compose_transfer [inlrows 0.0] $vin $vout]] inl_lsb]
+    list [near $a 0.4 1e-4] [near $b 0.3 2e-3] [near $c 0.3 2e-3]
+} -result {1 1 1}
+
+test inl-3.3 {composed: a tap voltage outside the buffer sweep fails; a short sweep fails} -body {
+    lassign [bufcurve 0.0] vin vout
+    list [fails { mapli::meas::compose_transfer [inlrows 0.0 up 0.14] $vin $vout }] \
+        [fails { mapli::meas::compose_transfer [inlrows 0.0] {0.3} {0.3} }]
+} -result {1 1}
+
 test inl-2.1 {decreasing transfer fails} -body {
     fails { mapli::meas::inl_figures [inlrows 0.0 up 0.45 -1.17e-3] }
 } -result 1
@@ -583,6 +623,22 @@ test post-1.2 {post_settle: figures with V4; a missing edges file exits 1} -body
     list $c1 [near [figure $o1 settle_us] $w [expr {0.02 * $w}]] [figure $o1 v4_out_us] \
         $c2 [regexp {v4_out_us} $o2] $c3 $o3
 } -result {0 1 0 0 0 1 {}}
+
+test post-1.4 {post_inl --compose: figures and inl.txt; a missing sweep file exits 1} -body {
+    file delete -force [file join $::tmp inl.txt]
+    set lines {}
+    foreach r [inlrows $bow] { lappend lines [format "%d %.9e" {*}$r] }
+    put inl_tap.txt "[join $lines \n]\n"
+    lassign [bufcurve 0.0] vin vout
+    set lines {}
+    foreach x $vin y $vout { lappend lines [format "%.9e %.9e" $x $y] }
+    put inl_buf.txt "[join $lines \n]\n"
+    lassign [post post_inl.tcl --compose] c1 o1
+    set written [file exists [file join $::tmp inl.txt]]
+    file delete [file join $::tmp inl_buf.txt]
+    lassign [post post_inl.tcl --compose] c2 o2
+    list $c1 [near [figure $o1 inl_lsb] 0.4 1e-4] $written $c2 $o2
+} -result {0 1 1 1 {}}
 
 test post-1.3 {post_inl and post_func: figures; garbled input exits 1} -body {
     set lines {}
