@@ -39,7 +39,10 @@ Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V) at 20, 100 and 150
 .. image:: img/inl_ff_hot.png
 
 Endpoint INL through the synthesised decoder (dac_inl, ff_hot, the corner with the most switch
-leakage, R6): the steps at every 16th code are the row changes; 0.16 LSB worst.
+leakage, R6): the steps at every 16th code are the row changes; 0.16 LSB worst (0.03 LSB at tt,
+0.01-0.02 LSB at the slow corners). dac_inl sweeps the code through decoder, matrix and string
+and, in the same deck, the buffer's DC transfer, and composes the two at the buffer's gate input
+(the input current, 30 pA at tt and 126 pA at ff_hot, moves the tap by under 3 uV).
 
 Offset budget (R2)
 ------------------
