@@ -39,7 +39,7 @@ class-AB push-pull output.
 
 ## The two commands
 
-    make run     # the whole DAC at the typical corner: a full-scale step (dac_settle) and a
+    make run     # (~2 min) the whole DAC at the typical corner: a full-scale step (dac_settle) and a
                  # clocked code sequence with its settled codes (dac_func), printed
     make test    # what CI runs (.ci/run): logic synthesis, a check of the typed-out cells,
                  # signoff run signoff/mapli.toml, and the project's own tests; exits non-zero
