@@ -42,7 +42,8 @@ README.md (no layout exists yet).
        its dominant pole; clamp on V4's low side; loop range 0-40 uA.
      - local_loop_pm (local_loop at vin 0.15 and 0.45, Middlebrook probe); dac_settle prints
        v4_out_us; the project's row settling_load_ends (20 pF and 150 pF, every corner).
-       V4 leaves its window for ~1.1-1.3 us on the rising step at tt (aim 0.3 us): still open.
+       V4 leaves its 0.35-0.75 V window for 1.0 us after the rising step at tt and 2.1 us at
+       ss_cold (aim 0.3 us): still open; settling meets 3 us at every corner and load.
    * - R4
      - dac_idd as first written: a delivering source's current is negative, so any current
        passed "max 300"; with the clock stopped after reset the code was 0, not 128.
