@@ -3,7 +3,9 @@ dac_idd: supply current of the whole DAC at mid-scale (code 128), from a transie
 * RST_N is low at the operating point (code 0) and rises at 50 ns; one CLK edge at 0.2 us loads
 * code 128 (D set up 100 ns and LD 50 ns before). The clock stays low afterwards. idd.txt holds
 * i(Vdd), i(Vddd) and v(OUT); scripts/post_idd.tcl averages -(I(VDD) + I(VDDD)) - V(OUT)/25k over
-* 2 .. 7 us (R4). The references' current is not in it (their own sources).
+* 2 .. 7 us (R4). The references' current is not in it (their own sources). The deck stops
+* with an error unless OUT at 7 us is within 2 LSB of code 128's level, so that a register that
+* did not load (still code 0) cannot pass (R4).
 .include cells/mapli_dac.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
 * ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
@@ -44,8 +46,16 @@ RL OUT 0 25k
 .control
 set num_threads=1
 option reltol=1e-4 klu
-save v(OUT) i(Vdd) i(Vddd)
+save v(OUT) v(VREFH) v(VREFL) i(Vdd) i(Vddd)
 tran 1n 7u 0 10n
 wrdata idd.txt i(Vdd) i(Vddd) v(OUT)
+meas tran vo128 find v(OUT) at=7u
+meas tran vh find v(VREFH) at=7u
+meas tran vl find v(VREFL) at=7u
+let err = abs(vo128 - (vl + 128/256*(vh - vl)))
+if err gt 2.34e-3
+  echo "dac_idd: error: OUT = $&vo128 V at 7 us is not code 128's level"
+  quit 1
+end
 .endc
 .end

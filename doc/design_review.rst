@@ -50,7 +50,8 @@ README.md (no layout exists yet).
      - serious
      - idd_ua = mean of -(I(VDD)+I(VDDD)) - V(OUT)/25k over 2-7 us after one LD edge loads
        code 128; a result <= 0 is an error.
-     - supply_current (dac_idd); tests/meas.test checks the measure with a known current both
+     - supply_current (dac_idd, which also stops unless OUT sits at code 128's level: a copy
+       with D7 never set failed); tests/meas.test checks the measure with a known current both
        ways round (the flipped sign fails) and with an unequal time grid.
    * - R5
      - ff_hot: VDD - V1 too small for stage 1's cascode mirror.
