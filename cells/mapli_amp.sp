@@ -113,8 +113,10 @@ XRdb S4B S4 VSS rppd w=0.5u l=4u
 * tail: 2 NMOS units at VBN, 5 uA
 XM407 S4 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 XM404 VB4A VB4A VDD VDD sg13_lv_pmos w=4u l=1u
-* 0 V: the local_loop bench's Middlebrook probe point (carries the loop; no function in use)
-Vlb VB4A VB4 0
+* Rlb: the local loop's break point for local_loop (Middlebrook), a kit resistor so that VB4A
+* and VB4 stay two nets through LVS and extraction; VB4 is a gate (no DC current), so its
+* ~0.35 kOhm (rppd at the minimum 0.5 x 0.5 um) adds one pole far above the loop's crossover
+XRlb VB4A VB4 VSS rppd w=0.5u l=0.5u
 * clamp (R3): gate at VBN, long L (low Vth): off in use (Vgs = VBN - V4 ~ -0.2 V, 0.07 nA at
 * tt); conducts when V4 falls to ~0.15 V after a full-scale step
 XM408 VDD VBN V4 VSS sg13_lv_nmos w=4u l=4u
