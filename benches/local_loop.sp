@@ -1,10 +1,11 @@
-local_loop: loop gain of the damping stage's local bias loop, main loop closed (R3)
+local_loop: loop gain of the damping stage's local bias loop, main loop closed (R3, S4)
 * mapli_amp in unity gain (INN = OUT) at vin = 0.15 V and 0.45 V through 1 kOhm, biased by
-* mapli_bias, load 100 pF || 25 kOhm. The local loop is broken at the amplifier's 0 V probe
-* source Vlb, between the loop's diode (VB4A, return side) and M402b's gate (VB4, forward
-* side), by Middlebrook's method: one AC run injects 1 V in Vlb (Tv = -v(VB4A)/v(VB4)), one
-* injects 1 A into VB4 (Ti = -i(Vlb)/(i(Vlb) + 1)); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* loop_lo.txt (vin 0.15) and loop_hi.txt (vin 0.45) hold re(T) and im(T) against frequency.
+* mapli_bias, load 100 pF || 25 kOhm. The local loop is broken at the amplifier's rppd Rlb,
+* between the loop's diode (VB4A, return side) and M402b's gate (VB4, forward side), by
+* Middlebrook's double injection: Ipair drives 1 A out of VB4A and into VB4 (across Rlb: a
+* series voltage), then Iinj drives 1 A into VB4 alone. post_middlebrook.tcl solves the two
+* runs for Rlb and the loop gain T. loop_lo.txt (vin 0.15) and loop_hi.txt (vin 0.45) hold
+* re and im of v(VB4A) and v(VB4) in both runs.
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 dc 0.15
@@ -12,34 +13,42 @@ Rin INP0 INP 1k
 Xa VDD 0 INP OUT OUT VBP VBPC VBN VBNC mapli_amp
 CL OUT 0 100p
 RL OUT 0 25k
+Ipair xa.vb4a xa.vb4 dc 0 ac 0
 Iinj 0 xa.vb4 dc 0 ac 0
 .control
 set num_threads=1
-* --- vin = 0.15 V: plots ac1 (voltage injection) and ac2 (current injection)
-alter v.xa.vlb acmag=1
+save v(xa.vb4a) v(xa.vb4)
+* --- vin = 0.15 V: plots ac1 (current pair) and ac2 (current into VB4)
+alter ipair acmag=1
 ac dec 40 1 1g
-alter v.xa.vlb acmag=0
+alter ipair acmag=0
 alter iinj acmag=1
 ac dec 40 1 1g
 alter iinj acmag=0
-let tv = -ac1.v(xa.vb4a)/ac1.v(xa.vb4)
-let ti = -i(v.xa.vlb)/(i(v.xa.vlb) + 1)
-let T = (tv*ti - 1)/(tv + ti + 2)
-let tr = real(T)
-let tim = imag(T)
-wrdata loop_lo.txt tr tim
+let a1r = real(ac1.v(xa.vb4a))
+let a1i = imag(ac1.v(xa.vb4a))
+let b1r = real(ac1.v(xa.vb4))
+let b1i = imag(ac1.v(xa.vb4))
+let a2r = real(v(xa.vb4a))
+let a2i = imag(v(xa.vb4a))
+let b2r = real(v(xa.vb4))
+let b2i = imag(v(xa.vb4))
+wrdata loop_lo.txt a1r a1i b1r b1i a2r a2i b2r b2i
 * --- vin = 0.45 V: plots ac3 and ac4
 alter vin dc=0.45
-alter v.xa.vlb acmag=1
+alter ipair acmag=1
 ac dec 40 1 1g
-alter v.xa.vlb acmag=0
+alter ipair acmag=0
 alter iinj acmag=1
 ac dec 40 1 1g
-let tv = -ac3.v(xa.vb4a)/ac3.v(xa.vb4)
-let ti = -i(v.xa.vlb)/(i(v.xa.vlb) + 1)
-let T = (tv*ti - 1)/(tv + ti + 2)
-let tr = real(T)
-let tim = imag(T)
-wrdata loop_hi.txt tr tim
+let a1r = real(ac3.v(xa.vb4a))
+let a1i = imag(ac3.v(xa.vb4a))
+let b1r = real(ac3.v(xa.vb4))
+let b1i = imag(ac3.v(xa.vb4))
+let a2r = real(v(xa.vb4a))
+let a2i = imag(v(xa.vb4a))
+let b2r = real(v(xa.vb4))
+let b2i = imag(v(xa.vb4))
+wrdata loop_hi.txt a1r a1i b1r b1i a2r a2i b2r b2i
 .endc
 .end

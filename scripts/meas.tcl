@@ -285,6 +285,90 @@ proc mapli::meas::loop_worst {paths} {
 }
 
 # ---------------------------------------------------------------------------------------------
+# 1b. Loop gain across a resistor (Middlebrook's double injection)
+#
+# The loop is broken at a resistor R between the return node A and the forward node B (a gate).
+# Run 1 injects a current pair across R (1 out of A, 1 into B: a series voltage R in series
+# with R); run 2 injects 1 into B alone. In both runs KCL at B reads 1 + G (vA - vB) = Y vB,
+# with G = 1/R and Y the admittance that B sees apart from R; the two runs solve for G, so R
+# (which moves with the corner) is not typed in. With the pair written as its Thevenin source
+# between P (R's end, vP = vB1 - R) and B:
+#   Tv = -vP / vB1                      (voltage injection, run 1)
+#   Ti = -iR / (1 + iR), iR = G (vA2 - vB2)   (current injection, run 2)
+#   T  = (Tv Ti - 1) / (Tv + Ti + 2)
+# T is positive real at low frequency for a stable (negative) loop, as loop_figures expects.
+
+# complex arithmetic on {re im} pairs
+proc mapli::meas::c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc mapli::meas::c- {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc mapli::meas::c* {a b} {
+    lassign $a ar ai; lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc mapli::meas::c/ {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "division by a complex zero" }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+}
+
+# middlebrook VA1 VB1 VA2 VB2: T as {re im} from the node voltages of the two runs ({re im}
+# each). Error if the runs do not determine R (the pair injected nothing across R).
+proc mapli::meas::middlebrook {va1 vb1 va2 vb2} {
+    set one {1.0 0.0}
+    set da1 [c- $va1 $vb1]
+    set da2 [c- $va2 $vb2]
+    set det [c- [c* $vb1 $da2] [c* $vb2 $da1]]
+    if {hypot([lindex $det 0], [lindex $det 1]) == 0} {
+        error "the two runs do not determine the break resistor"
+    }
+    set g [c/ [c- $vb2 $vb1] $det]
+    set r [c/ $one $g]
+    set tv [c- [c/ $r $vb1] $one]
+    set ir [c* $g $da2]
+    set ti [c- {0.0 0.0} [c/ $ir [c+ $one $ir]]]
+    set num [c- [c* $tv $ti] $one]
+    set den [c+ [c+ $tv $ti] {2.0 0.0}]
+    c/ $num $den
+}
+
+# middlebrook_file PATH: loop_figures of a wrdata file of eight vectors, "f re(vA1) f im(vA1)
+# f re(vB1) f im(vB1) f re(vA2) f im(vA2) f re(vB2) f im(vB2)", and the break resistor at the
+# (loop_figures' ugbw_mhz is here the loop's crossover).
+proc mapli::meas::middlebrook_file {path} {
+    lassign [read_vectors $path 8] freq a1r a1i b1r b1i a2r a2i b2r b2i
+    set re {}; set im {}
+    foreach f $freq ar $a1r ai $a1i br $b1r bi $b1i cr $a2r ci $a2i dr $b2r di $b2i {
+        if {[catch {middlebrook [list $ar $ai] [list $br $bi] [list $cr $ci] [list $dr $di]} t]} {
+            error "$path: at $f Hz: $t"
+        }
+        lappend re [lindex $t 0]
+        lappend im [lindex $t 1]
+    }
+    if {[catch {loop_figures $freq $re $im} d]} {
+        error "$path: $d"
+    }
+    return $d
+}
+
+# middlebrook_worst PATHS: the worst (smallest) gain_db, crossover_mhz (the first crossing of
+# |T| = 1) and pm_deg over the files, as a dict.
+proc mapli::meas::middlebrook_worst {paths} {
+    if {![llength $paths]} { error "local loop: no file given" }
+    set worst {}
+    foreach p $paths {
+        set d [middlebrook_file $p]
+        dict set d crossover_mhz [dict get $d ugbw_mhz]
+        foreach key {gain_db crossover_mhz pm_deg} {
+            if {![dict exists $worst $key] || [dict get $d $key] < [dict get $worst $key]} {
+                dict set worst $key [dict get $d $key]
+            }
+        }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------------------------------------
 # 2. Settling
 
 # last_outside XS YS LO HI: the last abscissa of the window XS at which YS lies outside [LO, HI],

@@ -261,6 +261,135 @@ test loop-2.8 {empty file fails} -body {
     fails { mapli::meas::loop_file [put lempty.txt ""] }
 } -result 1
 
+# ---- 1b. loop gain across a break resistor (Middlebrook) ---------------------------------
+# A two-node circuit with a known return ratio: node A (admittance ga + j w Ca) receives
+# -gm(f) vB from a controlled source, gm(f) = gm0 / (1 + j f / fp); the break resistor R joins
+# A and B; B (a gate) sees j w Cg. Return ratio of gm: RR = gm G / (Ya G + Ya Yb + G Yb).
+# The runs are solved here by Cramer's rule with this file's own complex arithmetic.
+
+proc cx {re im} { list [expr {double($re)}] [expr {double($im)}] }
+proc cxadd {a b} { cx [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc cxsub {a b} { cx [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc cxmul {a b} {
+    lassign $a p q; lassign $b r s
+    cx [expr {$p * $r - $q * $s}] [expr {$p * $s + $q * $r}]
+}
+proc cxdiv {a b} {
+    lassign $a p q; lassign $b r s
+    set d [expr {$r * $r + $s * $s}]
+    cx [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
+}
+proc cxabs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc cxdeg {a} { expr {atan2([lindex $a 1], [lindex $a 0]) * 180.0 / $::pi} }
+
+# mbnet F R: dict of ya yb gm g at F for the test circuit (gm0 1 mS, ga 10 uS, Ca 1.59 pF,
+# fp 1 MHz, Cg 0.2 pF).
+proc mbnet {f r} {
+    set w [expr {2.0 * $::pi * $f}]
+    dict create ya [cx 1e-5 [expr {$w * 1.59e-12}]] yb [cx 0 [expr {$w * 0.2e-12}]] \
+        gm [cxdiv [cx 1e-3 0] [cx 1 [expr {$f / 1e6}]]] g [cx [expr {1.0 / $r}] 0]
+}
+# mbrun F R IA IB: {vA vB} with currents IA into A and IB into B.
+proc mbrun {f r ia ib} {
+    set net [mbnet $f $r]
+    dict with net {}
+    # (ya + g) vA + (gm - g) vB = IA ; -g vA + (g + yb) vB = IB
+    set a11 [cxadd $ya $g]; set a12 [cxsub $gm $g]
+    set a21 [cxsub [cx 0 0] $g]; set a22 [cxadd $g $yb]
+    set det [cxsub [cxmul $a11 $a22] [cxmul $a12 $a21]]
+    set va [cxdiv [cxsub [cxmul [cx $ia 0] $a22] [cxmul $a12 [cx $ib 0]]] $det]
+    set vb [cxdiv [cxsub [cxmul $a11 [cx $ib 0]] [cxmul $a21 [cx $ia 0]]] $det]
+    list $va $vb
+}
+proc mbrr {f r} {
+    set net [mbnet $f $r]
+    dict with net {}
+    cxdiv [cxmul $gm $g] [cxadd [cxadd [cxmul $ya $g] [cxmul $ya $yb]] [cxmul $g $yb]]
+}
+# mbfile NAME FREQS R: the bench's eight-vector file for the test circuit.
+proc mbfile {name freqs r} {
+    foreach v {a1r a1i b1r b1i a2r a2i b2r b2i} { set $v {} }
+    foreach f $freqs {
+        lassign [mbrun $f $r -1.0 1.0] va1 vb1
+        lassign [mbrun $f $r 0.0 1.0] va2 vb2
+        foreach {vr vi} [list a1r a1i b1r b1i a2r a2i b2r b2i] val [list $va1 $vb1 $va2 $vb2] {
+            lappend $vr [lindex $val 0]; lappend $vi [lindex $val 1]
+        }
+    }
+    wrdata $name $freqs $a1r $a1i $b1r $b1i $a2r $a2i $b2r $b2i
+}
+proc mb_unity_gap {r f} { expr {[cxabs [mbrr $f $r]] - 1.0} }
+
+set MF [logspace 1.0 1e9 40]
+
+test mb-1.1 {double injection gives the return ratio at single frequencies, R = 400 and 4000} -body {
+    set bad {}
+    foreach r {400.0 4000.0} {
+        foreach f {10.0 1e5 3e6 1e8} {
+            lassign [mbrun $f $r -1.0 1.0] va1 vb1
+            lassign [mbrun $f $r 0.0 1.0] va2 vb2
+            set t [mapli::meas::middlebrook $va1 $vb1 $va2 $vb2]
+            set rr [mbrr $f $r]
+            if {[cxabs [cxsub $t $rr]] > 1e-7 * [cxabs $rr]} { lappend bad "$r $f: $t vs $rr" }
+        }
+    }
+    set bad
+} -result {}
+
+test mb-1.2 {the answer depends on the solved R: runs of R = 4000 are not those of R = 400} -body {
+    set f 3e6
+    lassign [mbrun $f 4000.0 -1.0 1.0] va1 vb1
+    lassign [mbrun $f 4000.0 0.0 1.0] va2 vb2
+    set t [mapli::meas::middlebrook $va1 $vb1 $va2 $vb2]
+    expr {[cxabs [cxsub $t [mbrr $f 400.0]]] > 1e-3 * [cxabs [mbrr $f 400.0]]}
+} -result 1
+
+test mb-1.3 {file: gain, crossover and phase margin match the closed form} -body {
+    set d [mapli::meas::middlebrook_file [mbfile mb1.txt $MF 400.0]]
+    set fc [lindex [roots {mb_unity_gap 400.0} 1e3 1e9] 0]
+    list [near [dict get $d gain_db] [expr {20.0 * log10([cxabs [mbrr 1.0 400.0]])}] 0.01] \
+        [near [dict get $d ugbw_mhz] [expr {$fc / 1e6}] [expr {0.01 * $fc / 1e6}]] \
+        [near [dict get $d pm_deg] [expr {180.0 + [cxdeg [mbrr $fc 400.0]]}] 0.3]
+} -result {1 1 1}
+
+test mb-1.4 {two files in both orders give the same worst, which is the worse file's} -body {
+    set a [mbfile mba.txt $MF 400.0]
+    set b [mbfile mbb.txt $MF 40000.0]
+    set ab [mapli::meas::middlebrook_worst [list $a $b]]
+    set ba [mapli::meas::middlebrook_worst [list $b $a]]
+    set da [mapli::meas::middlebrook_file $a]
+    set db [mapli::meas::middlebrook_file $b]
+    set pmw [expr {min([dict get $da pm_deg], [dict get $db pm_deg])}]
+    list [expr {$ab eq $ba}] [near [dict get $ab pm_deg] $pmw 1e-9] \
+        [expr {abs([dict get $da pm_deg] - [dict get $db pm_deg]) > 1.0}]
+} -result {1 1 1}
+
+test mb-2.1 {missing file fails} -body {
+    fails { mapli::meas::middlebrook_file [file join $tmp nosuch.txt] }
+} -result 1
+
+test mb-2.2 {seven vectors (a missing column pair) fail} -body {
+    set p [put mb7.txt " 1 1 1 1 1 1 1 1 1 1 1 1 1 1\n 2 1 2 1 2 1 2 1 2 1 2 1 2 1\n"]
+    fails { mapli::meas::middlebrook_file $p }
+} -result 1
+
+test mb-2.3 {garbled number fails} -body {
+    set p [put mbg.txt " 1 1 1 0 1 2 1 0 1 0 1 0 1 1 1 x\n"]
+    fails { mapli::meas::middlebrook_file $p }
+} -result 1
+
+test mb-2.4 {two identical runs (nothing injected across R) fail} -body {
+    lassign [mbrun 1e3 400.0 0.0 1.0] va vb
+    fails { mapli::meas::middlebrook $va $vb $va $vb }
+} -result 1
+
+test mb-2.5 {post script: no file argument fails, a good file prints pm_deg} -body {
+    mbfile mbpost.txt $MF 400.0
+    lassign [post post_middlebrook.tcl] c0 o0
+    lassign [post post_middlebrook.tcl mbpost.txt] c1 o1
+    list $c0 $c1 [expr {[figure $o1 pm_deg] > 0}] [expr {[figure $o1 crossover_mhz] > 0}]
+} -result {1 0 1 1}
+
 # ---- 2. settling --------------------------------------------------------------------------
 
 set tol 0.59e-3
