@@ -6,31 +6,45 @@
 #               scripts, runs signoff run signoff/mapli.toml (the sign-off) and the project's
 #               own tests; exits non-zero on any failure and ends with "N passed, N failed"
 #   make logic | cells | cells-update | vth    see mk/logic.mk
+#   make layout  draws mapli_amp (layout/mapli_amp.py) into build/layout/mapli_amp.gds
 #
-# Needs PDK_ROOT (the kit), ngspice, yosys, tclsh with tcllib, and signoff.
+# Needs PDK_ROOT (the kit), ngspice, yosys, klayout, tclsh with tcllib, and signoff.
 
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+KLAYOUT ?= klayout
 JOBS    ?= $(shell nproc)
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 include mk/logic.mk
 
-.PHONY: run test signoff owntests
+.PHONY: run test signoff owntests layout
 
-run: logic
+layout: build/layout/mapli_amp.gds
+
+# KLayout's batch mode loads the kit's PCell library (SG13_dev) from KLAYOUT_PATH.
+build/layout/mapli_amp.gds: layout/mapli_amp.py
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd out=$@ -r layout/mapli_amp.py
+
+run: logic layout
 	$(SIGNOFF) sim signoff/mapli.toml dac_settle dac_func --corner tt -j $(JOBS)
 
-signoff: logic
+signoff: logic layout
+	$(SIGNOFF) run signoff/mapli_amp.toml
 	$(SIGNOFF) run signoff/mapli.toml
 
 owntests:
 	$(TCLSH) tests/all.tcl
 
-# signoff's verdict first (its last line is the sign-off), then the project's own tests, whose
-# last line is "N passed, N failed"; the exit status covers all three steps.
-test: logic
+# signoff's verdicts first (the drawn amplifier, then the whole DAC; each run's last line is its
+# sign-off), then the project's own tests, whose last line is "N passed, N failed"; the exit
+# status covers every step.
+test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
+	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status

@@ -1,0 +1,350 @@
+# mapli_amp layout
+#
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mapli_amp.py
+#      -rd out=build/layout/mapli_amp.gds
+# Floor plan: two PMOS rows above a channel of horizontal Metal4 tracks (one a net), two NMOS
+# rows below it, the MIM capacitors to the right. Each device is one SG13_dev PCell; its
+# sources and drains are joined by Metal2 bars (0.4 um, as tall as the via pads) over the fingers, its gates by a poly strap above
+# them. Each terminal drops straight to its net's track: Metal3 from the PMOS rows, Metal5 from
+# the NMOS rows (so the two never meet); no wire takes any other path.
+import os
+import sys
+import traceback
+
+import klayout.db as db
+
+NM = 1000                                   # dbu a um (dbu = 1 nm)
+
+
+def um(x):
+    return int(round(x * NM))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pcell(name, x, y, **params):
+    c = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    assert c is not None, "PCell %s %s not made" % (name, params)
+    top.insert(db.CellInstArray(c.cell_index(), db.Trans(x, y)))
+    return c
+
+
+# ---- vias: 0.19 um cuts with the kit's enclosures; 0.4 um pads on Metal2..Metal5 so that no
+# pad of a via stack breaks the minimum area
+def via(x, y, lo, hi):
+    for m in range(lo, hi + 1):
+        if m == 1:
+            box("m1", x - 145, y - 105, x + 145, y + 105)
+        else:
+            box("m%d" % m, x - 200, y - 200, x + 200, y + 200)
+    for m in range(lo, hi):
+        box("v%d" % m, x - 95, y - 95, x + 95, y + 95)
+
+
+# ---- one MOS: the PCell, Metal2 bars for source and drain, the gate strap -------------------
+# The PCell's fingers stand upright: strip i (Metal1 over its contacts) at x0 + i p + 0.15 um,
+# p = l + 0.38 um; even strips are the source, odd the drain. Source bar low on the fingers and
+# reaching left of the device, drain bar high and reaching right, gate strap (poly, contacts,
+# Metal1) above the fingers. Returns the three terminals as (net, x_lo, x_hi, y, metal): a
+# stub may leave the terminal anywhere in [x_lo, x_hi] at height y from that metal.
+def mos(kind, w, l, ng, x0, y0, d, g, s):
+    wf, p = um(w) // ng, um(l) + 380
+    assert wf >= 1120 and wf % 10 == 0, "finger too narrow for two bars: %s" % ((w, ng),)
+    pcell(kind, x0, y0, w="%gu" % w, l="%gu" % l, ng=ng)
+    xs = [x0 + i * p + 150 for i in range(ng + 1)]
+    ys, yd = y0 + 250, y0 + wf - 250
+    for i, x in enumerate(xs):
+        via(x, ys if i % 2 == 0 else yd, 1, 2)
+    xend = x0 + ng * p + 300
+    box("m2", x0 - 700, ys - 200, xs[-1 if ng % 2 == 0 else -2] + 200, ys + 200)
+    box("m2", xs[1] - 200, yd - 200, xend + 700, yd + 200)
+    # gate strap: poly joining the fingers' ends, a contact over each finger, Metal1 along it
+    gy = y0 + wf + 180
+    box("poly", x0 + 260, gy, x0 + 420 + (ng - 1) * p + um(l), gy + 400)
+    xc = [x0 + 340 + k * p + um(l) // 2 for k in range(ng)]
+    for x in xc:
+        box("cont", x - 80, gy + 120, x + 80, gy + 280)
+    box("m1", xc[0] - 445, gy + 95, xc[-1] + 445, gy + 305)
+    if d == g == s:
+        # a dummy: every strip runs up into a gate bar that spans them all
+        for x in xs:
+            box("m1", x - 80, y0, x + 80, gy + 305)
+        box("m1", xs[0] - 80, gy + 95, xs[-1] + 80, gy + 305)
+        return (xend, [(s, x0 - 600, xs[0], ys, 2), None, None])
+    return (xend, [(s, x0 - 600, xs[-1 if ng % 2 == 0 else -2], ys, 2), (d, xs[1], xend + 600, yd, 2),
+                   (g, xc[0] - 300, xc[-1] + 300, gy + 200, 1)])
+
+
+# ---- one rppd: upright body, its lower end's Metal1 run out to the left, the upper end's to
+# the right, so that each end has room for its stub
+def rppd(w, l, x0, y0, a, b):
+    pcell("rppd", x0, y0, w="%gu" % w, l="%gu" % l)
+    wl, ll = um(w), um(l)
+    box("m1", x0 - 1400, y0 - 430, x0 + wl - 20, y0 - 130)
+    box("m1", x0 + 20, y0 + ll + 130, x0 + wl + 1400, y0 + ll + 430)
+    return (x0 + wl + 600, [(a, x0 - 1250, x0 - 150, y0 - 280, 1),
+                            (b, x0 + wl + 150, x0 + wl + 1250, y0 + ll + 280, 1)])
+
+
+# ---- rows ------------------------------------------------------------------------------
+# A row item is a MOS (name, w, l, ng, d, g, s), an rppd ("R...", "rppd", w, l, a, b), a gap
+# ("gap", um) or, in a PMOS row, the start of an n-well and the net it is tied to ("well", net).
+# Devices stand 1.6 um apart. Each row gets its ties: a ptap strip under an NMOS row, an ntap
+# strip over each well of a PMOS row, joined to their net like any terminal.
+GAP = 800
+terms = []            # (net, x_lo, x_hi, y, metal, side, rank, pref)
+
+
+def add_terms(ts, side, rank):
+    for t in ts:
+        if t:
+            terms.append(t + (side, rank))
+
+
+def place_row(kind, y0, items, side, rank):
+    """Places a row from x = 0; returns its end, its wells and its height above y0. Neighbours
+    whose sources (or gates, or drains) share a net and stand on equal fingers have their bars
+    run on through the gap, and keep one terminal between them."""
+    x, wells, height, prev = 0, [], 0, None
+    for it in items:
+        if it[0] == "gap":
+            x, prev = x + um(it[1]), None
+            continue
+        if it[0] == "well":
+            if wells:
+                x += 2400                      # n-wells on different nets: 1.8 um (NW.b1) and more
+            wells.append([it[1], x, x])
+            prev = None
+            continue
+        x0 = x + GAP
+        if it[1] == "rppd":
+            xend, ts = rppd(it[2], it[3], x0, y0, it[4], it[5])
+            height = max(height, um(it[3]) + 430)
+            add_terms(ts, side, rank)
+            prev = None
+        else:
+            name, w, l, ng, d, g, s = it
+            xend, ts = mos(kind, w, l, ng, x0, y0, d, g, s)
+            height = max(height, um(w) // ng + 580)
+            if prev and prev[0] == um(w) // ng:
+                for k, (lay, hw) in enumerate((("m2", 200), ("m2", 200), ("m1", 105))):
+                    a, b = prev[1][k], ts[k]
+                    if a and b and a[0] == b[0]:
+                        box(lay, a[2], a[3] - hw, b[1], b[3] + hw)
+                        ts[k] = (b[0], a[1], b[2], b[3], b[4])
+                        terms.remove(a + (side, rank))
+            add_terms(ts, side, rank)
+            prev = (um(w) // ng, ts)
+        x = xend + GAP
+        if wells:
+            wells[-1][2] = x
+    return x, wells, height
+
+
+def ptap_strip(x1, x2, y, rank, side):
+    pcell("ptap1", x1, y, w="%gu" % ((x2 - x1) / NM), l="0.78u")
+    add_terms([("VSS", x1 + 300, x2 - 300, y + 390, 1)], side, rank)
+
+
+def ntap_strip(x1, x2, y, net, rank):
+    pcell("ntap1", x1, y, w="%gu" % ((x2 - x1) / NM), l="1u")
+    add_terms([(net, x1 + 300, x2 - 300, y + 500, 1)], "top", rank)
+
+
+# ---- stubs and tracks -------------------------------------------------------------------
+# Terminals of rows above the channel drop on Metal3, those below rise on Metal5. A terminal's
+# stub stands where its bar or strap leaves 0.65 um to every stub already placed on its metal
+# (nearer rows first), as near the middle of the terminal as that allows.
+PITCH = 620
+
+
+def place_stubs():
+    taken = {"top": [], "bot": []}
+    out = []
+    for (net, lo, hi, y, m, side, rank) in sorted(terms, key=lambda t: t[6]):
+        mid = (lo + hi) // 2 // 5 * 5
+        cands = sorted(range(lo // 5 * 5, hi + 1, 5), key=lambda x: abs(x - mid))
+        for x in cands:
+            if all(abs(x - o) >= PITCH for o in taken[side[:3]]):
+                break
+        else:
+            raise RuntimeError("no room for a stub of %s at y %d between %d and %d" % (net, y, lo, hi))
+        taken[side[:3]].append(x)
+        out.append((net, x, y, m, side))
+    return out
+
+
+def channel(stubs, y_bot, extra):
+    """Tracks from y_bot up: each net one Metal4 track from its leftmost to its rightmost stub
+    (and the x in EXTRA, net -> [x]); nets whose tracks do not overlap share a height, in the
+    order of their left ends. Returns the net -> y map and the channel's top."""
+    span = {}
+    for (n, x, _, _, _) in stubs:
+        span.setdefault(n, []).append(x)
+    for n, xs in extra.items():
+        span.setdefault(n, []).extend(xs)
+    heights, ys, y = [], {}, y_bot
+    for net in sorted(span, key=lambda n: (n not in ("VDD", "VSS"), min(span[n]), n)):
+        lo, hi = min(span[net]) - 1200, max(span[net]) + 200
+        wide = net in ("VDD", "VSS")
+        for h in heights:
+            if not wide and not h[2] and h[1] + 600 < lo:
+                h[1] = hi
+                ys[net] = h[0]
+                break
+        else:
+            y += 700 if wide else 350
+            heights.append([y, hi, wide])
+            ys[net] = y
+            y += 700 if wide else 350
+    for net, xs in span.items():
+        hw = 500 if net in ("VDD", "VSS") else 120
+        box("m4", min(xs) - 1200, ys[net] - hw, max(xs) + 200, ys[net] + hw)
+        top.shapes(L["m4t"]).insert(db.Text(net, db.Trans(min(xs) - 1000, ys[net])))
+        box("m4p", min(xs) - 1200, ys[net] - 120, min(xs) - 800, ys[net] + 120)
+    for (net, x, y0, m, side) in stubs:
+        yt = ys[net]
+        if side == "top":
+            via(x, y0, m, 3)
+            box("m3", x - 120, yt, x + 120, y0)
+            via(x, yt, 3, 4)
+        else:
+            via(x, y0, m, 5)
+            box("m5", x - 120, y0, x + 120, yt)
+            via(x, yt, 4, 5)
+    return ys, y + 350
+
+
+# ---- MIM capacitors: the schematic's first terminal on the TopMetal1 plate, the second on the
+# Metal5 plate. The Metal5 plate meets its track through Via4 under the plate; the TopMetal1
+# plate reaches left past the Metal5 plate to a TopVia1 and down to its track.
+def cmim_taps(x0, net_top, net_bot):
+    return {net_bot: [x0 + 1500], net_top: [x0 - 3300]}
+
+
+def cmim(w, x0, y0, net_top, net_bot, ys):
+    pcell("cmim", x0, y0, w="%gu" % w, l="%gu" % w)
+    via(x0 + 1500, ys[net_bot], 4, 5)
+    yt, xv = ys[net_top], x0 - 3300
+    box("tm1", x0 - 4200, yt - 820, x0 + 2000, yt + 820)
+    box("m5", xv - 310, yt - 310, xv + 310, yt + 310)
+    box("tv1", xv - 210, yt - 210, xv + 210, yt + 210)
+    via(xv, yt, 4, 5)
+
+
+# ---- the devices, row by row (the schematic's names; a device split into units repeats its
+# name; "dum" units have every terminal on one net and LVS drops them) ----------------------
+def unit(name, w, l, d, g, s, ng=1):
+    return (name, w, l, ng, d, g, s)
+
+
+def dummies(w, l, net, ng=1):
+    return unit("dum", w, l, net, net, net, ng)
+
+
+ABBA = lambda a, b: [a, b, b, a]
+P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
+          ABBA(unit("M102", 20, 2, "F1", "INN", "S1", 4), unit("M103", 20, 2, "F2", "INP", "S1", 4)) +
+          [dummies(5, 2, "S1"), ("well", "VDD"),
+           unit("M101", 16, 2, "S1", "VBP", "VDD", 4), unit("Msb", 8, 2, "SN", "VBP", "VDD", 2),
+           dummies(4, 2, "VDD")] +
+          ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
+          [dummies(4, 2, "VDD"),
+           unit("M110", 16, 2, "X1", "VBPC", "Y1", 4), unit("M111", 16, 2, "V1", "VBPC", "Y2", 4),
+           unit("Ma", 64, 2, "V1", "VBPC", "A", 8), unit("Mab", 32, 2, "NG", "VBPC", "RA", 4),
+           dummies(4, 0.5, "VDD")] +
+          [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 + [unit("M200", 4, 0.5, "N2", "V1", "VDD")] +
+          [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 +
+          [dummies(4, 0.5, "VDD"),
+           unit("M203", 16, 2, "Y3", "VBP", "VDD", 4), unit("M203c", 16, 1, "V2", "VBPC", "Y3", 4),
+           unit("M402a", 12, 2, "Y4", "VBP", "VDD", 3), unit("M402b", 32, 1, "Y4", "VB4", "VDD", 8),
+           unit("M402c", 56, 1, "V4", "VBPC", "Y4", 8), unit("M404", 4, 1, "VB4A", "VB4A", "VDD")])
+MC1, MCB1, MCP = (unit("Mc1", 24, 4, "A", "PG", "VDD", 4), unit("Mcb1", 24, 4, "RA", "PG", "VDD", 4),
+                  unit("Mcp", 24, 4, "PG", "PG", "VDD", 4))
+P_FAR = ([("well", "VDD"), dummies(6, 4, "VDD")] +
+         [MC1, MCB1, MC1, MC1, MCB1, MC1, MCP, MCP, MC1, MCB1, MC1, MC1, MCB1, MC1] +
+         [dummies(6, 4, "VDD")])
+N_NEAR = ([dummies(4, 4, "VSS")] +
+          [unit("M104", 8, 4, "F1", "SN", "VSS", 2), unit("M105", 8, 4, "F2", "SN", "VSS", 2),
+           unit("Msd", 8, 4, "SN", "SN", "VSS", 2),
+           unit("M105", 8, 4, "F2", "SN", "VSS", 2), unit("M104", 8, 4, "F1", "SN", "VSS", 2)] +
+          [dummies(4, 4, "VSS"),
+           unit("M106", 16, 4, "X1", "VBNC", "F1", 4), unit("M107", 16, 4, "V1", "VBNC", "F2", 4),
+           unit("Mrs", 4, 2, "PG", "VBN", "VSS", 2),
+           unit("M201", 8, 2, "N2", "N2", "VSS", 2), unit("M202", 8, 2, "V2", "N2", "VSS", 2),
+           unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M301", 24, 0.15, "OUT", "V2", "VSS", 6),
+           unit("M401c", 24, 1, "V4", "VBNC", "D401", 4),
+           unit("M405", 2, 1, "VDD", "V4", "S4A"), unit("M406", 2, 1, "VB4A", "VBNC", "S4B"),
+           ("Rda", "rppd", 0.5, 4, "S4A", "S4"), ("Rdb", "rppd", 0.5, 4, "S4B", "S4"),
+           ("Rlb", "rppd", 0.5, 0.5, "VB4A", "VB4"),
+           unit("M407", 4, 2, "S4", "VBN", "VSS", 2), unit("M408", 4, 4, "VDD", "VBN", "V4")])
+MC2, MCB2 = unit("Mc2", 16, 8, "C2", "RC", "VSS", 4), unit("Mcb2", 16, 8, "RC", "RC", "VSS", 4)
+N_MID = [dummies(4, 8, "VSS")] + [MC2, MCB2, MC2, MC2, MCB2, MC2] + [dummies(4, 8, "VSS")]
+MC2C, MCB2C = unit("Mc2c", 32, 8, "V1", "NG", "C2", 4), unit("Mcb2c", 32, 8, "NG", "NG", "RC", 4)
+N_FAR = [dummies(8, 8, "VSS")] + [MC2C, MCB2C, MC2C, MC2C, MCB2C, MC2C] + [dummies(8, 8, "VSS")]
+CAPS = [("Ca", 68.3, "OUT", "A"), ("Cb", 57.7, "V4", "V2")]
+
+
+# ---- the floor plan ------------------------------------------------------------------------
+def build(ch):
+    """Draws everything with a channel CH nm tall; returns the channel height it needed."""
+    global ly, top, L, terms
+    ly = db.Layout()
+    ly.dbu = 1.0 / NM
+    top = ly.create_cell("mapli_amp")
+    L = {n: ly.layer(*ld) for n, ld in LAYERS.items()}
+    terms = []
+    right = 0
+    # above the channel: PMOS rows, each with an ntap strip over each of its wells
+    y = ch + 1500
+    for rank, items in enumerate((P_NEAR, P_FAR)):
+        xe, wells, h = place_row("pmos", y, items, "top", rank)
+        for net, x1, x2 in wells:
+            ntap_strip(x1 + 400, x2 - 400, y + h + 600, net, rank)
+            box("nwell", x1, y - 800, x2, y + h + 600 + 1000 + 600)
+        right, y = max(right, xe), y + h + 600 + 1000 + 600 + 1500
+    ytop = y
+    # below the channel: NMOS rows, each over a ptap strip
+    y = -1500
+    for rank, items in enumerate((N_NEAR, N_MID, N_FAR)):
+        h = max(um(it[1]) // it[3] + 580 if it[1] != "rppd" else um(it[3]) + 430
+                for it in items if it[0] not in ("gap", "well"))
+        y -= h
+        xe, _, _ = place_row("nmos", y, items, "bot", rank)
+        ptap_strip(0, xe, y - 600 - 780, rank, "bot")
+        right, y = max(right, xe), y - 600 - 780 - 1500
+    ybot = y
+    # capacitors beside the rows, their plates across the channel
+    xc, extra, caps = right + 6000, {}, []
+    for name, w, nt, nb in CAPS:
+        for k, v in cmim_taps(xc, nt, nb).items():
+            extra.setdefault(k, []).extend(v)
+        caps.append((w, xc, nt, nb))
+        xc += um(w) + 9000
+    stubs = place_stubs()
+    ys, ytop_ch = channel(stubs, 0, extra)
+    for (w, x0, nt, nb) in caps:
+        yc = min(max(ytop_ch // 2 - um(w) // 2, ybot), ytop - um(w))
+        cmim(w, x0, yc, nt, nb, ys)
+    return ytop_ch
+
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+          "nwell": (31, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+          "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0),
+          "tm1": (126, 0), "m4t": (50, 25), "m4p": (50, 2)}
+try:
+    need = build(0)
+    assert build(need) == need, "the channel changed height between the two passes"
+    out = globals().get("out", "build/layout/mapli_amp.gds")
+    ly.write(out)
+    bb = top.bbox()
+    print("mapli_amp: %.1f x %.1f um = %.0f um2 -> %s" % (
+        bb.width() / NM, bb.height() / NM, bb.width() * bb.height() / NM / NM, out))
+    sys.stdout.flush()
+except Exception:              # KLayout's batch mode would hide it and exit 0
+    traceback.print_exc()
+    sys.stderr.flush()
+    os._exit(1)
