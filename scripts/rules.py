@@ -1,0 +1,197 @@
+# Latch-up and wide-metal rules
+#
+# Usage: $PYTHON_EXE scripts/rules.py GDS [TOPCELL]   (TOPCELL may be left out if there is one)
+# Measures two IHP SG13G2 rules on the flattened top cell and prints "name = number" lines and a
+# verdict. Exit 0: both rules hold; 1: a violation; 2: cannot run (missing or unreadable GDS,
+# missing or ambiguous top cell, no shape on any layer read here).
+#
+# LU.b: every part of every N+ area in p-well within 20 um (Euclidean) of a substrate tie. Areas
+# as the kit's deck derives them: N+ = Activ 1/0 not pSD 14/0 nor nSD block 7/21; p-well = the
+# layout's extent not NWell 31/0 nor PWell block 46/21; tie = Activ and pSD in p-well. Unlike the
+# deck, which passes an N+ region if any part of it is near a tie, every point is measured: the
+# ties are grown by 20 um (a 512-gon disc, short of a circle by 2 nm at 100 um) and any N+ left
+# outside is a violation. lub_worst_um, the farthest any N+ point lies from its nearest tie, is
+# found by bisection to 1 nm.
+# Wide-metal spacing (M1.e/M1.f, Mn.e/Mn.f, TM2.bR) as the deck measures it: the wide part of a
+# layer is what survives shrinking and regrowing by half the width limit; a space below the limit
+# between any shape and a wide part, facing each other over a parallel run above the run limit
+# (Euclidean, shielded), is a violation. min_space_um is the smallest such space up to twice the
+# limit ("none" if there is none).
+# Not measured: every other rule (the kit's DRC is signoff's), the digital-substrate gap and the
+# inductor exemption of TM2.bR (both count here as p-well and as metal), fill layers, and 45-degree
+# lines beyond what the checks above do with them.
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LUB_LIMIT_UM = 20.0
+DISC_POINTS = 512
+
+# (name, layer, datatype, width above um, run above um, space um)
+METAL_RULES = [
+    ("m1_e", 8, 0, 0.3, 1.0, 0.22), ("m1_f", 8, 0, 10.0, 10.0, 0.6),
+    ("m2_e", 10, 0, 0.39, 1.0, 0.24), ("m2_f", 10, 0, 10.0, 10.0, 0.6),
+    ("m3_e", 30, 0, 0.39, 1.0, 0.24), ("m3_f", 30, 0, 10.0, 10.0, 0.6),
+    ("m4_e", 50, 0, 0.39, 1.0, 0.24), ("m4_f", 50, 0, 10.0, 10.0, 0.6),
+    ("m5_e", 67, 0, 0.39, 1.0, 0.24), ("m5_f", 67, 0, 10.0, 10.0, 0.6),
+    ("tm2_br", 134, 0, 5.0, 50.0, 5.0),
+]
+BASE_LAYERS = {"activ": (1, 0), "psd": (14, 0), "nsd_block": (7, 21), "nwell": (31, 0),
+               "pwell_block": (46, 21)}
+
+
+class CannotRun(Exception):
+    pass
+
+
+def load(path, topname):
+    if not os.path.isfile(path):
+        raise CannotRun("no such file: %s" % path)
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as e:
+        raise CannotRun("cannot read %s: %s" % (path, str(e).splitlines()[0]))
+    if topname:
+        if not layout.has_cell(topname):
+            raise CannotRun("no cell %s in %s" % (topname, path))
+        top = layout.cell(topname)
+    else:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise CannotRun("%d top cells in %s; name one: %s"
+                            % (len(tops), path, " ".join(c.name for c in tops)))
+        top = tops[0]
+    return layout, top
+
+
+def region(layout, top, ld):
+    li = layout.find_layer(ld[0], ld[1])
+    if li is None:
+        return db.Region()
+    r = db.Region(top.begin_shapes_rec(li))
+    r.merge()
+    return r
+
+
+def disc(r):
+    return db.Polygon([db.Point(round(r * math.cos(2 * math.pi * k / DISC_POINTS)),
+                                round(r * math.sin(2 * math.pi * k / DISC_POINTS)))
+                       for k in range(DISC_POINTS)])
+
+
+def grown(ties, r):
+    """Ties grown by r (dbu): each tie, a band of half-width r along each edge and a disc on each
+    vertex. Everything here is within r of a tie and misses at most r(1 - cos(pi/512))."""
+    out = ties.dup()
+    d = disc(r)
+    for poly in ties.each():
+        for e in poly.each_edge():
+            dx, dy = e.dx(), e.dy()
+            k = r / math.hypot(dx, dy)
+            nx, ny = -dy * k, dx * k
+            out.insert(db.Polygon([db.Point(round(e.p1.x + nx), round(e.p1.y + ny)),
+                                   db.Point(round(e.p2.x + nx), round(e.p2.y + ny)),
+                                   db.Point(round(e.p2.x - nx), round(e.p2.y - ny)),
+                                   db.Point(round(e.p1.x - nx), round(e.p1.y - ny))]))
+            out.insert(d.moved(e.p1.x, e.p1.y))
+    return out.merged()
+
+
+def beyond(nplus, ties, r):
+    """The part of nplus farther than r (dbu) from every tie."""
+    if r <= 0:
+        return nplus - ties
+    return nplus - grown(ties, r)
+
+
+def lub(layout, top, dbu, extent):
+    L = {k: region(layout, top, v) for k, v in BASE_LAYERS.items()}
+    pwell = db.Region(extent) - L["nwell"] - L["pwell_block"]
+    nplus = ((L["activ"] - L["psd"] - L["nsd_block"]) & pwell).merged()
+    ties = (L["activ"] & L["psd"] & pwell).merged()
+    limit = round(LUB_LIMIT_UM / dbu)
+    fig = {"lub_limit_um": "%g" % LUB_LIMIT_UM, "lub_nplus_areas": nplus.count(),
+           "lub_ties": ties.count()}
+    if nplus.is_empty():
+        fig.update(lub_worst_um="none", lub_violating_areas=0)
+        return fig, True
+    if ties.is_empty():
+        fig.update(lub_worst_um="none (no substrate tie)", lub_violating_areas=nplus.count())
+        return fig, False
+    far = beyond(nplus, ties, limit)
+    fig["lub_violating_areas"] = nplus.overlapping(far).count() if not far.is_empty() else 0
+    # worst distance: the smallest r (dbu) at which nothing lies beyond, by bisection
+    b = nplus.bbox() + ties.bbox()
+    top_r = int(math.hypot(b.width(), b.height())) + 2
+    lo, hi = 0, limit
+    if not far.is_empty():
+        lo = hi
+        hi = min(2 * hi, top_r)
+        while not beyond(nplus, ties, hi).is_empty():
+            if hi >= top_r:
+                raise CannotRun("LU.b: N+ not covered at the layout's diagonal")
+            lo, hi = hi, min(2 * hi, top_r)
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if beyond(nplus, ties, mid).is_empty():
+            hi = mid
+        else:
+            lo = mid
+    fig["lub_worst_um"] = "%.3f" % (hi * dbu)
+    return fig, fig["lub_violating_areas"] == 0
+
+
+def metal(layout, top, dbu):
+    fig, failed = {}, []
+    for name, ln, dt, width, run, space in METAL_RULES:
+        m = region(layout, top, (ln, dt))
+        half = round(width / 2 / dbu)
+        wide = m.sized(-half).sized(half)
+        min_proj = round(run / dbu) + 1
+        sp = round(space / dbu)
+        viol = m.separation_check(wide, sp, False, db.Region.Euclidian, None, min_proj, None)
+        near = m.separation_check(wide, 2 * sp, False, db.Region.Euclidian, None, min_proj, None)
+        dists = [ep.distance() for ep in near.each()]
+        fig[name + "_limit_um"] = "%g" % space
+        fig[name + "_wide_areas"] = wide.count()
+        fig[name + "_violations"] = viol.count()
+        fig[name + "_min_space_um"] = "%.3f" % (min(dists) * dbu) if dists else "none"
+        if viol.count():
+            failed.append(name)
+    return fig, failed
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        raise CannotRun("usage: rules.py GDS [TOPCELL]")
+    layout, top = load(argv[1], argv[2] if len(argv) == 3 else None)
+    dbu = layout.dbu
+    used = list(BASE_LAYERS.values()) + [(r[1], r[2]) for r in METAL_RULES]
+    if all(region(layout, top, ld).is_empty() for ld in used):
+        raise CannotRun("nothing to measure: %s has no shape on the layers read here" % top.name)
+    extent = top.bbox()
+    print("rules.py: %s, top cell %s" % (argv[1], top.name))
+    figs, lub_ok = lub(layout, top, dbu, extent)
+    mfig, mfailed = metal(layout, top, dbu)
+    figs.update(mfig)
+    for k, v in figs.items():
+        print("%s = %s" % (k, v))
+    failed = ([] if lub_ok else ["lub"]) + mfailed
+    print("verdict: " + ("FAIL " + " ".join(failed) if failed else "pass"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except CannotRun as e:
+        print("rules.py: cannot run: %s" % e, file=sys.stderr)
+        sys.exit(2)
+    except Exception as e:  # any other fault is "cannot run", never a verdict
+        print("rules.py: cannot run: %s: %s" % (type(e).__name__, str(e).split("\n")[0]),
+              file=sys.stderr)
+        sys.exit(2)
