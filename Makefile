@@ -5,10 +5,13 @@
 #   make test   what CI runs: builds the logic, checks the typed-out cells against their
 #               scripts, runs signoff run signoff/mapli.toml (the sign-off) and the project's
 #               own tests; exits non-zero on any failure and ends with "N passed, N failed"
+#   make rules  LU.b and wide-metal spacing measured on a GDS by scripts/rules.py
+#               (GDS=build/layout/mapli_amp.gds TOP=mapli_amp by default); fails on a violation
 #   make logic | cells | cells-update | vth    see mk/logic.mk
 #   make layout  draws mapli_amp (layout/mapli_amp.py) into build/layout/mapli_amp.gds
 #
-# Needs PDK_ROOT (the kit), ngspice, yosys, klayout, tclsh with tcllib, and signoff.
+# Needs PDK_ROOT (the kit), ngspice, yosys, klayout, tclsh with tcllib, signoff, and PYTHON_EXE
+# (a Python with the klayout module).
 
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
@@ -18,7 +21,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 include mk/logic.mk
 
-.PHONY: run test signoff owntests layout
+.PHONY: run test signoff owntests layout rules
 
 layout: build/layout/mapli_amp.gds
 
@@ -37,6 +40,12 @@ signoff: logic layout
 
 owntests:
 	$(TCLSH) tests/all.tcl
+
+GDS ?= build/layout/mapli_amp.gds
+TOP ?= mapli_amp
+rules:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/rules.py $(GDS) $(TOP)
 
 # signoff's verdicts first (the drawn amplifier, then the whole DAC; each run's last line is its
 # sign-off), then the project's own tests, whose last line is "N passed, N failed"; the exit
