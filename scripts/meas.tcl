@@ -389,6 +389,52 @@ proc mapli::meas::v4_out_us {t v edges lo hi} {
     return $worst
 }
 
+# excursion_figures T V EDGES: how far V(T) runs beyond its final value after each step, in mV.
+# For each step {t_edge t_end}: final = time mean of V over the last 10 % of the window (as in
+# settle_step); a rising step (final above V(T_EDGE)) gives its overshoot, max(V) - final over
+# [T_EDGE, T_END]; a falling step gives its undershoot, final - min(V). Each is floored at 0 (a
+# step that never passes its final value gives 0). Returns a dict of overshoot_mv (worst of the
+# rising steps) and undershoot_mv (worst of the falling steps); a direction with no step is left
+# out. Errors: the window outside the data, a step under 1 uV (no direction to judge).
+proc mapli::meas::excursion_figures {t v edges} {
+    set out {}
+    foreach e $edges {
+        lassign $e te tn
+        set t_avg [expr {$tn - 0.1 * ($tn - $te)}]
+        set final [time_mean $t $v $t_avg $tn]
+        set step [expr {$final - [interp $t $v $te]}]
+        if {abs($step) < 1e-6} { error "step at $te: size $step V, no direction to judge" }
+        lassign [window $t $v $te $tn] wt wv
+        if {$step > 0} {
+            set key overshoot_mv
+            set x [expr {([tcl::mathfunc::max {*}$wv] - $final) * 1e3}]
+        } else {
+            set key undershoot_mv
+            set x [expr {($final - [tcl::mathfunc::min {*}$wv]) * 1e3}]
+        }
+        set x [expr {max($x, 0.0)}]
+        if {![dict exists $out $key] || $x > [dict get $out $key]} {
+            dict set out $key $x
+        }
+    }
+    return $out
+}
+
+# read_window PATH: the one line "window LO HI" (volts, LO < HI) of a window file, as {LO HI}.
+proc mapli::meas::read_window {path} {
+    if {![file isfile $path]} { error "$path: missing file" }
+    set fh [open $path r]
+    set text [string trim [read $fh]]
+    close $fh
+    if {[catch {llength $text} nf] || $nf != 3 || [lindex $text 0] ne "window"} {
+        error "$path: expected one line 'window LO HI': '$text'"
+    }
+    set lo [num [lindex $text 1] "$path: LO"]
+    set hi [num [lindex $text 2] "$path: HI"]
+    if {!($hi > $lo)} { error "$path: HI ($hi) must exceed LO ($lo)" }
+    list $lo $hi
+}
+
 # ---------------------------------------------------------------------------------------------
 # 3. Endpoint INL and DNL
 

@@ -411,6 +411,68 @@ test settle-3.1 {edges file: garbled or empty fails} -body {
         }]
 } -result {1 1 1 1 1 {{1.0 5.0} {5.0 10.0}}}
 
+# ringing steps: up 0.15 -> 0.45 at 1 us (tau 300 ns, 3 MHz) and down to 0.15 at 5 us (tau
+# 200 ns, 2 MHz). A damped cosine S exp(-x/tau) cos(w x) from a step of size S first passes its
+# target furthest where tan(w x) = -1/(w tau), x = (pi - atan(1/(w tau)))/w: peak_mv gives it.
+proc ring2 {tr fr tf ff} {
+    steps 0 10e-6 1e-9 0.15 [list [list 1e-6 0.45 $tr $fr] [list 5e-6 0.15 $tf $ff]]
+}
+proc peak_mv {s tau f} {
+    set w [expr {2 * $::pi * $f}]
+    set x [expr {($::pi - atan(1.0 / ($w * $tau))) / $w}]
+    expr {1e3 * $s * exp(-$x / $tau) * abs(cos($w * $x))}
+}
+
+test settle-4.1 {overshoot and undershoot: known answers from the damped cosine} -body {
+    lassign [ring2 300e-9 3e6 200e-9 2e6] t v
+    set d [mapli::meas::excursion_figures $t $v {{1e-6 5e-6} {5e-6 10e-6}}]
+    set ov [peak_mv 0.3 300e-9 3e6]
+    set un [peak_mv 0.3 200e-9 2e6]
+    list [near [dict get $d overshoot_mv] $ov [expr {0.01 * $ov}]] \
+        [near [dict get $d undershoot_mv] $un [expr {0.01 * $un}]] [expr {$ov > 1.5 * $un}]
+} -result {1 1 1}
+
+test settle-4.2 {excursions: monotonic steps give 0; the sign of each is per direction} -body {
+    lassign [risefall 100e-9 200e-9] t v
+    set d [mapli::meas::excursion_figures $t $v {{1e-6 5e-6} {5e-6 10e-6}}]
+    # mirrored waveform (0.6 - v): the rising step becomes falling with the same excursions
+    lassign [ring2 300e-9 3e6 200e-9 2e6] t2 v2
+    set m [lmap x $v2 { expr {0.6 - $x} }]
+    set e [mapli::meas::excursion_figures $t2 $m {{1e-6 5e-6} {5e-6 10e-6}}]
+    set f [mapli::meas::excursion_figures $t2 $v2 {{1e-6 5e-6} {5e-6 10e-6}}]
+    list [near [dict get $d overshoot_mv] 0 1e-3] [near [dict get $d undershoot_mv] 0 1e-3] \
+        [near [dict get $e undershoot_mv] [dict get $f overshoot_mv] 1e-9] \
+        [near [dict get $e overshoot_mv] [dict get $f undershoot_mv] 1e-9]
+} -result {1 1 1 1}
+
+test settle-4.3 {excursions: worst over two rising steps, in both orders} -body {
+    # two rising steps with unequal ringing: 0.15 -> 0.30 (3 MHz, peak 88 mV) and 0.30 -> 0.45
+    # (1 MHz, peak 32 mV): the worst is the first, whichever order the edges are listed in
+    lassign [steps 0 10e-6 1e-9 0.15 {{1e-6 0.30 300e-9 3e6} {5e-6 0.45 300e-9 1e6}}] t v
+    set a [mapli::meas::excursion_figures $t $v {{1e-6 5e-6} {5e-6 10e-6}}]
+    set b [mapli::meas::excursion_figures $t $v {{5e-6 10e-6} {1e-6 5e-6}}]
+    set want [peak_mv 0.15 300e-9 3e6]
+    list [near [dict get $a overshoot_mv] $want [expr {0.01 * $want}]] \
+        [expr {[dict get $a overshoot_mv] == [dict get $b overshoot_mv]}] \
+        [expr {[peak_mv 0.15 300e-9 1e6] < 0.5 * $want}] [dict exists $a undershoot_mv]
+} -result {1 1 1 0}
+
+test settle-4.4 {excursions: a window beyond the data or a flat step fails} -body {
+    lassign [ring2 300e-9 3e6 200e-9 2e6] t v
+    lassign [steps 0 5e-6 5e-9 0.30 {}] tf vf
+    list [fails { mapli::meas::excursion_figures $t $v {{1e-6 12e-6}} }] \
+        [fails { mapli::meas::excursion_figures $tf $vf {{1e-6 5e-6}} }]
+} -result {1 1}
+
+test settle-4.5 {V4 window file: known answer; garbled, reversed or missing fails} -body {
+    list [mapli::meas::read_window [put w1.txt "window 0.35 0.75\n"]] \
+        [fails { mapli::meas::read_window [put w2.txt "window 0.35\n"] }] \
+        [fails { mapli::meas::read_window [put w3.txt "windo 0.35 0.75\n"] }] \
+        [fails { mapli::meas::read_window [put w4.txt "window 0.75 0.35\n"] }] \
+        [fails { mapli::meas::read_window [put w5.txt "window 0.35 nan\n"] }] \
+        [fails { mapli::meas::read_window [file join $tmp nosuch.txt] }]
+} -result {{0.35 0.75} 1 1 1 1 1}
+
 # ---- 3. INL -------------------------------------------------------------------------------
 
 # inlrows A ?ORDER?: codes 0..255 on 0.15 + k*lsb + A k (255 - k); order "down" lists them
@@ -610,19 +672,24 @@ test post-1.1 {post_loop prints four figures; a missing file exits 1 with no fig
         [near [figure $o1 gain_db] 80.0 0.01] [regexp {gm_bounded} $o1] $c2 $o2 $c3 $o3
 } -result {0 4 1 1 0 1 {} 1 {}}
 
-test post-1.2 {post_settle: figures with V4; a missing edges file exits 1} -body {
+test post-1.2 {post_settle: figures with V4 and its window file; missing inputs exit 1} -body {
     lassign [risefall 100e-9 200e-9] t v
     wrdata settle.txt $t $v
     wrdata v4.txt $t [lrepeat [llength $t] 0.5]
     put settle_edges.txt "edge 1e-6 5e-6\nedge 5e-6 10e-6\n"
-    lassign [post post_settle.tcl 0.59e-3 0.3 0.8] c1 o1
+    put v4_window.txt "window 0.3 0.8\n"
+    lassign [post post_settle.tcl 0.59e-3 --v4] c1 o1
     lassign [post post_settle.tcl 0.59e-3] c2 o2
+    put v4_window.txt "window 0.8 0.3\n"
+    lassign [post post_settle.tcl 0.59e-3 --v4] c4 o4
+    lassign [post post_settle.tcl 0.59e-3 0.3 0.8] c5 o5
     file delete [file join $tmp settle_edges.txt]
     lassign [post post_settle.tcl 0.59e-3] c3 o3
     set w [expr {200e-9 * log(0.3 / 0.59e-3) * 1e6}]
     list $c1 [near [figure $o1 settle_us] $w [expr {0.02 * $w}]] [figure $o1 v4_out_us] \
-        $c2 [regexp {v4_out_us} $o2] $c3 $o3
-} -result {0 1 0 0 0 1 {}}
+        [near [figure $o1 overshoot_mv] 0 1e-3] [near [figure $o1 undershoot_mv] 0 1e-3] \
+        $c2 [regexp {v4_out_us} $o2] $c3 $o3 $c4 $o4 $c5 $o5
+} -result {0 1 0 1 1 0 0 1 {} 1 {} 1 {}}
 
 test post-1.4 {post_inl --compose: figures and inl.txt; a missing sweep file exits 1} -body {
     file delete -force [file join $::tmp inl.txt]
