@@ -35,23 +35,49 @@ Amplifier (mapli_amp)
     VBN unit's 2u x 2u size, and the replica at a quarter current. Fix: sinks from their own
     diode at L = 4 um and 64 um2; replica at half current. 1.56 mV after.
 
+11. Gain margin 5.4-6.0 dB at 20 pF (tt, ss_cold) once estimated wire loads were on V1, V2,
+    V4, A and C2 (S3). Cause: above gma/(2 pi Ca) the loop gain flattens at ~gm1/gma (-9 dB),
+    and the pole of Ma's gate capacitance at A (L = 2 um) peaked it near 22 MHz. Wider M401,
+    a larger or smaller Cb, or a resistor in series with Cb moved it by 1 dB at most. Fix: Ma
+    at L = 1.5 um: 12.8 dB at 20 pF, 12.1 dB worst (tt, 150 pF) (amp_ac, schematic, 4
+    corners). L = 1 um gave 20 dB at 20 pF but 8.6 dB at ss_hot, 150 pF.
+12. A replica limiter on V4's load (below) first left V4 at 0.11 V at tt, vin 0.15. Cause: the
+    limiter's 0.05 V drop came off M402b's Vsg but not off its diode M404's, so M402b copied
+    a third of what the loop asked. Fix: M404's source on the limited node YL too.
+13. Large-signal recovery (S2), attempt 1: V4's loop reference moved from VBNC to VM = VDD/2
+    (rhigh divider; long-L error pair), and the whole V4 load fed through M411, which passes
+    at most 2 I(M401) (a one-finger replica M409 of M401). dac_settle, schematic, 100 / 150 /
+    20 pF: ss_cold settle 1.29 / 1.28 / (no run) us, overshoot 2.9 / 4.1 mV, undershoot 26 /
+    104 mV, v4_out_us 0.77 / 1.00 us; ff_hot settle 1.07 / 1.08 / 0.70 us, overshoot 12.9 /
+    15.3 / 0 mV, undershoot 72 / 117 / 0 mV, v4_out_us 0.45 / 0.48 / 0 us. Before: ss_cold
+    settle 2.03 / 2.22 / 0.77 us, overshoot 17.8 / 43.6 mV, undershoot 31 / 111 mV. The rising
+    step is repaired (M401 off no longer pulls V4 to VDD). Short of the aims: on the falling
+    step M401's current rises ~10x, V4 still falls to VSS (nothing in the load follows M401
+    upward), Cb stops damping and V2 runs up, so OUT undershoots VREFL as before; v4_out_us
+    at ss_cold is that fall. A stronger low clamp (gate at VBNC, 40 x 1 um) took 10-20 mV off
+    the undershoot in an amplifier-alone transient and moved V4's rising excursion out of
+    the window, so it was not kept.
+14. dac_settle at ss_cold with 20 pF stopped with "timestep too small, trouble with node
+    vrefh" at the LD edge at 5.95 us with the cell of attempt 1 (the other five runs passed).
+    Not diagnosed yet; see 17.
+
 Bias (mapli_bias)
 -----------------
 
-11. Start-up took 4.4 us at ss_cold. Cause: VBPC waited to discharge the amplifier's large
+15. Start-up took 4.4 us at ss_cold. Cause: VBPC waited to discharge the amplifier's large
     cascode gates. Fix: MS4 pulls VBPC down while the cell starts.
-12. With each cascode leg fed from the other leg's bias, both legs could hold each other off.
+16. With each cascode leg fed from the other leg's bias, both legs could hold each other off.
     Fix: only the VBPC leg is cascoded (from VBNC).
 
 Benches and tools
 -----------------
 
-13. dac_settle stopped with "timestep too small, trouble with node vrefh" at the D and LD
+17. dac_settle stopped with "timestep too small, trouble with node vrefh" at the D and LD
     edges (1 ns edges into the standard cells), at tt and again at ff_hot with 20 pF. The
     kit's note that method=gear helps did not hold here: the same runs pass with the default
     trapezoidal method. Fix: trapezoidal integration, LD 50 ns after D, a 2 ns maximum step,
     1 pF of pad and wire capacitance at each reference pin, KLU.
-14. dac_inl as one DC sweep of the joined circuit (decoder, matrix, string and buffer) took
+18. dac_inl as one DC sweep of the joined circuit (decoder, matrix, string and buffer) took
     15-30 minutes a corner: ngspice fell back to gmin stepping at one code in three or four,
     whatever the code order (binary, Gray), step (0.1-1 code), KLU, itl2 (up to 5000), gmin,
     abstol or rshunt; at ss_cold it stopped at code 64 ("source stepping failed") and the
@@ -61,11 +87,11 @@ Benches and tools
     (a MOS gate, 30 pA at tt): one DC sweep of the code through decoder, matrix and string,
     one DC sweep of the buffer's input, composed per code (post_inl.tcl --compose); ~4 minutes
     a corner. The deck fails if a sweep stops early.
-15. signoff run reads every cell's schematic: the logic netlist given as `netlist` failed
+19. signoff run reads every cell's schematic: the logic netlist given as `netlist` failed
     with "no file cells/mapli_logic.sp". Fix: the generated netlist is the logic's
     `schematic`.
-16. ngspice control language: `let` vectors vanish in the next analysis's plot, `$d` cannot
+20. ngspice control language: `let` vectors vanish in the next analysis's plot, `$d` cannot
     sit inside a device path, `le` is a keyword, and `>` in `let` is a redirect; the decks
     use shell variables, written-out device names and gt/lt.
-17. Yosys read_slang flattens submodules unless --keep-hierarchy is given; the decoder is
+21. Yosys read_slang flattens submodules unless --keep-hierarchy is given; the decoder is
     then renamed back with chtype -map (synth/synth.tcl).
