@@ -74,7 +74,7 @@ README.md (no layout exists yet).
      - The decoder is its own module, kept through synthesis; dac_inl drives D as DC levels
        into the synthesised decoder, which drives the transistor switch matrix and string; the
        buffer's DC transfer is swept in the same deck and composed at its gate input
-       (doc/failures.rst, 14).
+       (doc/failures.rst, 18).
      - inl (dac_inl). The logic fault (odd rows not reversed) is pending with logic_sim.
    * - R8
      - 6 um2 string units give ~1.8 % probability of a code over 0.5 LSB INL from mismatch.
