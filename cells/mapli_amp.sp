@@ -12,10 +12,8 @@
 * device on those lines keeps the unit's W/L per uA (units repeated as fingers).
 * Junction areas: as/ad/ps/pd are left 0 so that the kit's model computes them from w and ng.
 * Operating figures in the comments are from an operating point at tt, vin = 0.3 V, load
-* 100 pF || 25 kOhm. Schematic with the estimated wire loads below (signoff sim, amp_ac at
-* 4 corners): dc_gain >= 86.0 dB (ff_hot, vin 0.15), ugbw >= 1.68 MHz (ss_hot), phase margin
-* >= 56.6 deg (ff_hot, 150 pF), gain margin >= 12.1 dB (tt, 150 pF; 12.8 dB at 20 pF,
-* ss_cold); offset sigma 1.56 mV (tt, 50 samples); dac_idd 178 uA (tt).
+* 100 pF || 25 kOhm. The cell is drawn (layout/mapli_amp.py); its figures are in the
+* datasheet, from the extracted layout.
 *
 * Offset budget (R2): input-referred sigma from a +1 mV threshold step on each device times
 * its sigma(Vth) (kit's Pelgrom figures), largest terms: folding sinks M104/M105 and the
@@ -97,45 +95,31 @@ XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (reference density), for R4 ~ 1 MOhm: the local loop then has
 * 30-40 dB of gain while V4 itself stays its dominant pole (R3)
 XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=4
-* Load of V4, all from the limited supply YL: M402a, 3 PMOS units at VBP (2-5 uA once YL sits
-* below VDD); M402b = 8 x M404 under the local loop's control, a range that covers M401's
-* current (8-50 uA over corners and codes)
-XM402a Y4 VBP YL VDD sg13_lv_pmos w=12u l=2u ng=3
-XM402b Y4 VB4 YL VDD sg13_lv_pmos w=32u l=1u ng=8
+* M402: load in two parts. M402a: 3 PMOS units at VBP, 7.5 uA fixed; M402b = 8 x M404 adds
+* 0-40 uA under the local loop's control (12.5 uA at tt), a range that covers M401's current
+* (M301's share less the load current) over corners, codes and loads
+XM402a Y4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=3
+XM402b Y4 VB4 VDD VDD sg13_lv_pmos w=32u l=1u ng=8
 * M402c: PMOS cascode at VBPC (reference density) for the same R4
 XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=8
-* Limiter (S2): M409 is one finger of M401 (same gate, L, finger and cascoded drain), so it
-* carries I(M401)/3; M410 turns it into a gate voltage and M411 (6 x M410) can pass at most
-* 2 I(M401) into YL. In use M411 sits in triode (Vds 0.05-0.1 V) and changes nothing; when
-* V2 falls in a rising full-scale step and M401 turns off, the load turns off with it, so V4
-* is no longer pulled to VDD.
-XM409 D409 V2 VSS VSS sg13_lv_nmos w=4u l=0.15u ng=1
-XM409c LIM VBNC D409 VSS sg13_lv_nmos w=8u l=1u ng=2
-XM410 LIM LIM VDD VDD sg13_lv_pmos w=4u l=1u
-XM411 YL LIM VDD VDD sg13_lv_pmos w=24u l=1u ng=6
 * Cb: V4 to V2, 5 pF, below Ca (the compensation paper's fine tuning Ca > Cb)
 XCb V4 V2 cap_cmim w=57.7u l=57.7u
-* Local loop: NMOS pair compares V4 with VM = VDD/2, the middle of V4's window (0.4 .. VDD -
-* 0.37 V that the two cascodes and the limiter leave); its VM side drives the PMOS diode M404
-* (source at YL, as M402b's) that M402b copies (x8). The loop's dominant pole is V4 itself
-* (R4 with Cb). L = 4 um: the long-L threshold leaves the tail ~0.15 V at ss_cold with the
-* inputs at 0.54 V.
-XM405 VDD V4 S4A VSS sg13_lv_nmos w=8u l=4u ng=2
-XM406 VB4A VM S4B VSS sg13_lv_nmos w=8u l=4u ng=2
-* VM: rhigh divider, 2 x ~300 kOhm (220 squares each), ~2 uA; the ratio, not the value, counts
-XRm1 VDD VM VSS rhigh w=0.5u l=110u
-XRm2 VM VSS VSS rhigh w=0.5u l=110u
+* Local loop: NMOS pair compares V4 with VBNC (0.51-0.60 V over the corners, inside V4's window
+* 0.4 .. VDD - 0.37 V that the two cascodes leave); its VBNC side drives the PMOS diode M404
+* that M402b copies (x8). The loop's dominant pole is V4 itself (R4 with Cb); local_loop
+* measures 30-40 dB of gain, a crossover of 0.6-1.0 MHz and ~95 deg of phase margin (R3).
+XM405 VDD V4 S4A VSS sg13_lv_nmos w=2u l=1u
+XM406 VB4A VBNC S4B VSS sg13_lv_nmos w=2u l=1u
 * Rd: 4 kOhm rppd each side (260 Ohm/sq: 8 squares), a little degeneration for the pair's
 * linear range
 XRda S4A S4 VSS rppd w=0.5u l=4u
 XRdb S4B S4 VSS rppd w=0.5u l=4u
-* tail: 3 NMOS units at VBN, 7.5 uA (M404 needs up to 6 uA at ss_hot and ff_hot)
-XM407 S4 VBN VSS VSS sg13_lv_nmos w=6u l=2u ng=3
-XM404 VB4A VB4A YL VDD sg13_lv_pmos w=4u l=1u
+* tail: 2 NMOS units at VBN, 5 uA
+XM407 S4 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+XM404 VB4A VB4A VDD VDD sg13_lv_pmos w=4u l=1u
 * Rlb: the local loop's break point for local_loop (Middlebrook), a kit resistor so that VB4A
 * and VB4 stay two nets through LVS and extraction; VB4 is a gate (no DC current), so its
-* ~0.35 kOhm (rppd at the minimum 0.5 x 0.5 um) adds one pole far above the loop's crossover.
-* Every path of the local loop passes it once.
+* ~0.35 kOhm (rppd at the minimum 0.5 x 0.5 um) adds one pole far above the loop's crossover
 XRlb VB4A VB4 VSS rppd w=0.5u l=0.5u
 * clamp (R3): gate at VBN, long L (low Vth): off in use (Vgs = VBN - V4 ~ -0.2 V, 0.07 nA at
 * tt); conducts when V4 falls to ~0.15 V after a full-scale step
@@ -148,18 +132,4 @@ XM501 OUT V1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6
 * at OUT = 0.15 V and 125 C its gm/gds stays ~6 (L = 1 um: ~3), which holds dc_gain there,
 * and its threshold keeps V2 (M202's drain) ~0.32 V at ff_hot; gm3 ~ 0.9 mS
 XM301 OUT V2 VSS VSS sg13_lv_nmos w=24u l=0.15u ng=6
-* ---- estimated wire loads (removed once the amplifier is drawn: extraction carries them) ---
-* ~0.1 fF/um for a 0.2-0.3 um Metal2/Metal3 line over field with one neighbour (kit's
-* extraction tables: area 12-18 aF/um2, fringe 31-35 aF/um, side coupling ~40 aF/um), plus a
-* few fF of vias and contacts a net
-* V1: ~150 um across stage 1's output, Ma, Mc2c, M200 and M501
-CwV1 V1 VSS 20f
-* V2: ~100 um across M202, M203c, M401, M409, M301 and Cb
-CwV2 V2 VSS 15f
-* V4: ~80 um across M401c, M402c, Cb, M405 and M408
-CwV4 V4 VSS 10f
-* A: ~80 um along Mc1's 32 fingers to Ma and Ca
-CwA A VSS 15f
-* C2: ~40 um between Mc2c and Mc2
-CwC2 C2 VSS 5f
 .ends mapli_amp

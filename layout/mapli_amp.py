@@ -253,7 +253,7 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
           [dummies(4, 2, "VDD"),
            unit("M110", 16, 2, "X1", "VBPC", "Y1", 4), unit("M111", 16, 2, "V1", "VBPC", "Y2", 4),
-           unit("Ma", 64, 2, "V1", "VBPC", "A", 8), unit("Mab", 32, 2, "NG", "VBPC", "RA", 4),
+           unit("Ma", 64, 1.5, "V1", "VBPC", "A", 8), unit("Mab", 32, 2, "NG", "VBPC", "RA", 4),
            dummies(4, 0.5, "VDD")] +
           [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 + [unit("M200", 4, 0.5, "N2", "V1", "VDD")] +
           [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 +
