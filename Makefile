@@ -8,7 +8,8 @@
 #   make rules  LU.b and wide-metal spacing measured on a GDS by scripts/rules.py
 #               (GDS=build/layout/mapli_amp.gds TOP=mapli_amp by default); fails on a violation
 #   make logic | cells | cells-update | vth    see mk/logic.mk
-#   make layout  draws mapli_amp (layout/mapli_amp.py) into build/layout/mapli_amp.gds
+#   make layout  draws mapli_amp (layout/mapli_amp.py) into build/layout/mapli_amp.gds;
+#                make layout-png also writes doc/img/layout.png
 #
 # Needs PDK_ROOT (the kit), ngspice, yosys, klayout, tclsh with tcllib, signoff, and PYTHON_EXE
 # (a Python with the klayout module).
@@ -21,7 +22,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 include mk/logic.mk
 
-.PHONY: run test signoff owntests layout rules
+.PHONY: run test signoff owntests layout layout-png rules
 
 layout: build/layout/mapli_amp.gds
 
@@ -30,6 +31,11 @@ build/layout/mapli_amp.gds: layout/mapli_amp.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd out=$@ -r layout/mapli_amp.py
+
+# a picture of the drawn layout for the datasheet (committed)
+layout-png: build/layout/mapli_amp.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd out=build/layout/mapli_amp.gds \
+	    -rd png=doc/img/layout.png -r layout/mapli_amp.py
 
 run: logic layout
 	$(SIGNOFF) sim signoff/mapli.toml dac_settle dac_func --corner tt -j $(JOBS)

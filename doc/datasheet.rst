@@ -1,10 +1,12 @@
-Mapli datasheet (first cut, schematic)
-======================================
+Mapli datasheet
+===============
 
-Every figure on this page is from the schematic (hand-written SPICE with estimated wire loads,
-the logic as synthesised standard-cell transistors), simulated in ngspice 45 with the kit's
-models through ``signoff``; no layout exists yet. The run that made each figure is named with
-it. Limits are the specification's (signoff/mapli.limits.toml).
+The buffer amplifier mapli_amp is drawn (layout/mapli_amp.py) and every DAC figure in
+README.md's table simulates its extraction (Magic, capacitance only); the other blocks are
+schematics (hand-written SPICE, the logic as synthesised standard-cell transistors). The
+plots and the offset table below are older, from the schematic of the first landing, as each
+says. Simulated in ngspice 45 with the kit's models through ``signoff``; the run that made
+each figure is named with it. Limits are the specification's (signoff/mapli.limits.toml).
 
 Pins
 ----
@@ -43,6 +45,29 @@ leakage, R6): the steps at every 16th code are the row changes; 0.16 LSB worst (
 0.01-0.02 LSB at the slow corners). dac_inl sweeps the code through decoder, matrix and string
 and, in the same deck, the buffer's DC transfer, and composes the two at the buffer's gate input
 (the input current, 30 pA at tt and 126 pA at ff_hot, moves the tap by under 3 uV).
+
+Layout of mapli_amp
+-------------------
+
+.. image:: img/layout.png
+
+Drawn by ``make layout`` (layout/mapli_amp.py, KLayout with the kit's SG13_dev PCells): the
+input pair (ABBA, its own n-well on S1 with S1 dummies), then the other PMOS devices, above one
+channel of Metal4 tracks; the folding sinks and the replica return Mc2/Mcb2 and Mc2c/Mcb2c
+(interdigitated, with dummies) below it; Ca (OUT on TopMetal1, A on Metal5) and Cb (V4 on
+TopMetal1, V2 on Metal5) beside. Figures from ``signoff run signoff/mapli_amp.toml``
+(README.md's run) and ``make rules``:
+
+================================  ===================  ======================================
+item                              figure               note
+================================  ===================  ======================================
+area                              29,653 um2           426.7 x 69.5 um; plan 25,000 um2 (missed)
+kit DRC (KLayout deck)            0 errors             antenna and density rules not run
+LVS (Magic, netgen)               match
+extracted wiring capacitance      1,435 fF             signoff's pex figure, all nets
+LU.b, worst N+ point to a tie     6.6 um               limit 20 um, every part of every N+ area
+wide-metal spacing, M1..M5, TM2   0 violations         M1 0.26 um, M4 0.43 um least found
+================================  ===================  ======================================
 
 Offset budget (R2)
 ------------------

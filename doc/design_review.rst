@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before design; the findings R1..R9 and their fixes are carried into the
-circuits and benches below. S1 is a later case on the start-up bench. "Covered by" names the
-bench or row that runs the case; the status is that of the schematic runs recorded in
-README.md (no layout exists yet).
+circuits and benches below. S1 is a later case on the start-up bench; S2..S10 come from the
+review of the first landing. "Covered by" names the bench or row that runs the case; the
+status is that of the runs recorded in README.md (mapli_amp from its extracted layout, the
+other blocks from their schematics).
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +98,74 @@ README.md (no layout exists yet).
      - startup (bias_startup, tramp 1u and 100u, every corner); tests/startup.test (a loop
        held at 1 nA fails); a copy with the start-up disabled failed the bench at tt and
        ss_cold (run outside CI).
+   * - S2
+     - dac_settle 0 -> 255: V4 runs to VDD (M401 off while OUT slews up), OUT rings and V4 is
+       out of its window for 2.1 us at ss_cold; 255 -> 0: OUT undershoots VREFL by 31-116 mV.
+     - serious
+     - One attempt (doc/failures.rst, 13): V4's reference at VDD/2 and V4's load fed through
+       a replica limiter of M401. It repaired the rising step (settling 1.29 us at ss_cold)
+       but gave the local loop a loop gain of -6.6 at DC through the limited node (22), so it
+       was taken out. The aims (V4 back within 0.5 us, settling within 1.5 us) stay open.
+     - dac_settle and settling_load_ends print overshoot_mv, undershoot_mv and v4_out_us
+       (V4's window scaled with VDD: 0.324-0.694 x VDD); local_loop; dc_gain. Open:
+       signoff/pending, recovery_aims.
+   * - S3
+     - amp_ac, 20 pF: gain margin 5.7-6.0 dB from a peak near 20 MHz; no wire loads inside
+       mapli_amp.
+     - serious
+     - Ma at L = 1.5 um (the peak came from Ma's gate capacitance at A; doc/failures.rst, 11);
+       estimated wire loads on V1, V2, V4, A, C2 while the cell was a schematic (11.7 dB
+       worst), then the extracted layout in their place.
+     - The project's row gain_margin (at least 10 dB, 20/50/100/150 pF, three vin, every
+       corner) on amp_ac, on the extracted amplifier.
+   * - S4
+     - The 0 V probe Vlb is an ideal element that LVS refuses; removing it breaks local_loop.
+     - serious
+     - Rlb, an rppd of 0.5 x 0.5 um, between VB4A and VB4; local_loop injects a current pair
+       across it and a current into VB4 and solves the two runs for Rlb and the loop gain
+       (scripts/meas.tcl, middlebrook).
+     - local_loop_pm at every corner, vin 0.15 and 0.45; tests/meas.test (a two-node circuit
+       with a known return ratio at R = 400 and 4000 Ohm, both file orders, missing, garbled
+       and undetermined input); LVS of the drawn cell keeps VB4A and VB4 as two nets.
+   * - S5
+     - 4 V/us slew needs ~8 MHz; the binding phase margin is at ss_hot, 150 pF.
+     - moderate
+     - Aim dropped; Ca stays 7 pF (at least the ~4.8 pF that ss_hot, 150 pF allows).
+     - phase_margin at 150 pF, ss_hot; ugbw_2mhz (stretch, missed: 1.73 MHz at ss_hot).
+   * - S6
+     - Systematic offset 0.64 mV at ff_hot; offset sigma 1.56 mV against a 1.4 mV budget.
+     - moderate
+     - Not worked yet.
+     - offset_sigma; amp_offset without mismatch at every corner; function_corners. Open:
+       signoff/pending, offset_aims.
+   * - S7
+     - Once mapli_amp is simulated from its extraction, a schematic-only circuit fault breaks
+       LVS or passes.
+     - serious
+     - cb_to_v1 patches cells/mapli_amp.sp and layout/mapli_amp.py alike, and its build step
+       redraws the layout (make -B layout).
+     - faults in signoff/mapli.toml: cb_to_v1 must fail phase_margin on the extracted copy.
+   * - S8
+     - The input pair's n-well sits on S1; a dummy or P+ at VDD in it would forward-bias and
+       LVS drops shorted dummies, so it would pass.
+     - serious
+     - The pair and its dummies (every terminal on S1) stand in their own n-well, tied by its
+       own ntap to S1, 2.4 um from the VDD well; the layout script stops if a device in a
+       well not on VDD has a terminal on VDD or a dummy off the well's net.
+     - lvs; the layout script's own assertion; the extracted amplifier's rows at ff_hot,
+       vin 0.15.
+   * - S9
+     - The kit's LU.b passes an N+ region if any part of it is near a tie; Mc2c spans over
+       100 um.
+     - moderate
+     - scripts/rules.py measures every part of every N+ area (ties grown by 20 um as a disc)
+       and the wide-metal spacing rules; each NMOS row stands on a ptap strip.
+     - tests/rules.test (19/21 um, a 60 um region tied at one end, 0.21/0.23 um beside a wide
+       Metal1 line, Metal2-5, TopMetal2, unreadable input); on mapli_amp: worst N+ point
+       6.6 um from a tie, no wide-spacing violation (doc/datasheet.rst).
+   * - S10
+     - The whole-DAC transient stopped with 'timestep too small' at a reference node at a data
+       or clock edge.
+     - serious
+     - See doc/long_runs.rst.
+     - make prbs (doc/long_runs.rst); the crossing runs (doc/crossings.rst).

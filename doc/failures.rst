@@ -60,6 +60,7 @@ Amplifier (mapli_amp)
 14. dac_settle at ss_cold with 20 pF stopped with "timestep too small, trouble with node
     vrefh" at the LD edge at 5.95 us with the cell of attempt 1 (the other five runs passed).
     Not diagnosed yet; see 17.
+    Attempt 1 was then taken out (22): its local loop read a negative loop gain at DC.
 
 Bias (mapli_bias)
 -----------------
@@ -95,3 +96,36 @@ Benches and tools
     use shell variables, written-out device names and gt/lt.
 21. Yosys read_slang flattens submodules unless --keep-hierarchy is given; the decoder is
     then renamed back with chtype -map (synth/synth.tcl).
+
+Layout and extraction (mapli_amp)
+---------------------------------
+
+22. local_loop with S2's attempt 1 (13): "phase -180 deg at the lowest frequency" at tt, T =
+    -6.6 (vin 0.15) and -7.0 (vin 0.45), with both the rppd double injection and a copy of
+    the old 0 V probe. Cause: M404's source on the limited node YL (12) closes a second path
+    through the break, VB4 -> M402b -> YL -> M404 -> VB4A, in phase, and it outweighed the
+    loop through V4 and the error pair. A 10 nA kick into VB4 still died away in a transient,
+    but the locked local_loop_pm cannot be read from such a loop, and a loop that the row
+    cannot judge is not signed off. Fix: the first cut's local loop and load are back;
+    Ma at L = 1.5 um (11) is kept. S2's aims stay open (signoff/pending, recovery_aims).
+23. The extracted amplifier failed amp_ac at ss_hot, vin 0.45 (ugbw 0.067 MHz, phase margin
+    -645 deg: a notch near 10-30 kHz that the schematic lacks). Cause: the extraction keeps
+    the substrate island under each rppd (the kit's EXTBlock) as a net with capacitance
+    only; with three such nets ngspice's AC solution was ill-conditioned: removing the
+    capacitors of any one other net, or of those three, gave 2.35 MHz and 87 deg. Fix:
+    rshunt = 1 TOhm in [spice] options (both configurations), which gives every net a DC
+    path; the highest node resistance of the design (V1) is over 1000 times lower.
+24. The first layout failed DRC with 86 M1.b and 4 M2.b errors (gaps of 75-155 nm between a
+    gate strap and a stub's via pad placed beyond it, and notches where 0.4 um via pads sat
+    on 0.3 um Metal2 bars) and LVS with 86 nets against 34 (the same gaps opened the nets).
+    Fix: the gate strap's Metal1 spans every place a stub may leave it; source and drain
+    bars are 0.4 um, as tall as the pads.
+25. KLayout's batch mode (-zz) printed nothing and exited 0 when the layout script raised
+    (a PCell built with a wrong parameter came back as None). Fix: the script catches any
+    exception, prints the traceback and ends with exit status 1.
+26. Area: the drawn amplifier is 426.7 x 69.5 um = 29,653 um2 against the plan's 25,000 um2.
+    Cause: Ca (68.3 um square, plus its Metal5 margin) sets the block's height, so the
+    transistors, in five rows around one routing channel, run 284 um long (the Mc1/Mcb1/Mcp
+    group's 14 units in one row), and both capacitors stand beside them. One floor plan
+    was drawn; shorter rows need more of them, which grows the height past Ca's. Open
+    (signoff/pending, layout_area).

@@ -126,6 +126,11 @@ def place_row(kind, y0, items, side, rank):
             prev = None
         else:
             name, w, l, ng, d, g, s = it
+            if wells and wells[-1][0] != "VDD":
+                # the input pair's own well (S8): no terminal on VDD in it, dummies on its net
+                well = wells[-1][0]
+                assert "VDD" not in (d, g, s), "%s: a VDD terminal in the %s well" % (name, well)
+                assert d != g or g != s or s == well, "%s: a dummy off the %s well" % (name, well)
             xend, ts = mos(kind, w, l, ng, x0, y0, d, g, s)
             height = max(height, um(w) // ng + 580)
             if prev and prev[0] == um(w) // ng:
@@ -301,6 +306,7 @@ def build(ch):
     y = ch + 1500
     for rank, items in enumerate((P_NEAR, P_FAR)):
         xe, wells, h = place_row("pmos", y, items, "top", rank)
+        ch and print("row P%d: %.1f um long, %.1f um tall" % (rank, xe / NM, h / NM))
         for net, x1, x2 in wells:
             ntap_strip(x1 + 400, x2 - 400, y + h + 600, net, rank)
             box("nwell", x1, y - 800, x2, y + h + 600 + 1000 + 600)
@@ -313,6 +319,7 @@ def build(ch):
                 for it in items if it[0] not in ("gap", "well"))
         y -= h
         xe, _, _ = place_row("nmos", y, items, "bot", rank)
+        ch and print("row N%d: %.1f um long, %.1f um tall" % (rank, xe / NM, h / NM))
         ptap_strip(0, xe, y - 600 - 780, rank, "bot")
         right, y = max(right, xe), y - 600 - 780 - 1500
     ybot = y
@@ -343,6 +350,16 @@ try:
     bb = top.bbox()
     print("mapli_amp: %.1f x %.1f um = %.0f um2 -> %s" % (
         bb.width() / NM, bb.height() / NM, bb.width() * bb.height() / NM / NM, out))
+    png = globals().get("png")
+    if png:                                  # a picture of the layout for the datasheet
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(out)
+        view.max_hier()
+        view.load_layer_props(os.environ["KLAYOUT_PATH"] + "/tech/sg13g2.lyp")
+        view.zoom_fit()
+        view.save_image(png, 1200, int(1200 * bb.height() / bb.width()) + 40)
+        print("picture -> %s" % png)
     sys.stdout.flush()
 except Exception:              # KLayout's batch mode would hide it and exit 0
     traceback.print_exc()
