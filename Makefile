@@ -2,9 +2,11 @@
 #
 #   make run    the whole DAC at the typical corner: a full-scale step (dac_settle) and a
 #               clocked code sequence (dac_func), printed by signoff sim
-#   make test   what CI runs: builds the logic, checks the typed-out cells against their
-#               scripts, runs signoff run signoff/mapli.toml (the sign-off) and the project's
-#               own tests; exits non-zero on any failure and ends with "N passed, N failed"
+#   make test   what CI runs: builds the logic and the layout, checks the typed-out cells
+#               against their scripts, measures LU.b and wide-metal spacing on the layout
+#               (make rules), runs signoff run on signoff/mapli_amp.toml and signoff/mapli.toml
+#               (the sign-off) and the project's own tests; exits non-zero on any failure and
+#               ends with "N passed, N failed"
 #   make rules  LU.b and wide-metal spacing measured on a GDS by scripts/rules.py
 #               (GDS=build/layout/mapli_amp.gds TOP=mapli_amp by default); fails on a violation
 #   make logic | cells | cells-update | vth    see mk/logic.mk
@@ -59,6 +61,7 @@ rules:
 test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \

@@ -335,6 +335,7 @@ def build(ch):
     for (w, x0, nt, nb) in caps:
         yc = min(max(ytop_ch // 2 - um(w) // 2, ybot), ytop - um(w))
         cmim(w, x0, yc, nt, nb, ys)
+    ch and print("rows from %.1f to %.1f um, channel %.1f um" % (ybot / NM, ytop / NM, ytop_ch / NM))
     return ytop_ch
 
 
