@@ -16,9 +16,13 @@
 * datasheet, from the extracted layout.
 *
 * Offset budget (R2): input-referred sigma from a +1 mV threshold step on each device times
-* its sigma(Vth) (kit's Pelgrom figures), largest terms: folding sinks M104/M105 and the
-* replica pair Mc2/Mcb2, then Mc1/Mcb1, the pair and the mirror; amp_offset gives the total
+* its sigma(Vth) (kit's Pelgrom figures), largest terms: the replica return Mcb2/Mc2, then
+* Mcb1, the folding sinks M104/M105, the mirror, Mc1 and the pair; amp_offset gives the total
 * over 50 mismatch samples. Systematic offset: amp_offset without mismatch at every corner.
+* The largest systematic term is Mc2's: Mc2c's drain is V1, which follows VDD, while Mcb2c's
+* is NG, two NMOS Vgs above VSS; V1 - NG runs from -0.16 V (ss_cold) to +0.31 V (ff_hot), and
+* at L = 8 um this kit's NMOS still moves Vgs by ~2 % of Vds, so C2 - RC = +6.5 mV and the
+* offset +0.67 mV at ff_hot (doc/failures.rst 40-42).
 .subckt mapli_amp VDD VSS INP INN OUT VBP VBPC VBN VBNC
 
 * ---- Av1: folded-cascode PMOS pair ----------------------------------------------------------
@@ -29,12 +33,13 @@ XM101 S1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=4
 XM102 F1 INN S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 XM103 F2 INP S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 * folding sinks, 10 uA each (5 uA pair + 5 uA cascode branch), from their own diode Msd fed
-* by 2 PMOS units: L = 4 um and 64 um2 each, with gm/I ~ 13, because their mismatch is
-* referred to the input with weight gm_sink/gm1 ~ 1.4 (the largest offset term)
+* by 2 PMOS units. Their mismatch is referred to the input with weight gm_sink/gm1 ~ 1.4, and
+* headroom holds their W/L at 4 (Vdsat 0.23 V at ff_hot under F1/F2): L = 8 um at that W/L,
+* 256 um2 each (4 x the 4 um cut), halves their term; longer L also lowers Vgs here
 XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMsd SN SN VSS VSS sg13_lv_nmos w=8u l=4u ng=2
-XM104 F1 SN VSS VSS sg13_lv_nmos w=16u l=4u ng=4
-XM105 F2 SN VSS VSS sg13_lv_nmos w=16u l=4u ng=4
+XMsd SN SN VSS VSS sg13_lv_nmos w=16u l=8u ng=2
+XM104 F1 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
+XM105 F2 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 * NMOS cascodes at 5 uA (the VBNC reference density): hold F1/F2 at ~0.23 V (sinks' Vdsat
 * 0.16 V at tt, 0.23 V at ff_hot); L = 4 um for output resistance
 XM106 X1 VBNC F1 VSS sg13_lv_nmos w=16u l=4u ng=4
@@ -67,9 +72,13 @@ XMc2c V1 NG C2 VSS sg13_lv_nmos w=128u l=8u ng=16
 XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=16
 * Replica at half current (~11 uA): Mcb1 copies Mc1 (same PG), Mab copies Ma (same VBPC), so
 * the replica carries what Mc1 injects; Mcb2c (diode, sets NG) over Mcb2 (diode, sets RC).
+* Mab at Ma's W/L (21.3) at half Ma's current, so that RA = A and Mcb1 sits at Mc1's Vds: at
+* L = 2 um with Ma at 1.5 um it had W/L 16, RA 13-24 mV above A, and Mc1 gave 33-63 nA more
+* than twice Mcb1 (up to -0.8 mV). L = 2 um, not Ma's 1.5 um: at 1.5 um the replica cost
+* the loop 4 deg of phase margin at ss_hot, 150 pF (doc/failures.rst 40).
 * Mc2 returns 2 x the replica's current; its error is referred to the input through gm1.
 XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=16
-XMab NG VBPC RA VDD sg13_lv_pmos w=32u l=2u ng=4
+XMab NG VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5
 XMcb2c NG NG RC VSS sg13_lv_nmos w=64u l=8u ng=8
 XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=8
 * Ca: OUT to Ma's source. GBW = gm1/Ca; eq. 5 of the compensation paper at CL = 150 pF gave

@@ -4,9 +4,10 @@ Mapli datasheet
 The buffer amplifier mapli_amp is drawn (layout/mapli_amp.py) and every DAC figure in
 README.md's table simulates its extraction (Magic, capacitance only); the other blocks are
 schematics (hand-written SPICE, the logic as synthesised standard-cell transistors). The
-plots and the offset table below are older, from the schematic of the first landing, as each
-says. Simulated in ngspice 45 with the kit's models through ``signoff``; the run that made
-each figure is named with it. Limits are the specification's (signoff/mapli.limits.toml).
+plots below are older, from the schematic of the first landing; the offset figures are from
+the schematic of the current cell, as each says. Simulated in ngspice 45 with the kit's
+models through ``signoff``; the run that made each figure is named with it. Limits are the
+specification's (signoff/mapli.limits.toml).
 
 Pins
 ----
@@ -72,34 +73,48 @@ wide-metal spacing, M1..M5, TM2   0 violations         M1 0.26 um, M4 0.43 um le
 Offset budget (R2)
 ------------------
 
-Input offset per +1 mV of threshold on each device of mapli_amp (``amp_sens`` at tt, typed out
-by scripts/gen_amp_sens.tcl) times the device's sigma(Vth) from the Pelgrom figures of the kit's
-process specification (A_VT 3.9 mV um NMOS, 2.2 mV um PMOS, taken as the sigma of a pair's
-difference); table by ``tclsh scripts/sens_table.tcl``. Its root sum of squares, 1.11 mV, is
-below the 1.56 mV that the 50-sample mismatch run of the kit's statistical models gives
-(offset_sigma, amp_offset): the kit's mismatch models are wider than these two figures.
+Input offset per +1 mV of threshold on each device of mapli_amp (``signoff sim
+signoff/mapli.toml amp_sens --corner tt --schematic``; the bench is typed out by
+scripts/gen_amp_sens.tcl) times the device's sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um
+NMOS and 2.2 mV um PMOS: the sigma with which the kit's statistical models draw each device's
+threshold (a pair's difference has sqrt(2) times it). Table by ``tclsh scripts/sens_table.tcl``
+on that run's log, schematic, tt. Its root sum of squares is 1.31 mV; the 50-sample mismatch
+run of the locked row (offset_sigma: ``signoff sim signoff/mapli.toml amp_offset --corner tt
+--schematic``) gives 1.26 mV, and the same run with seeds 2, 3 and 4 (``--seed``) gives 1.13,
+1.32 and 1.50 mV: 50 samples carry about 10 % of error, so the table's 1.31 mV is the better
+estimate. The plan's budget is 1.4 mV, the limit 2.0 mV.
 
 ======== ==== ======== ======== ============ ============ ==============
 device   type W (um)   L (um)   mV per mV    sigma Vth    contribution
                                               (mV)         (mV)
 ======== ==== ======== ======== ============ ============ ==============
-MCB2     n    32       8        3.217        0.172        0.555
-M105     n    16       4        -1.430       0.345        0.493
-M104     n    16       4        1.428        0.345        0.492
-MC2      n    64       8        -3.193       0.122        0.389
-MCB1     p    96       4        -3.694       0.079        0.293
-M109     p    8        2        0.550        0.389        0.214
-M108     p    8        2        -0.549       0.389        0.213
-MC1      p    192      4        3.696        0.056        0.207
-M103     p    40       2        1.005        0.174        0.175
-M102     p    40       2        -1.005       0.174        0.175
-M107     n    16       4        -0.042       0.345        0.015
-M106     n    16       4        0.042        0.345        0.015
+MCB2     n    32       8        3.197        0.244        0.779
+MC2      n    64       8        -3.172       0.172        0.547
+MCB1     p    96       4        -3.685       0.112        0.414
+M105     n    32       8        -1.458       0.244        0.355
+M104     n    32       8        1.456        0.244        0.355
+M109     p    8        2        0.553        0.550        0.304
+M108     p    8        2        -0.552       0.550        0.304
+MC1      p    192      4        3.687        0.079        0.293
+M102     p    40       2        -1.005       0.246        0.247
+M103     p    40       2        1.005        0.246        0.247
+M107     n    16       4        -0.036       0.487        0.017
+M106     n    16       4        0.036        0.487        0.017
+MCB2C    n    64       8        0.063        0.172        0.011
 ======== ==== ======== ======== ============ ============ ==============
 
 Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset
---samples 0``): 0.12 mV tt, -0.26 mV ss_cold, -0.28 mV ss_hot, 0.64 mV ff_hot. The ff_hot
-figure is above the 0.4 mV the plan aims at; function_corners still holds (0.69 LSB at ff_hot).
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic``): 0.15 mV tt, -0.22 mV ss_cold,
+-0.23 mV ss_hot, 0.67 mV ff_hot. The ff_hot figure is above the 0.4 mV the plan aims at:
+Mc2c's drain is V1, which follows VDD, and Mcb2c's (the replica's) is NG, two NMOS Vgs above
+VSS; V1 - NG is 0.31 V at ff_hot, and the Vgs of Mc2c moves with it by ~2 % of its Vds even at
+L = 8 um, so C2 sits 6.5 mV above RC and Mc2 returns 56 nA more than twice the replica's
+current; Ma, at the edge of saturation there (A 4.6 mV above RA), brings 13 nA less: in all
+71 nA more leaves V1 than Ma brings (operating point of the same deck, schematic). A
+regulated cascode on Mc2c that held C2 at RC gave 0.02-0.31 mV at every corner but broke the
+loop's phase and gain margins (doc/failures.rst 42), so it is not in this cut. function_corners
+still holds: dac_func worst error 0.11 / 0.27 / 0.27 / 0.72 LSB (tt / ss_cold / ss_hot /
+ff_hot, schematic).
 
 Switches and string
 -------------------

@@ -129,3 +129,49 @@ Layout and extraction (mapli_amp)
     group's 14 units in one row), and both capacitors stand beside them. One floor plan
     was drawn; shorter rows need more of them, which grows the height past Ca's. Open
     (signoff/pending, layout_area).
+
+Offset (mapli_amp, design review S6)
+------------------------------------
+
+Figures from the schematic: amp_offset without mismatch at the four corners (``--samples 0
+--schematic``), offset_sigma (amp_offset, tt, 50 samples, seed 1), amp_ac and local_loop at
+the four corners, dac_idd at tt and dac_func at tt and ff_hot (all four for 41).
+
+40. Systematic offset -0.41 / -0.60 / -0.78 / -0.13 mV (tt / ss_cold / ss_hot / ff_hot) with
+    the cell as landed. Cause: when Ma went to L = 1.5 um (11) its replica Mab stayed at
+    L = 2 um and W/L 16 (Ma: W/L 42.7 at twice the current), so RA sat 13-24 mV above A,
+    Mcb1 at a lower Vds than Mc1, and Mc1 gave 33-63 nA more than twice Mcb1's current.
+    Attempt 1: Mab a half copy of Ma (32 x 1.5 um, 4 fingers), and the folding sinks
+    M104/M105 with Msd at L = 8 um and the same W/L (offset_sigma's second term): 0.12 /
+    -0.26 / -0.27 / 0.62 mV, offset_sigma 1.56 -> 1.26 mV, dac_func 0.08 / 0.68 LSB (tt /
+    ff_hot). But phase margin 61.1 -> 55.9 deg and gain margin 12.1 -> 10.9 dB (ss_hot,
+    150 pF, vin 0.45, where the loop gain runs flat near 0 dB from 2 to 3 MHz); Mab at
+    1.5 um alone gave 57.5 deg and 11.1 dB there. Fix: 41.
+41. Attempt 2, kept: Mab at L = 2 um with Ma's W/L (42.5 x 2 um, 5 fingers), sinks as in 40.
+    0.15 / -0.22 / -0.23 / 0.67 mV; offset_sigma 1.26 mV (seeds 2-4: 1.13, 1.32, 1.50 mV;
+    amp_sens table 1.31 mV); phase margin 61.1 deg, gain margin 12.6 dB, dc_gain 86.3 dB,
+    ugbw 1.75 MHz (worst of the four corners); local_loop pm 94.3 deg; dac_idd 166.9 uA;
+    dac_func 0.11 / 0.27 / 0.27 / 0.72 LSB (four corners). Gate area +501 um2 (sinks and
+    Msd +480, Mab +21). The ff_hot figure stays above the plan's 0.4 mV: Mc2c's drain is V1
+    (VDD - Vsg of M200) while the replica's Mcb2c sits at NG (two NMOS Vgs); V1 - NG runs
+    from -0.16 V (ss_cold) to +0.31 V (ff_hot), and at L = 8 um Mc2c's Vgs still moves by
+    ~2 % of its Vds, so C2 sits 6.5 mV above RC there and Mc2 returns 56 nA too much. Shifting Mab's or Mcb2c's density
+    by a finger moved all corners together (best found: -0.11 / -0.42 / -0.50 / 0.30 mV);
+    Mc2c/Mcb2c at L = 16 um gave 0.56 mV at ff_hot for 4 x their area.
+42. Attempt 3: a regulated cascode on Mc2c, so that C2 no longer follows V1. Mc2c at
+    32 x 2 um with its gate on a new node NGM, driven by Mrg (gate C2, a 2-finger copy of
+    Mcb2 at the same density) through Mrgc (a copy of Mcb2c, gate NG, so Mrg sits at Mcb2's
+    Vds), loaded by Mrp (4 fingers of Mcp, gate PG). Systematic 0.15 / 0.05 / 0.02 / 0.31 mV,
+    dc_gain 89.0 dB; but phase margin 31.9 deg (ss_hot, 150 pF, vin 0.45) and gain margin
+    7.7 dB (ss_cold, 150 pF), and offset_sigma 1.57 mV at seed 1 (seeds 2-4: 1.01, 1.45,
+    1.43 mV; the table's terms did not change, the new devices change the draws). Cause:
+    the loop's ss_hot shape depends on Mc2c as it is: the same lead at 1-3 MHz appears with
+    the small Mc2c on NG and no booster, and the booster on the full-size Mc2c peaked the
+    loop gain by 3 dB near 3 MHz; 9 pF on NG, 10 pF on NGM or 1-2 pF on V1 did not restore
+    it. Taken out; the cut is 41. Left: such a return needs the loop's compensation
+    reworked with it.
+43. The offset table took A_VT as a pair's figure, sigma = A_VT / sqrt(2 W L), and its root
+    sum of squares (1.11 mV) fell below the 50-sample run (1.56 mV). The kit's statistical
+    models draw each device's delvto with A_VT / sqrt(W L) (sg13g2_moslv_mod_mismatch.lib),
+    the sqrt(2) between the two figures. Fix: scripts/sens_table.tcl uses the per-device
+    sigma, with tests (tests/sens_table.test).

@@ -3,10 +3,12 @@
 # Usage: tclsh scripts/sens_table.tcl RUNLOG
 #   RUNLOG  run.log of amp_sens (signoff sim signoff/mapli.toml amp_sens --corner tt), whose
 #           lines "sens_<device> = <mV per mV>" give the input offset per +1 mV of threshold.
-# sigma(Vth) of one device = A_VT / sqrt(2 W L), with A_VT = 3.9 mV um (NMOS) and 2.2 mV um
-# (PMOS), the Pelgrom figures of the kit's process specification for a pair; the contribution
-# is |sens| x sigma(Vth). Prints the devices whose contribution is above 0.01 mV, largest
-# first, and the root sum of squares. The amp_offset mismatch run is the measured total.
+# sigma(Vth) of one device = A_VT / sqrt(W L), with A_VT = 3.9 mV um (NMOS) and 2.2 mV um
+# (PMOS): the kit's statistical models draw each device's delvto with this sigma
+# (sg13g2_moslv_mismatch.lib, sg13g2_moslv_mod_mismatch.lib), so a pair's difference has
+# sqrt(2) times it. The contribution is |sens| x sigma(Vth). Prints the devices whose
+# contribution is above 0.01 mV, largest first, and the root sum of squares. The amp_offset
+# mismatch run is the measured total.
 
 if {[llength $argv] != 1} { error "usage: sens_table.tcl RUNLOG" }
 set fh [open [lindex $argv 0] r]; set log [read $fh]; close $fh
@@ -18,7 +20,7 @@ foreach {- dev s} [regexp -all -inline -line {^sens_(\w+) = (\S+)$} $log] {
         error "device $dev not found in cells/mapli_amp.sp"
     }
     set avt [expr {$type eq "n" ? 3.9 : 2.2}]
-    set sig [expr {$avt / sqrt(2.0 * $w * $l)}]
+    set sig [expr {$avt / sqrt($w * $l)}]
     lappend rows [list [expr {abs($s) * $sig}] $dev $type $w $l $s $sig]
 }
 if {![llength $rows]} { error "no sens_ lines in [lindex $argv 0]" }
