@@ -258,7 +258,7 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
           [dummies(4, 2, "VDD"),
            unit("M110", 16, 2, "X1", "VBPC", "Y1", 4), unit("M111", 16, 2, "V1", "VBPC", "Y2", 4),
-           unit("Ma", 64, 1.5, "V1", "VBPC", "A", 8), unit("Mab", 32, 2, "NG", "VBPC", "RA", 4),
+           unit("Ma", 64, 1.5, "V1", "VBPC", "A", 8), unit("Mab", 42.5, 2, "NG", "VBPC", "RA", 5),
            dummies(4, 0.5, "VDD")] +
           [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 + [unit("M200", 4, 0.5, "N2", "V1", "VDD")] +
           [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 +
@@ -271,11 +271,11 @@ MC1, MCB1, MCP = (unit("Mc1", 24, 4, "A", "PG", "VDD", 4), unit("Mcb1", 24, 4, "
 P_FAR = ([("well", "VDD"), dummies(6, 4, "VDD")] +
          [MC1, MCB1, MC1, MC1, MCB1, MC1, MCP, MCP, MC1, MCB1, MC1, MC1, MCB1, MC1] +
          [dummies(6, 4, "VDD")])
-N_NEAR = ([dummies(4, 4, "VSS")] +
-          [unit("M104", 8, 4, "F1", "SN", "VSS", 2), unit("M105", 8, 4, "F2", "SN", "VSS", 2),
-           unit("Msd", 8, 4, "SN", "SN", "VSS", 2),
-           unit("M105", 8, 4, "F2", "SN", "VSS", 2), unit("M104", 8, 4, "F1", "SN", "VSS", 2)] +
-          [dummies(4, 4, "VSS"),
+N_NEAR = ([dummies(8, 8, "VSS")] +
+          [unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2),
+           unit("Msd", 16, 8, "SN", "SN", "VSS", 2),
+           unit("M105", 16, 8, "F2", "SN", "VSS", 2), unit("M104", 16, 8, "F1", "SN", "VSS", 2)] +
+          [dummies(8, 8, "VSS"),
            unit("M106", 16, 4, "X1", "VBNC", "F1", 4), unit("M107", 16, 4, "V1", "VBNC", "F2", 4),
            unit("Mrs", 4, 2, "PG", "VBN", "VSS", 2),
            unit("M201", 8, 2, "N2", "N2", "VSS", 2), unit("M202", 8, 2, "V2", "N2", "VSS", 2),
