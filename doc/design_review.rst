@@ -135,8 +135,12 @@ other blocks from their schematics).
    * - S6
      - Systematic offset 0.64 mV at ff_hot; offset sigma 1.56 mV against a 1.4 mV budget.
      - moderate
-     - Not worked yet.
-     - offset_sigma; amp_offset without mismatch at every corner; function_corners. Open:
+     - Mab at Ma's W/L (its replica had stayed at the old L, the first cause of -0.78 mV at
+       ss_hot); folding sinks and Msd at L = 8 um. Systematic 0.15 / -0.22 / -0.23 / 0.67 mV
+       (tt / ss_cold / ss_hot / ff_hot, schematic), sigma 1.26 mV. ff_hot stays above
+       0.4 mV after three attempts (doc/failures.rst 40-42): Mc2c's drain follows V1.
+     - offset_sigma; amp_offset without mismatch at every corner; function_corners; the
+       offset table in doc/datasheet.rst (amp_sens, tests/sens_table.test). Open:
        signoff/pending, offset_aims.
    * - S7
      - Once mapli_amp is simulated from its extraction, a schematic-only circuit fault breaks
