@@ -31,7 +31,7 @@ class-AB push-pull output.
 | cell | file | what it is |
 |---|---|---|
 | mapli_bias | cells/mapli_bias.sp | beta-multiplier with rppd, start-up, cascode bias legs (hand-written) |
-| mapli_amp | cells/mapli_amp.sp | three-stage DLPC buffer (hand-written) |
+| mapli_amp | cells/mapli_amp.sp, layout/mapli_amp.py | three-stage DLPC buffer (hand-written); drawn from the kit's PCells by one script (`make layout`; build/layout/mapli_amp.gds, not committed) |
 | mapli_rstring | cells/mapli_rstring.sp | 256 rhigh units, typed out by scripts/gen_rstring.tcl |
 | mapli_switches | cells/mapli_switches.sp | tap and column switches, typed out by scripts/gen_switches.tcl |
 | mapli_decoder, mapli_logic | rtl/*.sv | SystemVerilog; `make logic` synthesises them with Yosys to sg13g2 standard cells (build/logic/mapli_logic.spice, generated) |
@@ -41,19 +41,27 @@ class-AB push-pull output.
 
     make run     # (~2 min) the whole DAC at the typical corner: a full-scale step (dac_settle) and a
                  # clocked code sequence with its settled codes (dac_func), printed
-    make test    # what CI runs (.ci/run): logic synthesis, a check of the typed-out cells,
-                 # signoff run signoff/mapli.toml, and the project's own tests; exits non-zero
-                 # on any failure and ends with "N passed, N failed"
+    make test    # what CI runs (.ci/run): logic synthesis, the amplifier's layout, a check of the
+                 # typed-out cells, LU.b and wide-metal spacing on the layout (make rules),
+                 # signoff run on signoff/mapli_amp.toml and signoff/mapli.toml, and the
+                 # project's own tests; exits non-zero on any failure and ends with
+                 # "N passed, N failed"
 
 Both need the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with OSDI, Yosys with read_slang,
-tclsh with tcllib, and **signoff**, the sign-off tool this project needs. `.ci/run` installs
+KLayout (with `$PYTHON_EXE`, a Python with the klayout module), tclsh with tcllib, and
+**signoff**, the sign-off tool this project needs (it runs Magic and Netgen for LVS and
+extraction). `.ci/run` installs
 the Debian packages it uses and checks that the rest is there.
 
 ## Sign-off
 
-`signoff run signoff/mapli.toml` is the sign-off: it runs every bench at the corners of the
-locked limits (signoff/mapli.limits.toml, an unchanged copy of the specification's lock) and
-holds each figure to its row. **Only a last line `SIGNOFF PASS` is signed off.** While rows are
+`signoff run` on each configuration in signoff/ is the sign-off. signoff/mapli_amp.toml (kind
+analog) checks the drawn amplifier: DRC, LVS, extraction, and the ugbw row on the extracted
+amplifier (signoff/mapli_amp.limits.toml). signoff/mapli.toml (kind models) runs every bench of
+the whole DAC, with mapli_amp simulated from its extraction, at the corners of the locked
+limits (signoff/mapli.limits.toml) and holds each figure to its row. Both limits files are
+unchanged copies of the specification's lock. **Only a last line `SIGNOFF PASS` is signed
+off.** While rows are
 open the run ends `SIGNOFF OPEN`; signoff/pending lists every row, cell and fault not met or not
 built yet, with its reason.
 
