@@ -93,34 +93,52 @@ XM203c V2 VBPC Y3 VDD sg13_lv_pmos w=16u l=1u ng=4
 * pole gm4/C2 stays above the nondominant pair at 20 pF (R1)
 XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (reference density), for R4 ~ 1 MOhm: the local loop then has
-* 30-40 dB of gain while V4 itself stays its dominant pole (R3)
+* 30-45 dB of gain while V4 itself stays its dominant pole (R3)
 XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=4
-* M402: load in two parts. M402a: 3 PMOS units at VBP, 7.5 uA fixed; M402b = 8 x M404 adds
-* 0-40 uA under the local loop's control (12.5 uA at tt), a range that covers M401's current
-* (M301's share less the load current) over corners, codes and loads
-XM402a Y4 VBP VDD VDD sg13_lv_pmos w=12u l=2u ng=3
-XM402b Y4 VB4 VDD VDD sg13_lv_pmos w=32u l=1u ng=8
+* M402: load in two parts, both fed from YL. M402a: 3 PMOS units at VBP, 7.5 uA fixed; it
+* keeps M402b's share (and so the local loop's gain, ~ gm402b R4) low where M401 carries
+* least (6.6 uA at ss_cold, code 255). M402b = 12 x M404 adds up to 12 x the tail (66 uA
+* reached at ss_cold) under the local loop's control: a range that covers M401's current at
+* every corner and code, and its rise on the falling full-scale step (74 uA at ss_cold,
+* 150 pF) (S2)
+XM402a Y4 VBP YL VDD sg13_lv_pmos w=12u l=2u ng=3
+XM402b Y4 VB4 YL VDD sg13_lv_pmos w=48u l=1u ng=12
+* M413: the load's switch (S2). In use K sits within 0.02 V of VSS and M413 is fully on (a few
+* mV at YL). When M401 turns off (V2 falls on a rising full-scale step), K rises to VDD and
+* cuts the whole load, so the charge on Cb stays as it was: V4 follows V2 down and back
+* instead of running to VDD, and the damping stage works again as soon as V2 returns
+XM413 YL K VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * M402c: PMOS cascode at VBPC (reference density) for the same R4
 XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=8
 * Cb: V4 to V2, 5 pF, below Ca (the compensation paper's fine tuning Ca > Cb)
 XCb V4 V2 cap_cmim w=57.7u l=57.7u
-* Local loop: NMOS pair compares V4 with VBNC (0.51-0.60 V over the corners, inside V4's window
-* 0.4 .. VDD - 0.37 V that the two cascodes leave); its VBNC side drives the PMOS diode M404
-* that M402b copies (x8). The loop's dominant pole is V4 itself (R4 with Cb); local_loop
-* measures 30-40 dB of gain, a crossover of 0.6-1.0 MHz and ~95 deg of phase margin (R3).
-XM405 VDD V4 S4A VSS sg13_lv_nmos w=2u l=1u
-XM406 VB4A VBNC S4B VSS sg13_lv_nmos w=2u l=1u
-* Rd: 4 kOhm rppd each side (260 Ohm/sq: 8 squares), a little degeneration for the pair's
-* linear range
-XRda S4A S4 VSS rppd w=0.5u l=4u
-XRdb S4B S4 VSS rppd w=0.5u l=4u
-* tail: 2 NMOS units at VBN, 5 uA
-XM407 S4 VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+* Local loop: NMOS pair compares V4 with VM = 0.45 VDD, which puts V4 (above VM by the pair's
+* imbalance) near the middle of its window 0.324 .. 0.694 VDD at every corner; its VM side
+* drives the PMOS diode M404 that M402b copies (x12). The loop's dominant pole is V4 itself
+* (R4 with Cb). L = 4 um: the long-L threshold leaves the tail ~0.18 V at ss_cold; 16 um wide
+* for a low Vgs, so that the tail stays near its current when one side takes all of it
+XM405 VDD V4 S4A VSS sg13_lv_nmos w=16u l=4u ng=4
+XM406 VB4A VM S4B VSS sg13_lv_nmos w=16u l=4u ng=4
+* VM: rhigh divider, ~600 kOhm in all (2 uA at tt); the ratio, not the value, counts
+XRm1 VDD VM VSS rhigh w=0.5u l=121u
+XRm2 VM VSS VSS rhigh w=0.5u l=99u
+* Rd: 0.5 kOhm rppd each side (2 squares), a little degeneration
+XRda S4A S4 VSS rppd w=0.5u l=1u
+XRdb S4B S4 VSS rppd w=0.5u l=1u
+* tail: 4 NMOS units at VBN, 10 uA (the load's range is 12 x the tail)
+XM407 S4 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
 XM404 VB4A VB4A VDD VDD sg13_lv_pmos w=4u l=1u
 * Rlb: the local loop's break point for local_loop (Middlebrook), a kit resistor so that VB4A
 * and VB4 stay two nets through LVS and extraction; VB4 is a gate (no DC current), so its
-* ~0.35 kOhm (rppd at the minimum 0.5 x 0.5 um) adds one pole far above the loop's crossover
+* ~0.35 kOhm (rppd at the minimum 0.5 x 0.5 um) adds one pole far above the loop's crossover.
+* Every path of the local loop passes it once (M404's source stays on VDD, not on YL).
 XRlb VB4A VB4 VSS rppd w=0.5u l=0.5u
+* Switch drive (S2): M409 is two fingers of M401 (same gate V2 and L), M410 one PMOS unit at
+* VBP. M409 carries 2/3 I(M401) when saturated, 2.4 IU where M401 carries least (ss_cold,
+* code 255), so in use it holds K near VSS; K rises only when I(M401) falls below ~1.5 IU.
+* K is a rail in use, so this path carries no small-signal gain
+XM409 K V2 VSS VSS sg13_lv_nmos w=8u l=0.15u ng=2
+XM410 K VBP VDD VDD sg13_lv_pmos w=4u l=2u
 * clamp (R3): gate at VBN, long L (low Vth): off in use (Vgs = VBN - V4 ~ -0.2 V, 0.07 nA at
 * tt); conducts when V4 falls to ~0.15 V after a full-scale step
 XM408 VDD VBN V4 VSS sg13_lv_nmos w=4u l=4u

@@ -129,3 +129,43 @@ Layout and extraction (mapli_amp)
     group's 14 units in one row), and both capacitors stand beside them. One floor plan
     was drawn; shorter rows need more of them, which grows the height past Ca's. Open
     (signoff/pending, layout_area).
+27. Large-signal recovery (S2), attempt 2: the first cut's loop made wide and fast. VM =
+    VDD/2 from attempt 1's rhigh divider, long-L error pair (8u/4u), tail 4 units (10 uA),
+    the fixed load M402a removed (all 0-60 uA of load under the loop). local_loop
+    (schematic, worst of vin 0.15/0.45): 41.4 dB, 1.45 MHz, 91 deg (tt); 43.9 dB, 1.25 MHz,
+    91 deg (ss_cold); 34.4 dB, 1.00 MHz, 90 deg (ss_hot); 38.1 dB, 1.68 MHz, 90 deg
+    (ff_hot). amp_ac (4 corners, 20-150 pF): gain margin 10.6 dB at ss_cold, 150 pF (first
+    cut 12.1 dB worst). dac_settle at 100 pF only (the other loads and corners were not run):
+    ss_cold settle 1.59 us, v4_out_us 1.05, overshoot 24.1 mV, undershoot 2.1 mV; ff_hot
+    0.81 us, 0.32 us, 6.3 mV, 59.9 mV. The falling step is repaired (the load now follows
+    M401's rise). Short of the aims on the rising step: while M401 is off and V2 falls by
+    0.36 V, the loop holds V4 and the load charges Cb (8-20 uA for 0.3 us); when V2 returns,
+    V4 is kicked to 0.97 V and the main loop rings (V2 dips turn M401 off again) to 2.1 us.
+    Without M402a the local loop's gain (~ gm402b R4, since M406 is the pair's small side)
+    rose where M401 carries least (ss_cold, code 255): that cost the 2 dB of gain margin.
+28. Large-signal recovery (S2), attempt 3: the load is switched by a replica of M401. M409
+    (two fingers of M401, gate V2) against one PMOS unit holds node K at VSS while M401
+    conducts; when I(M401) falls below ~1.5 IU on the rising step, K rises and the load is
+    cut, so Cb's charge is kept and V4 follows V2 down and back. First form (attempt 2 plus
+    an inverter and a PMOS pulling VB4A to VDD): dac_settle (schematic, 100 / 20 / 150 pF)
+    settle at most 1.26 us, v4_out_us 0.40 / 0 / 0.62 us (ss_cold), 0.37 / 0 / 0.50
+    (ss_hot); but gain margin 10.6 dB (ss_cold, 150 pF), as in 27. Kept form: M402a back (3
+    units), both load halves fed from YL behind the switch M413 (gate K, fully on in use, a
+    few mV), M404's source on VDD so that no path reaches VB4A except through V4 and the
+    pair (not the in-phase path of 22), M402b = 12 x M404 (range 12 x the tail: M401 reaches
+    74 uA on the falling step at ss_cold, 150 pF), pair 16u/4u with 0.5 kOhm degeneration
+    (tail near its current when one side takes it all at ss_cold), VM = 0.45 VDD (V4
+    0.53-0.60 V at ss_cold, 0.70-0.77 V at ff_hot). dac_settle (schematic; settle_us /
+    v4_out_us / overshoot_mv / undershoot_mv): ss_cold 100 pF 1.18 / 0.36 / 3.0 / 0, 20 pF
+    0.80 / 0 / 0 / 0, 150 pF 1.21 / 0.50 / 8.6 / 42; ss_hot 1.26 / 0.46 / 23.4 / 24.6, 0.75
+    / 0 / 0 / 0, 1.32 / 0.53 / 41.3 / 70.1; tt 1.16 / 0.38 / 2.3 / 9.2, 0.70 / 0 / 0 / 0,
+    1.11 / 0.37 / 10.7 / 58.1; ff_hot 0.92 / 0.37 / 7.3 / 53.7, 0.50 / 0 / 0 / 0, 1.04 /
+    0.40 / 21.4 / 83.1. local_loop: 44.7 dB, 1.42 MHz, 85 deg (tt); 44.6, 0.84, 85
+    (ss_cold); 39.4, 1.44, 82 (ss_hot); 42.6, 2.23, 80 (ff_hot). amp_ac worst: dc_gain 86.0
+    dB (ff_hot, vin 0.15), ugbw 1.74 MHz (ss_hot, 150 pF), phase margin 57.0 deg (ff_hot,
+    150 pF; first cut 61.1), gain margin 11.0 dB (tt, 150 pF; first cut 12.1). dac_idd 176
+    uA at tt (first cut 167). Settling meets 1.5 us at every corner and load; still short:
+    v4_out_us 0.50 (ss_cold) and 0.53 us (ss_hot) at 150 pF. When the switch closes, V4 is
+    left ~70 mV high and the local loop, weak where M402b carries under 1 uA (code 255),
+    takes ~0.5 us to re-centre it; through Cb that leaves a 1-2 mV tail in OUT, so the
+    rising step now sets settle_us. ss_hot overshoots 23-41 mV on the rising step.
