@@ -6,6 +6,7 @@
 #               scripts, runs signoff run signoff/mapli.toml (the sign-off) and the project's
 #               own tests; exits non-zero on any failure and ends with "N passed, N failed"
 #   make logic | cells | cells-update | vth    see mk/logic.mk
+#   make -j 2 prbs | crossings                 long runs outside CI, see mk/runs.mk
 #
 # Needs PDK_ROOT (the kit), ngspice, yosys, tclsh with tcllib, and signoff.
 
@@ -14,6 +15,7 @@ TCLSH   ?= tclsh
 JOBS    ?= $(shell nproc)
 
 include mk/logic.mk
+include mk/runs.mk
 
 .PHONY: run test signoff owntests
 

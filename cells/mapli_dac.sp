@@ -14,6 +14,11 @@
 *   OUT from the buffer to its pin: ~200 um of wide Metal, 5 Ohm and 60 fF; the buffer's
 *   feedback (INN) is taken at the amplifier, before that wire.
 *   Bias lines: ~150 um each, 15 fF.
+*   Logic inputs CLK, RST_N, LD, D0..D7 from the microcontroller's bus edge: ~200 um of
+*   Metal2 each, 25 fF.
+* Every port node carries capacitance of its own: a node held only by a resistor to its
+* source and by device charges (gates, the string's end) has no charge to hold it when a
+* logic edge cuts the time step, and stopped the transient (doc/failures.rst 18).
 .subckt mapli_dac_path VSS VREFH VREFL
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
@@ -59,6 +64,11 @@ Xsw VSS
 * DACV wire to the buffer input (estimated)
 RWdacv DACV DACVA 20
 CWdacv DACVA VSS 40f
+* Reference decoupling at the string's ends, MIM, 2.0 pF each (37 x 37 um, 1.5 fF/um2): holds
+* VREFH and VREFL against the tap switches' charge kicks, which reach the ends through at most
+* 128 units of the string; with 50 Ohm of source a kick decays in 0.1 ns.
+XCrh VREFH VSS cap_cmim w=36.5u l=36.5u
+XCrl VREFL VSS cap_cmim w=36.5u l=36.5u
 .ends mapli_dac_path
 
 .subckt mapli_dac_core VDD VSS VREFH VREFL
@@ -85,6 +95,18 @@ Xlogic VDDD VSS CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
 + mapli_logic
+* logic input lines (estimated)
+CWclk CLK VSS 25f
+CWrst RST_N VSS 25f
+CWld LD VSS 25f
+CWd0 D0 VSS 25f
+CWd1 D1 VSS 25f
+CWd2 D2 VSS 25f
+CWd3 D3 VSS 25f
+CWd4 D4 VSS 25f
+CWd5 D5 VSS 25f
+CWd6 D6 VSS 25f
+CWd7 D7 VSS 25f
 Xcore VDD VSS VREFH VREFL
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15

@@ -474,6 +474,29 @@ proc mapli::meas::func_figures {rows} {
     dict create worst_error_lsb $worst
 }
 
+# prbs_figures ROWS CODES: ROWS of {code vout vrefh vrefl} from a long code sequence, which must
+# hold exactly the codes of the list CODES in the same order (a run that stopped early, a row
+# lost or a code out of place is an error). Returns a dict {worst_error_lsb (as func_figures)
+# codes_checked N worst_code K}, K the first code with the worst error.
+proc mapli::meas::prbs_figures {rows codes} {
+    if {![llength $codes]} { error "code sequence: empty" }
+    if {[llength $rows] != [llength $codes]} {
+        error "sequence data: [llength $rows] rows for [llength $codes] codes"
+    }
+    set worst -1.0
+    set i 0
+    foreach row $rows want $codes {
+        set k [code_of [lindex $row 0] "sequence data row [expr {$i + 1}]"]
+        if {$k != [code_of $want "code sequence entry [expr {$i + 1}]"]} {
+            error "sequence data row [expr {$i + 1}]: code $k where the sequence has $want"
+        }
+        set e [dict get [func_figures [list $row]] worst_error_lsb]
+        if {$e > $worst} { set worst $e; set wk $k }
+        incr i
+    }
+    dict create worst_error_lsb $worst codes_checked [llength $rows] worst_code $wk
+}
+
 # ---------------------------------------------------------------------------------------------
 # 5. Supply current
 

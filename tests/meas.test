@@ -551,6 +551,53 @@ test func-2.1 {garbled, empty, out-of-range code and inverted references fail} -
         [fails { mapli::meas::func_figures {{0 0.15 0.15 0.45}} }]
 } -result {1 1 1 1 1}
 
+# ---- 4b. pseudo-random sequence --------------------------------------------------------------
+
+# seqrows CODES ERRS: rows for CODES with the given errors in LSB, between VREFL 0.15 and VREFH 0.45.
+proc seqrows {codes errs} {
+    set rows {}
+    foreach k $codes e $errs {
+        set l [expr {0.3 / 256}]
+        lappend rows [list $k [expr {0.15 + $k * $l + $e * $l}] 0.45 0.15]
+    }
+    return $rows
+}
+
+test prbs-1.1 {known worst error, its code and the count, in both orders} -body {
+    set codes {182 76 15 16 240}
+    set errs {0.1 -0.9 0.3 0.45 -0.2}
+    set a [mapli::meas::prbs_figures [seqrows $codes $errs] $codes]
+    set b [mapli::meas::prbs_figures [seqrows [lreverse $codes] [lreverse $errs]] [lreverse $codes]]
+    set c [mapli::meas::prbs_figures [seqrows $codes {0.1 0.2 0.3 0.45 -0.6}] $codes]
+    list [near [dict get $a worst_error_lsb] 0.9 1e-9] [dict get $a worst_code] \
+        [dict get $a codes_checked] [near [dict get $b worst_error_lsb] 0.9 1e-9] \
+        [dict get $b worst_code] [near [dict get $c worst_error_lsb] 0.6 1e-9] [dict get $c worst_code]
+} -result {1 76 5 1 76 1 240}
+
+test prbs-2.1 {a row missing, a code out of place, garbled data and an empty list fail} -body {
+    set codes {182 76 15 16 240}
+    set rows [seqrows $codes {0 0 0 0 0}]
+    list [fails { mapli::meas::prbs_figures [lrange $rows 0 end-1] $codes }] \
+        [fails { mapli::meas::prbs_figures [lreverse $rows] $codes }] \
+        [fails { mapli::meas::prbs_figures $rows {} }] \
+        [fails { mapli::meas::prbs_figures [mapli::meas::read_rows [put p1.txt "182 0.36 0.45\n"] 4] {182} }] \
+        [fails { mapli::meas::prbs_figures {{182 0.36 0.15 0.45}} {182} }]
+} -result {1 1 1 1 1}
+
+test prbs-3.1 {post_prbs: figures; a short run and a missing code list exit 1} -body {
+    set codes {182 76 15 16 240}
+    set lines {}
+    foreach r [seqrows $codes {0.1 -0.9 0.3 0.45 -0.2}] { lappend lines [join $r " "] }
+    put prbs.txt "[join $lines \n]\n"
+    set cf [put prbs.codes "[join $codes \n]\n"]
+    lassign [post post_prbs.tcl $cf] c1 o1
+    put prbs.txt "[join [lrange $lines 0 end-1] \n]\n"
+    lassign [post post_prbs.tcl $cf] c2 o2
+    lassign [post post_prbs.tcl [file join $::tmp nosuch.codes]] c3 o3
+    list $c1 [near [figure $o1 worst_error_lsb] 0.9 1e-5] [figure $o1 codes_checked] \
+        [figure $o1 worst_code] $c2 $o2 $c3 $o3
+} -result {0 1 5 76 1 {} 1 {}}
+
 # ---- 5. supply current --------------------------------------------------------------------
 
 # iddfile NAME SIGN: 140 uA from VDD and 10 uA from VDDD into the circuit, plus the load's

@@ -1,0 +1,36 @@
+# mk/runs.mk: the long runs outside CI, each with its configuration in runs/ (CI runs only
+# signoff/). Included by the top Makefile; run from the project root. Results: doc/long_runs.rst
+# and doc/crossings.rst.
+#
+#   make -j 2 prbs   the pseudo-random code sequence (benches/dac_prbs.sp, typed out by
+#                    scripts/gen_prbs.tcl) through the whole DAC at the four locked corners, one
+#                    thread each (about 15-25 minutes a corner); build/prbs/CORNER/run.txt holds
+#                    each corner's figures and wall time, build/prbs/summary.txt all of them
+#   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
+#                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
+
+SIGNOFF      ?= signoff
+PRBS_CORNERS ?= tt ss_cold ss_hot ff_hot
+CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
+
+.PHONY: prbs crossings
+
+prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
+	@for c in $(PRBS_CORNERS); do echo "== $$c"; cat build/prbs/$$c/run.txt; done \
+	  | tee build/prbs/summary.txt
+
+# One corner; the figures (or the failure) and the wall time go to run.txt, and a failed run
+# leaves no run.txt, so make prbs stops on it and reruns it next time.
+build/prbs/%/run.txt: logic benches/dac_prbs.sp benches/dac_prbs.codes runs/prbs.toml FORCE
+	@mkdir -p build/prbs
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim runs/prbs.toml dac_prbs --corner $* -j 1 --out build/prbs/$* \
+	  > build/prbs/$*.log 2>&1; st=$$?; \
+	cat build/prbs/$*.log; \
+	{ grep -oE '(worst_error_lsb|codes_checked|worst_code)=[^,]*' build/prbs/$*.log; \
+	  grep -E '^row |rror' build/prbs/$*.log; \
+	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/prbs/$*.txt; \
+	if [ $$st -eq 0 ]; then mv build/prbs/$*.txt $@; else exit $$st; fi
+
+crossings: logic
+	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
