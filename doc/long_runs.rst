@@ -1,0 +1,57 @@
+Long runs outside CI
+====================
+
+Runs too long for CI, each a make target whose configuration lives in runs/ (CI runs only the
+configurations in signoff/). Every figure here is from the **schematic** (hand-written cells
+with estimated wire loads, the logic as synthesised standard-cell transistors), ngspice 45 with
+the kit's models, one thread a run, on this machine while other runs shared it.
+
+Pseudo-random code sequence (make prbs)
+---------------------------------------
+
+``make -j 2 prbs`` runs ``benches/dac_prbs.sp`` through ``runs/prbs.toml`` (the sign-off
+configuration and one bench more) at the four locked corners, two at a time;
+``build/prbs/CORNER/run.txt`` keeps each corner's figures and wall time.
+
+The deck is typed out by ``scripts/gen_prbs.tcl`` (committed beside it, with the code list
+``benches/dac_prbs.codes``): 73 codes from a fixed-seed generator (seed 20261225), four rounds in
+which the rows are a permutation of 0..15 and the column lines another, then the serpentine
+joins one LSB across a row boundary both ways (15 16 15, 240 239 240, 127 128 127). Every row is
+entered and left, every column line entered, rows step up and down and between even and odd
+rows; the script checks this and writes nothing otherwise. Each code is clocked in as in
+dac_func (D 100 ns and LD 50 ns before the CLK edge) and held 3 us, with one more clock pulse
+with LD low mid-hold; OUT and the reference pins are sampled 2.9 us after each edge. The bench
+has no pad capacitance at the reference pins: the circuit carries its own decoupling.
+``scripts/post_prbs.tcl`` (``mapli::meas::prbs_figures``, tests in tests/meas.test) checks that
+every code of the list came back in order and prints the worst settled error against
+vrefl + code/256 (vrefh - vrefl), the count of codes checked and the worst code. The row
+function_prbs holds the worst error to the function rows' limit, 1 LSB.
+
++------------+--------------------------------------------------------+-----------------+----------+
+| corner     | result                                                 | codes checked   | time     |
++============+========================================================+=================+==========+
+| **Before the fix** (commit b6f1b98 with this bench)                                              |
++------------+--------------------------------------------------------+-----------------+----------+
+| ff_hot     | stopped: "timestep too small ... trouble with node     | 34 of 73        | 846 s    |
+|            | vrefh" at 102.15 us (LD edge before code 155); worst   |                 |          |
+|            | error over the 34 codes sampled 0.705 LSB (code 42)    |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| ss_cold    | stopped: "timestep too small ... trouble with node     | 66 of 73        | 1683 s   |
+|            | rst_n" at 198.15 us (LD edge before code 15); worst    |                 |          |
+|            | error over the 66 codes sampled 0.336 LSB (code 248)   |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| **After the fix** (doc/failures.rst 18: reference decoupling and logic input wire loads)         |
++------------+--------------------------------------------------------+-----------------+----------+
+| ff_hot     | PENDING                                                |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| ss_cold    | PENDING                                                |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| ss_hot     | PENDING                                                |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| tt         | PENDING                                                |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+
+Crossings (make crossings)
+--------------------------
+
+Recorded in doc/crossings.rst.
