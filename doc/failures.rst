@@ -75,14 +75,16 @@ Whole DAC (mapli_dac)
 
 18. The pseudo-random sequence (dac_prbs, with no pad capacitance in the bench) stopped with
     "timestep too small" at ff_hot (102.15 us, trouble with node vrefh) and at ss_cold
-    (198.15 us, node rst_n), both half-way up an LD edge, with nothing analog moving: the
-    saved waveforms show only the muxes switching. ngspice names the first node in its list
-    that fails the convergence test, and VREFH and RST_N are the first nodes after the bench's
-    fixed sources; both had no capacitance of their own (VREFH ~1 fF from the top unit, RST_N
-    the flops' gates), only 50 Ohm to their source and device charges. When a logic edge cuts
-    the step, any residue in those charges enters such a node as charge over the step, so its
-    error grows as the step shrinks: each cut made the next try worse, down to 2.5e-21 s.
-    Entry 13's 1 pF at the bench's reference pins hid it for VREFH only. Fix, in the circuit
-    (cells/mapli_dac.sp): 2 pF MIM decoupling at each end of the string (VREFH, VREFL), and
-    estimated wire loads of 25 fF on the logic inputs (CLK, RST_N, LD, D0..D7), so that every
-    port node holds charge of its own.
+    (198.15 us, node rst_n), both on an LD edge, with nothing analog moving: the saved
+    waveforms show only the muxes switching. ngspice names the first node in its list that
+    fails the convergence test (NIconvTest), and VREFH and RST_N are the first nodes after the
+    bench's fixed sources; both had no capacitance of their own (VREFH ~1 fF from the top
+    unit, RST_N the flops' gates), only 50 Ohm to their source and device charges. Entry 13's
+    1 pF at the bench's reference pins hid it for VREFH only. Fix, in the circuit
+    (cells/mapli_dac.sp): 2 pF MIM decoupling at each end of the string (VREFH, VREFL) and
+    estimated wire loads of 25 fF on the logic inputs (CLK, RST_N, LD, D0..D7). With it
+    ff_hot runs the whole sequence; ss_cold still stops, at 189.15 us (the end of an LD edge,
+    node vrefh again), so the named node is not the cause and the fix is not complete. The
+    cold runs (dac_prbs and dac_settle at ss_cold and both slow, cold crossings) also print
+    "singular matrix: check node xdut.xcore.xamp.vb4" at the operating point: VB4, the
+    amplifier's gate node behind the local loop's rppd break, is the lead to follow. Open.

@@ -42,9 +42,12 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 +------------+--------------------------------------------------------+-----------------+----------+
 | **After the fix** (doc/failures.rst 18: reference decoupling and logic input wire loads)         |
 +------------+--------------------------------------------------------+-----------------+----------+
-| ff_hot     | PENDING                                                |                 |          |
+| ff_hot     | whole sequence run; worst settled error 0.706 LSB      | 73 of 73        | 1756 s   |
+|            | (code 38); function_prbs met (at most 1 LSB)           |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
-| ss_cold    | PENDING                                                |                 |          |
+| ss_cold    | stopped: "timestep too small ... trouble with node     | 63 of 73        | 1560 s   |
+|            | vrefh" at 189.15 us (end of the LD edge before code 8);|                 |          |
+|            | S10 not closed (doc/failures.rst 18)                   |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
 | ss_hot     | PENDING                                                |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+

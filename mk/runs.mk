@@ -4,7 +4,7 @@
 #
 #   make -j 2 prbs   the pseudo-random code sequence (benches/dac_prbs.sp, typed out by
 #                    scripts/gen_prbs.tcl) through the whole DAC at the four locked corners, one
-#                    thread each (about 15-25 minutes a corner); build/prbs/CORNER/run.txt holds
+#                    thread each (26-30 minutes a corner on a shared machine); build/prbs/CORNER/run.txt holds
 #                    each corner's figures and wall time, build/prbs/summary.txt all of them
 #   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
 #                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
@@ -27,8 +27,8 @@ build/prbs/%/run.txt: logic benches/dac_prbs.sp benches/dac_prbs.codes runs/prbs
 	$(SIGNOFF) sim runs/prbs.toml dac_prbs --corner $* -j 1 --out build/prbs/$* \
 	  > build/prbs/$*.log 2>&1; st=$$?; \
 	cat build/prbs/$*.log; \
-	{ grep -oE '(worst_error_lsb|codes_checked|worst_code)=[^,]*' build/prbs/$*.log; \
-	  grep -E '^row |rror' build/prbs/$*.log; \
+	{ cat build/prbs/$*/spec/dac_prbs/$*/post.log 2>/dev/null; \
+	  grep -E '^row ' build/prbs/$*.log; \
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/prbs/$*.txt; \
 	if [ $$st -eq 0 ]; then mv build/prbs/$*.txt $@; else exit $$st; fi
 
