@@ -4,8 +4,10 @@
 #
 #   make -j 2 prbs   the pseudo-random code sequence (benches/dac_prbs.sp, typed out by
 #                    scripts/gen_prbs.tcl) through the whole DAC at the four locked corners, one
-#                    thread each (26-30 minutes a corner on a shared machine); build/prbs/CORNER/run.txt holds
-#                    each corner's figures and wall time, build/prbs/summary.txt all of them
+#                    thread each (26-30 minutes a corner on a shared machine);
+#                    build/prbs/CORNER/run.txt holds each corner's figures (post.log) and wall
+#                    time, build/prbs/summary.txt all of them; a failed corner leaves
+#                    build/prbs/CORNER.txt
 #   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
 #                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
 
