@@ -84,7 +84,8 @@ Whole DAC (mapli_dac)
     (cells/mapli_dac.sp): 2 pF MIM decoupling at each end of the string (VREFH, VREFL) and
     estimated wire loads of 25 fF on the logic inputs (CLK, RST_N, LD, D0..D7). With it
     ff_hot runs the whole sequence; ss_cold still stops, at 189.15 us (the end of an LD edge,
-    node vrefh again), so the named node is not the cause and the fix is not complete. The
+    node vrefh again), so the named node is not the cause, the fix is not complete, and the
+    pass at ff_hot may owe as much to the changed time steps as to the capacitance. The
     cold runs (dac_prbs and dac_settle at ss_cold and both slow, cold crossings) also print
     "singular matrix: check node xdut.xcore.xamp.vb4" at the operating point: VB4, the
     amplifier's gate node behind the local loop's rppd break, is the lead to follow. Open.
