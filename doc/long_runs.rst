@@ -49,10 +49,19 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 |            | vrefh" at 189.15 us (end of the LD edge before code 8);|                 |          |
 |            | S10 not closed (doc/failures.rst 18)                   |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
-| ss_hot     | PENDING                                                |                 |          |
+| ss_hot     | whole sequence run; worst settled error 0.321 LSB      | 73 of 73        | 1586 s   |
+|            | (code 239); function_prbs met                          |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
-| tt         | PENDING                                                |                 |          |
+| tt         | whole sequence run; worst settled error 0.085 LSB      | 73 of 73        | 1633 s   |
+|            | (code 38); function_prbs met                           |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
+
+ff_hot after the fix ran alone through ``signoff sim runs/prbs.toml dac_prbs --corner ff_hot``;
+ss_cold, ss_hot and tt through ``make prbs`` (ss_hot and tt with -j 2). The run times are over
+the 25-minute aim because the machine's other six cores were busy throughout; a quiet machine
+should take about 15 minutes a corner (dac_func, 24 us, took 105 s at ss_cold). The settled
+errors follow dac_func's (0.084 LSB at tt, 0.69 at ff_hot), led by the buffer's systematic
+offset at ff_hot (S6). S10 stays open: ss_cold does not finish.
 
 Crossings (make crossings)
 --------------------------
