@@ -27,7 +27,7 @@
 
 * ---- Av1: folded-cascode PMOS pair ----------------------------------------------------------
 * tail: 4 PMOS units at VBP, 10 uA
-XM101 S1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=4
+XM101 S1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * pair: 5 uA each, weak inversion (gm1 ~ 95 uS), low Vsg for headroom at vin = 0.45 V and
 * ss_cold; n-well tied to the common source (no body effect); 80 um2 each
 XM102 F1 INN S1 S1 sg13_lv_pmos w=40u l=2u ng=8
@@ -36,29 +36,29 @@ XM103 F2 INP S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 * by 2 PMOS units. Their mismatch is referred to the input with weight gm_sink/gm1 ~ 1.4, and
 * headroom holds their W/L at 4 (Vdsat 0.23 V at ff_hot under F1/F2): L = 8 um at that W/L,
 * 256 um2 each (4 x the 4 um cut), halves their term; longer L also lowers Vgs here
-XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u
 XMsd SN SN VSS VSS sg13_lv_nmos w=16u l=8u ng=2
 XM104 F1 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 XM105 F2 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 * NMOS cascodes at 5 uA (the VBNC reference density): hold F1/F2 at ~0.23 V (sinks' Vdsat
 * 0.16 V at tt, 0.23 V at ff_hot); L = 4 um for output resistance
-XM106 X1 VBNC F1 VSS sg13_lv_nmos w=16u l=4u ng=4
-XM107 V1 VBNC F2 VSS sg13_lv_nmos w=16u l=4u ng=4
+XM106 X1 VBNC F1 VSS sg13_lv_nmos w=16u l=4u ng=2
+XM107 V1 VBNC F2 VSS sg13_lv_nmos w=16u l=4u ng=2
 * PMOS low-voltage cascode mirror, 5 uA: mirror W/L 4 so that its Vdsat (0.18 V) stays below
 * the ~0.21 V that VBPC leaves it; cascodes at the VBPC reference density
 XM108 Y1 X1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2
 XM109 Y2 X1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XM110 X1 VBPC Y1 VDD sg13_lv_pmos w=16u l=2u ng=4
-XM111 V1 VBPC Y2 VDD sg13_lv_pmos w=16u l=2u ng=4
+XM110 X1 VBPC Y1 VDD sg13_lv_pmos w=16u l=2u ng=2
+XM111 V1 VBPC Y2 VDD sg13_lv_pmos w=16u l=2u ng=2
 
 * ---- Ava: active capacitive feedback (common-gate Ma, Ca from OUT) -------------------------
 * One reference leg for Mc1 and the replica: 2 NMOS units at VBN (5 uA at tt) into the PMOS
 * diode Mcp. Mc1 = 4 x Mcp, the replica's Mcb1 = 2 x Mcp.
-XMrs PG VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2
-XMcp PG PG VDD VDD sg13_lv_pmos w=48u l=4u ng=8
+XMrs PG VBN VSS VSS sg13_lv_nmos w=4u l=2u
+XMcp PG PG VDD VDD sg13_lv_pmos w=48u l=4u ng=6
 * Mc1: ~23 uA (4 x Mcp); W/L 48 so that its Vdsat (0.14 V at tt, 0.19 V at ff_hot) fits
 * under Ma's source A (VDD - A = 0.20 V at tt); 768 um2 for matching to Mcb1
-XMc1 A PG VDD VDD sg13_lv_pmos w=192u l=4u ng=32
+XMc1 A PG VDD VDD sg13_lv_pmos w=192u l=4u ng=24
 * Ma: common gate at VBPC, 23 uA, weakly inverted: gma ~ 290 uS (~3 gm1, the paper's
 * gma ~ 4 gm1 trimmed to the current) and a low Vsg so that Mc1 stays saturated. Above
 * gma/(2 pi Ca) the loop gain flattens at ~gm1/gma; L = 1.5 um (not 2) halves the pole of
@@ -69,7 +69,7 @@ XMa V1 VBPC A VDD sg13_lv_pmos w=64u l=1.5u ng=8
 * that Mc2 and Mcb2 sit at equal Vds (C2 = RC) at every corner (R2). Mc2c at W/L 16 keeps its
 * Vds (V1 - C2, 0.2 V at ss_hot) above Vdsat; L = 8 um for output resistance at V1
 XMc2c V1 NG C2 VSS sg13_lv_nmos w=128u l=8u ng=16
-XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=16
+XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
 * Replica at half current (~11 uA): Mcb1 copies Mc1 (same PG), Mab copies Ma (same VBPC), so
 * the replica carries what Mc1 injects; Mcb2c (diode, sets NG) over Mcb2 (diode, sets RC).
 * Mab at Ma's W/L (21.3) at half Ma's current, so that RA = A and Mcb1 sits at Mc1's Vds: at
@@ -77,10 +77,10 @@ XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=16
 * than twice Mcb1 (up to -0.8 mV). L = 2 um, not Ma's 1.5 um: at 1.5 um the replica cost
 * the loop 4 deg of phase margin at ss_hot, 150 pF (doc/failures.rst 40).
 * Mc2 returns 2 x the replica's current; its error is referred to the input through gm1.
-XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=16
+XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=12
 XMab NG VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5
 XMcb2c NG NG RC VSS sg13_lv_nmos w=64u l=8u ng=8
-XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=8
+XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 * Ca: OUT to Ma's source. GBW = gm1/Ca; eq. 5 of the compensation paper at CL = 150 pF gave
 * ~3-5 pF; 7 pF (1.5 fF/um2 x 68.3 um x 68.3 um) holds the phase margin at 150 pF at ff_hot
 XCa OUT A cap_cmim w=68.3u l=68.3u
@@ -91,11 +91,11 @@ XCa OUT A cap_cmim w=68.3u l=68.3u
 * V1's capacitance (with M501) low for the nondominant pair
 XM200 N2 V1 VDD VDD sg13_lv_pmos w=4u l=0.5u
 * NMOS mirror folds M200's current into V2 (1:1)
-XM201 N2 N2 VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-XM202 V2 N2 VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+XM201 N2 N2 VSS VSS sg13_lv_nmos w=8u l=2u
+XM202 V2 N2 VSS VSS sg13_lv_nmos w=8u l=2u
 * PMOS source into V2: 4 PMOS units at VBP (10 uA), cascoded at VBPC for stage-2 gain
-XM203 Y3 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=4
-XM203c V2 VBPC Y3 VDD sg13_lv_pmos w=16u l=1u ng=4
+XM203 Y3 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+XM203c V2 VBPC Y3 VDD sg13_lv_pmos w=16u l=1u ng=2
 
 * ---- Av4: damping-factor stage with local bias loop ---------------------------------------
 * M401: same gate and L as M301 at half its width: ~20 uA at tt, gm4 ~ 420 uS, so that the V2
@@ -103,22 +103,22 @@ XM203c V2 VBPC Y3 VDD sg13_lv_pmos w=16u l=1u ng=4
 XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (reference density), for R4 ~ 1 MOhm: the local loop then has
 * 30-45 dB of gain while V4 itself stays its dominant pole (R3)
-XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=4
+XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=3
 * M402: load in two parts, both fed from YL. M402a: 3 PMOS units at VBP, 7.5 uA fixed; it
 * keeps M402b's share (and so the local loop's gain, ~ gm402b R4) low where M401 carries
 * least (6.6 uA at ss_cold, code 255). M402b = 12 x M404 adds up to 12 x the tail (66 uA
 * reached at ss_cold) under the local loop's control: a range that covers M401's current at
 * every corner and code, and its rise on the falling full-scale step (74 uA at ss_cold,
 * 150 pF) (S2)
-XM402a Y4 VBP YL VDD sg13_lv_pmos w=12u l=2u ng=3
-XM402b Y4 VB4 YL VDD sg13_lv_pmos w=48u l=1u ng=12
+XM402a Y4 VBP YL VDD sg13_lv_pmos w=12u l=2u ng=2
+XM402b Y4 VB4 YL VDD sg13_lv_pmos w=48u l=1u ng=6
 * M413: the load's switch (S2). In use K sits within 0.02 V of VSS and M413 is fully on (a few
 * mV at YL). When M401 turns off (V2 falls on a rising full-scale step), K rises to VDD and
 * cuts the whole load, so the charge on Cb stays as it was: V4 follows V2 down and back
 * instead of running to VDD, and the damping stage works again as soon as V2 returns
 XM413 YL K VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * M402c: PMOS cascode at VBPC (reference density) for the same R4
-XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=8
+XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=7
 * Cb: V4 to V2, 5 pF, below Ca (the compensation paper's fine tuning Ca > Cb)
 XCb V4 V2 cap_cmim w=57.7u l=57.7u
 * Local loop: NMOS pair compares V4 with VM = 0.45 VDD, which puts V4 (above VM by the pair's
@@ -126,16 +126,18 @@ XCb V4 V2 cap_cmim w=57.7u l=57.7u
 * drives the PMOS diode M404 that M402b copies (x12). The loop's dominant pole is V4 itself
 * (R4 with Cb). L = 4 um: the long-L threshold leaves the tail ~0.18 V at ss_cold; 16 um wide
 * for a low Vgs, so that the tail stays near its current when one side takes all of it
-XM405 VDD V4 S4A VSS sg13_lv_nmos w=16u l=4u ng=4
-XM406 VB4A VM S4B VSS sg13_lv_nmos w=16u l=4u ng=4
-* VM: rhigh divider, ~600 kOhm in all (2 uA at tt); the ratio, not the value, counts
-XRm1 VDD VM VSS rhigh w=0.5u l=121u
-XRm2 VM VSS VSS rhigh w=0.5u l=99u
+XM405 VDD V4 S4A VSS sg13_lv_nmos w=16u l=4u ng=2
+XM406 VB4A VM S4B VSS sg13_lv_nmos w=16u l=4u ng=2
+* VM: rhigh divider, ~600 kOhm in all (2 uA at tt); the ratio, not the value, counts. Drawn
+* folded, 16 segments each (15 bends): 16 x 6.93 um and 16 x 5.55 um, 121 and 99 um of
+* length with the model's bends
+XRm1 VDD VM VSS rhigh w=0.5u l=6.93u b=15
+XRm2 VM VSS VSS rhigh w=0.5u l=5.55u b=15
 * Rd: 0.5 kOhm rppd each side (2 squares), a little degeneration
 XRda S4A S4 VSS rppd w=0.5u l=1u
 XRdb S4B S4 VSS rppd w=0.5u l=1u
 * tail: 4 NMOS units at VBN, 10 uA (the load's range is 12 x the tail)
-XM407 S4 VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XM407 S4 VBN VSS VSS sg13_lv_nmos w=8u l=2u
 XM404 VB4A VB4A VDD VDD sg13_lv_pmos w=4u l=1u
 * Rlb: the local loop's break point for local_loop (Middlebrook), a kit resistor so that VB4A
 * and VB4 stay two nets through LVS and extraction; VB4 is a gate (no DC current), so its

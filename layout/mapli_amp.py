@@ -62,11 +62,14 @@ def mos(kind, w, l, ng, x0, y0, d, g, s):
     box("m2", xs[1] - 200, yd - 200, xend + 700, yd + 200)
     # gate strap: poly joining the fingers' ends, a contact over each finger, Metal1 along it
     gy = y0 + wf + 180
-    box("poly", x0 + 260, gy, x0 + 420 + (ng - 1) * p + um(l), gy + 400)
     xc = [x0 + 340 + k * p + um(l) // 2 for k in range(ng)]
+    box("poly", min(x0 + 340, xc[0] - 160), gy, max(x0 + 340 + (ng - 1) * p + um(l), xc[-1] + 160),
+        gy + 400)
     for x in xc:
         box("cont", x - 80, gy + 120, x + 80, gy + 280)
-    box("m1", xc[0] - 445, gy + 95, xc[-1] + 445, gy + 305)
+    xend = x0 + ng * p + 300
+    gx1, gx2 = min(xc[0] - 445, x0 + 150), max(xc[-1] + 445, xend - 150)
+    box("m1", gx1, gy + 95, gx2, gy + 305)
     if d == g == s:
         # a dummy: every strip runs up into a gate bar that spans them all
         for x in xs:
@@ -74,26 +77,34 @@ def mos(kind, w, l, ng, x0, y0, d, g, s):
         box("m1", xs[0] - 80, gy + 95, xs[-1] + 80, gy + 305)
         return (xend, [(s, x0 - 600, xs[0], ys, 2), None, None])
     return (xend, [(s, x0 - 600, xs[-1 if ng % 2 == 0 else -2], ys, 2), (d, xs[1], xend + 600, yd, 2),
-                   (g, xc[0] - 300, xc[-1] + 300, gy + 200, 1)])
+                   (g, gx1 + 145, gx2 - 145, gy + 200, 1)])
 
 
-# ---- one rppd: upright body, its lower end's Metal1 run out to the left, the upper end's to
-# the right, so that each end has room for its stub
-def rppd(w, l, x0, y0, a, b):
-    pcell("rppd", x0, y0, w="%gu" % w, l="%gu" % l)
+# ---- one poly resistor (rppd or rhigh), upright. With no bend its lower end's Metal1 runs out
+# to the left and its upper end's to the right; with an odd number of bends (an even number of
+# segments, 0.68 um apart) both ends are at the bottom, the first run out left, the last right.
+def res(kind, w, l, b, x0, y0, a, bnet):
+    pcell(kind, x0, y0, w="%gu" % w, l="%gu" % l, b=b)
     wl, ll = um(w), um(l)
-    box("m1", x0 - 1400, y0 - 430, x0 + wl - 20, y0 - 130)
-    box("m1", x0 + 20, y0 + ll + 130, x0 + wl + 1400, y0 + ll + 430)
-    return (x0 + wl + 600, [(a, x0 - 1250, x0 - 150, y0 - 280, 1),
-                            (b, x0 + wl + 150, x0 + wl + 1250, y0 + ll + 280, 1)])
+    box("m1", x0 - 1100, y0 - 430, x0 + wl - 20, y0 - 130)
+    if b == 0:
+        box("m1", x0 + 20, y0 + ll + 130, x0 + wl + 1100, y0 + ll + 430)
+        return (x0 + wl + 600, [(a, x0 - 950, x0 - 150, y0 - 280, 1),
+                                (bnet, x0 + wl + 150, x0 + wl + 950, y0 + ll + 280, 1)])
+    assert b % 2 == 1, "an even number of bends would put the second end on top"
+    xr = x0 + b * 680
+    box("m1", xr + 20, y0 - 430, xr + wl + 1100, y0 - 130)
+    return (xr + wl + 600, [(a, x0 - 950, x0 - 150, y0 - 280, 1),
+                            (bnet, xr + wl + 150, xr + wl + 950, y0 - 280, 1)])
 
 
 # ---- rows ------------------------------------------------------------------------------
-# A row item is a MOS (name, w, l, ng, d, g, s), an rppd ("R...", "rppd", w, l, a, b), a gap
+# A row item is a MOS (name, w, l, ng, d, g, s), a resistor (name, "rppd" or "rhigh", w, l,
+# bends, a, b), a gap
 # ("gap", um) or, in a PMOS row, the start of an n-well and the net it is tied to ("well", net).
-# Devices stand 1.6 um apart. Each row gets its ties: a ptap strip under an NMOS row, an ntap
+# Devices stand 1.4 um apart. Each row gets its ties: a ptap strip under an NMOS row, an ntap
 # strip over each well of a PMOS row, joined to their net like any terminal.
-GAP = 800
+GAP = 700
 terms = []            # (net, x_lo, x_hi, y, metal, side, rank, pref)
 
 
@@ -119,8 +130,8 @@ def place_row(kind, y0, items, side, rank):
             prev = None
             continue
         x0 = x + GAP
-        if it[1] == "rppd":
-            xend, ts = rppd(it[2], it[3], x0, y0, it[4], it[5])
+        if it[1] in ("rppd", "rhigh"):
+            xend, ts = res(it[1], it[2], it[3], it[4], x0, y0, it[5], it[6])
             height = max(height, um(it[3]) + 430)
             add_terms(ts, side, rank)
             prev = None
@@ -200,12 +211,12 @@ def channel(stubs, y_bot, extra):
                 ys[net] = h[0]
                 break
         else:
-            y += 700 if wide else 350
+            y += 500 if wide else 350
             heights.append([y, hi, wide])
             ys[net] = y
-            y += 700 if wide else 350
+            y += 500 if wide else 350
     for net, xs in span.items():
-        hw = 500 if net in ("VDD", "VSS") else 120
+        hw = 300 if net in ("VDD", "VSS") else 120
         box("m4", min(xs) - 1200, ys[net] - hw, max(xs) + 200, ys[net] + hw)
         top.shapes(L["m4t"]).insert(db.Text(net, db.Trans(min(xs) - 1000, ys[net])))
         box("m4p", min(xs) - 1200, ys[net] - 120, min(xs) - 800, ys[net] + 120)
@@ -250,45 +261,44 @@ def dummies(w, l, net, ng=1):
 
 
 ABBA = lambda a, b: [a, b, b, a]
+M501, M200 = unit("M501", 4, 0.5, "OUT", "V1", "VDD"), unit("M200", 4, 0.5, "N2", "V1", "VDD")
+MC1, MCB1, MCP = (unit("Mc1", 48, 4, "A", "PG", "VDD", 6), unit("Mcb1", 48, 4, "RA", "PG", "VDD", 6),
+                  unit("Mcp", 48, 4, "PG", "PG", "VDD", 6))
 P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           ABBA(unit("M102", 20, 2, "F1", "INN", "S1", 4), unit("M103", 20, 2, "F2", "INP", "S1", 4)) +
           [dummies(5, 2, "S1"), ("well", "VDD"),
-           unit("M101", 16, 2, "S1", "VBP", "VDD", 4), unit("Msb", 8, 2, "SN", "VBP", "VDD", 2),
-           dummies(4, 2, "VDD")] +
+           unit("M101", 16, 2, "S1", "VBP", "VDD", 2), unit("Msb", 8, 2, "SN", "VBP", "VDD"),
+           unit("M410", 4, 2, "K", "VBP", "VDD"), dummies(4, 2, "VDD")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
           [dummies(4, 2, "VDD"),
-           unit("M110", 16, 2, "X1", "VBPC", "Y1", 4), unit("M111", 16, 2, "V1", "VBPC", "Y2", 4),
+           unit("M110", 16, 2, "X1", "VBPC", "Y1", 2), unit("M111", 16, 2, "V1", "VBPC", "Y2", 2),
            unit("Ma", 64, 1.5, "V1", "VBPC", "A", 8), unit("Mab", 42.5, 2, "NG", "VBPC", "RA", 5),
-           dummies(4, 0.5, "VDD")] +
-          [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 + [unit("M200", 4, 0.5, "N2", "V1", "VDD")] +
-          [unit("M501", 4, 0.5, "OUT", "V1", "VDD")] * 3 +
+           dummies(4, 0.5, "VDD")] + [M501] * 3 + [M200] + [M501] * 3 +
           [dummies(4, 0.5, "VDD"),
-           unit("M203", 16, 2, "Y3", "VBP", "VDD", 4), unit("M203c", 16, 1, "V2", "VBPC", "Y3", 4),
-           unit("M402a", 12, 2, "Y4", "VBP", "VDD", 3), unit("M402b", 32, 1, "Y4", "VB4", "VDD", 8),
-           unit("M402c", 56, 1, "V4", "VBPC", "Y4", 8), unit("M404", 4, 1, "VB4A", "VB4A", "VDD")])
-MC1, MCB1, MCP = (unit("Mc1", 24, 4, "A", "PG", "VDD", 4), unit("Mcb1", 24, 4, "RA", "PG", "VDD", 4),
-                  unit("Mcp", 24, 4, "PG", "PG", "VDD", 4))
-P_FAR = ([("well", "VDD"), dummies(6, 4, "VDD")] +
-         [MC1, MCB1, MC1, MC1, MCB1, MC1, MCP, MCP, MC1, MCB1, MC1, MC1, MCB1, MC1] +
-         [dummies(6, 4, "VDD")])
-N_NEAR = ([dummies(8, 8, "VSS")] +
-          [unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2),
-           unit("Msd", 16, 8, "SN", "SN", "VSS", 2),
-           unit("M105", 16, 8, "F2", "SN", "VSS", 2), unit("M104", 16, 8, "F1", "SN", "VSS", 2)] +
-          [dummies(8, 8, "VSS"),
-           unit("M106", 16, 4, "X1", "VBNC", "F1", 4), unit("M107", 16, 4, "V1", "VBNC", "F2", 4),
-           unit("Mrs", 4, 2, "PG", "VBN", "VSS", 2),
-           unit("M201", 8, 2, "N2", "N2", "VSS", 2), unit("M202", 8, 2, "V2", "N2", "VSS", 2),
-           unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M301", 24, 0.15, "OUT", "V2", "VSS", 6),
-           unit("M401c", 24, 1, "V4", "VBNC", "D401", 4),
-           unit("M405", 2, 1, "VDD", "V4", "S4A"), unit("M406", 2, 1, "VB4A", "VBNC", "S4B"),
-           ("Rda", "rppd", 0.5, 4, "S4A", "S4"), ("Rdb", "rppd", 0.5, 4, "S4B", "S4"),
-           ("Rlb", "rppd", 0.5, 0.5, "VB4A", "VB4"),
-           unit("M407", 4, 2, "S4", "VBN", "VSS", 2), unit("M408", 4, 4, "VDD", "VBN", "V4")])
-MC2, MCB2 = unit("Mc2", 16, 8, "C2", "RC", "VSS", 4), unit("Mcb2", 16, 8, "RC", "RC", "VSS", 4)
-N_MID = [dummies(4, 8, "VSS")] + [MC2, MCB2, MC2, MC2, MCB2, MC2] + [dummies(4, 8, "VSS")]
-MC2C, MCB2C = unit("Mc2c", 32, 8, "V1", "NG", "C2", 4), unit("Mcb2c", 32, 8, "NG", "NG", "RC", 4)
-N_FAR = [dummies(8, 8, "VSS")] + [MC2C, MCB2C, MC2C, MC2C, MCB2C, MC2C] + [dummies(8, 8, "VSS")]
+           unit("M203", 16, 2, "Y3", "VBP", "VDD", 2), unit("M203c", 16, 1, "V2", "VBPC", "Y3", 2),
+           unit("M413", 20, 0.13, "YL", "K", "VDD", 4),
+           unit("M402a", 12, 2, "Y4", "VBP", "YL", 2), unit("M402b", 48, 1, "Y4", "VB4", "YL", 6),
+           unit("M402c", 56, 1, "V4", "VBPC", "Y4", 7), unit("M404", 4, 1, "VB4A", "VB4A", "VDD")])
+P_FAR = ([("well", "VDD"), dummies(8, 4, "VDD")] + [MC1, MC1, MCB1, MCP, MCB1, MC1, MC1] +
+         [dummies(8, 4, "VDD")])
+M104, M105 = unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2)
+N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 16, 8, "SN", "SN", "VSS", 2), M105, M104,
+           dummies(8, 8, "VSS"),
+           unit("M106", 16, 4, "X1", "VBNC", "F1", 2), unit("M107", 16, 4, "V1", "VBNC", "F2", 2),
+           unit("Mrs", 4, 2, "PG", "VBN", "VSS"),
+           unit("M201", 8, 2, "N2", "N2", "VSS"), unit("M202", 8, 2, "V2", "N2", "VSS"),
+           unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M409", 8, 0.15, "K", "V2", "VSS", 2),
+           unit("M301", 24, 0.15, "OUT", "V2", "VSS", 6),
+           unit("M401c", 24, 1, "V4", "VBNC", "D401", 3), unit("M408", 4, 4, "VDD", "VBN", "V4"),
+           ("Rm1", "rhigh", 0.5, 6.93, 15, "VDD", "VM"), ("Rm2", "rhigh", 0.5, 5.55, 15, "VM", "VSS")])
+MC2, MCB2 = unit("Mc2", 32, 8, "C2", "RC", "VSS", 4), unit("Mcb2", 32, 8, "RC", "RC", "VSS", 4)
+N_MID = ([unit("M405", 16, 4, "VDD", "V4", "S4A", 2), unit("M406", 16, 4, "VB4A", "VM", "S4B", 2),
+          unit("M407", 8, 2, "S4", "VBN", "VSS"),
+          ("Rda", "rppd", 0.5, 1, 0, "S4A", "S4"), ("Rdb", "rppd", 0.5, 1, 0, "S4B", "S4"),
+          ("Rlb", "rppd", 0.5, 0.5, 0, "VB4A", "VB4"),
+          dummies(8, 8, "VSS"), MC2, MCB2, MC2, dummies(8, 8, "VSS")])
+MC2C, MCB2C = unit("Mc2c", 64, 8, "V1", "NG", "C2", 8), unit("Mcb2c", 64, 8, "NG", "NG", "RC", 8)
+N_FAR = [dummies(8, 8, "VSS"), MC2C, MCB2C, MC2C, dummies(8, 8, "VSS")]
 CAPS = [("Ca", 68.3, "OUT", "A"), ("Cb", 57.7, "V4", "V2")]
 
 
@@ -303,7 +313,7 @@ def build(ch):
     terms = []
     right = 0
     # above the channel: PMOS rows, each with an ntap strip over each of its wells
-    y = ch + 1500
+    y = ch + 1000
     for rank, items in enumerate((P_NEAR, P_FAR)):
         xe, wells, h = place_row("pmos", y, items, "top", rank)
         ch and print("row P%d: %.1f um long, %.1f um tall" % (rank, xe / NM, h / NM))
@@ -313,23 +323,27 @@ def build(ch):
         right, y = max(right, xe), y + h + 600 + 1000 + 600 + 1500
     ytop = y
     # below the channel: NMOS rows, each over a ptap strip
-    y = -1500
+    y = -1000
     for rank, items in enumerate((N_NEAR, N_MID, N_FAR)):
-        h = max(um(it[1]) // it[3] + 580 if it[1] != "rppd" else um(it[3]) + 430
+        h = max(um(it[1]) // it[3] + 580 if it[1] not in ("rppd", "rhigh") else um(it[3]) + 430
                 for it in items if it[0] not in ("gap", "well"))
         y -= h
         xe, _, _ = place_row("nmos", y, items, "bot", rank)
         ch and print("row N%d: %.1f um long, %.1f um tall" % (rank, xe / NM, h / NM))
+        if rank == 1:
+            # the middle row lies within 10 um of the strip above it: no strip of its own
+            right, y = max(right, xe), y - 1000
+            continue
         ptap_strip(0, xe, y - 600 - 780, rank, "bot")
-        right, y = max(right, xe), y - 600 - 780 - 1500
+        right, y = max(right, xe), y - 600 - 780 - 1000
     ybot = y
     # capacitors beside the rows, their plates across the channel
-    xc, extra, caps = right + 6000, {}, []
+    xc, extra, caps = right + 4000, {}, []
     for name, w, nt, nb in CAPS:
         for k, v in cmim_taps(xc, nt, nb).items():
             extra.setdefault(k, []).extend(v)
         caps.append((w, xc, nt, nb))
-        xc += um(w) + 9000
+        xc += um(w) + 6500
     stubs = place_stubs()
     ys, ytop_ch = channel(stubs, 0, extra)
     for (w, x0, nt, nb) in caps:
