@@ -23,7 +23,7 @@ prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
 
 # One corner; the figures (or the failure) and the wall time go to run.txt, and a failed run
 # leaves no run.txt, so make prbs stops on it and reruns it next time.
-build/prbs/%/run.txt: logic benches/dac_prbs.sp benches/dac_prbs.codes runs/prbs.toml FORCE
+build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes runs/prbs.toml FORCE
 	@mkdir -p build/prbs
 	@start=$$(date +%s); \
 	$(SIGNOFF) sim runs/prbs.toml dac_prbs --corner $* -j 1 --out build/prbs/$* \
@@ -34,5 +34,5 @@ build/prbs/%/run.txt: logic benches/dac_prbs.sp benches/dac_prbs.codes runs/prbs
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/prbs/$*.txt; \
 	if [ $$st -eq 0 ]; then mv build/prbs/$*.txt $@; else exit $$st; fi
 
-crossings: logic
+crossings: logic layout
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
