@@ -53,20 +53,21 @@ Layout of mapli_amp
 .. image:: img/layout.png
 
 Drawn by ``make layout`` (layout/mapli_amp.py, KLayout with the kit's SG13_dev PCells): the
-input pair (ABBA, its own n-well on S1 with S1 dummies), then the other PMOS devices, above one
-channel of Metal4 tracks; the folding sinks and the replica return Mc2/Mcb2 and Mc2c/Mcb2c
-(interdigitated, with dummies) below it; Ca (OUT on TopMetal1, A on Metal5) and Cb (V4 on
+input pair (ABBA, its own n-well on S1 with S1 dummies), the mirrors and the other PMOS devices,
+and the Mc1/Mcb1/Mcp group (common centroid, with dummies) above one channel of Metal4 tracks;
+the folding sinks with Msd, the local loop's devices, and the replica return Mc2/Mcb2 and
+Mc2c/Mcb2c (common centroid, with dummies) below it; Ca (OUT on TopMetal1, A on Metal5) and Cb (V4 on
 TopMetal1, V2 on Metal5) beside. Figures from ``signoff run signoff/mapli_amp.toml``
 (README.md's run) and ``make rules``:
 
 ================================  ===================  ======================================
 item                              figure               note
 ================================  ===================  ======================================
-area                              29,653 um2           426.7 x 69.5 um; plan 25,000 um2 (missed)
+area                              26,638 um2           364.2 x 73.1 um; plan 25,000 um2 (missed)
 kit DRC (KLayout deck)            0 errors             antenna and density rules not run
 LVS (Magic, netgen)               match
-extracted wiring capacitance      1,435 fF             signoff's pex figure, all nets
-LU.b, worst N+ point to a tie     6.6 um               limit 20 um, every part of every N+ area
+extracted wiring capacitance      1,457 fF             signoff's pex figure, all nets
+LU.b, worst N+ point to a tie     9.6 um               limit 20 um, every part of every N+ area
 wide-metal spacing, M1..M5, TM2   0 violations         M1 0.26 um, M4 0.43 um least found
 ================================  ===================  ======================================
 

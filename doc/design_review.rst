@@ -102,13 +102,16 @@ other blocks from their schematics).
      - dac_settle 0 -> 255: V4 runs to VDD (M401 off while OUT slews up), OUT rings and V4 is
        out of its window for 2.1 us at ss_cold; 255 -> 0: OUT undershoots VREFL by 31-116 mV.
      - serious
-     - One attempt (doc/failures.rst, 13): V4's reference at VDD/2 and V4's load fed through
-       a replica limiter of M401. It repaired the rising step (settling 1.29 us at ss_cold)
-       but gave the local loop a loop gain of -6.6 at DC through the limited node (22), so it
-       was taken out. The aims (V4 back within 0.5 us, settling within 1.5 us) stay open.
+     - Three attempts (doc/failures.rst 13, 27, 28). Kept: a replica of M401 (M409 against
+       M410) switches V4's load off (M413) while M401 is off, so Cb keeps its charge on the
+       rising step; the local loop compares V4 with 0.45 VDD (rhigh divider) and its mirror
+       reaches 12 x the tail, so the load follows M401's rise on the falling step; M404's
+       source stays on VDD (attempt 1's second path through the break, 22). Extracted
+       amplifier: settling 1.42 us worst (ss_hot, 150 pF; was 2.27 us), aim met; v4_out_us
+       0.59 us worst (ss_hot, 150 pF) against the 0.5 us aim.
      - dac_settle and settling_load_ends print overshoot_mv, undershoot_mv and v4_out_us
        (V4's window scaled with VDD: 0.324-0.694 x VDD); local_loop; dc_gain. Open:
-       signoff/pending, recovery_aims.
+       signoff/pending, recovery_aims (v4_out_us).
    * - S3
      - amp_ac, 20 pF: gain margin 5.7-6.0 dB from a peak near 20 MHz; no wire loads inside
        mapli_amp.
@@ -117,7 +120,7 @@ other blocks from their schematics).
        estimated wire loads on V1, V2, V4, A, C2 while the cell was a schematic (11.7 dB
        worst), then the extracted layout in their place.
      - The project's row gain_margin (at least 10 dB, 20/50/100/150 pF, three vin, every
-       corner) on amp_ac, on the extracted amplifier.
+       corner) on amp_ac, on the extracted amplifier: 12.3 dB worst.
    * - S4
      - The 0 V probe Vlb is an ideal element that LVS refuses; removing it breaks local_loop.
      - serious
@@ -165,11 +168,17 @@ other blocks from their schematics).
      - scripts/rules.py measures every part of every N+ area (ties grown by 20 um as a disc)
        and the wide-metal spacing rules; each NMOS row stands on a ptap strip.
      - tests/rules.test (19/21 um, a 60 um region tied at one end, 0.21/0.23 um beside a wide
-       Metal1 line, Metal2-5, TopMetal2, unreadable input); on mapli_amp: worst N+ point
-       6.6 um from a tie, no wide-spacing violation (doc/datasheet.rst).
+       Metal1 line, Metal2-5, TopMetal2, unreadable input); make rules in make test on
+       mapli_amp: worst N+ point 9.6 um from a tie, no wide-spacing violation
+       (doc/datasheet.rst).
    * - S10
      - The whole-DAC transient stopped with 'timestep too small' at a reference node at a data
        or clock edge.
      - serious
-     - See doc/long_runs.rst.
-     - make prbs (doc/long_runs.rst); the crossing runs (doc/crossings.rst).
+     - The named node is only the first of ngspice's list (doc/failures.rst 33). Causes
+       found: reference pins and logic inputs with next to no capacitance (33: 2 pF MIM
+       decoupling at each end of the string and wire loads on the logic inputs, in
+       cells/mapli_dac.sp), and the extraction's capacitance-only nets (34: rshunt 10 GOhm).
+     - make prbs (a fixed-seed sequence through every row and column transition, four
+       corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst);
+       settling_load_ends at 20 pF.

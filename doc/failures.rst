@@ -113,8 +113,8 @@ Layout and extraction (mapli_amp)
     the substrate island under each rppd (the kit's EXTBlock) as a net with capacitance
     only; with three such nets ngspice's AC solution was ill-conditioned: removing the
     capacitors of any one other net, or of those three, gave 2.35 MHz and 87 deg. Fix:
-    rshunt = 1 TOhm in [spice] options (both configurations), which gives every net a DC
-    path; the highest node resistance of the design (V1) is over 1000 times lower.
+    rshunt in [spice] options (both configurations), which gives every net a DC path; first
+    1 TOhm, then 10 GOhm (34).
 24. The first layout failed DRC with 86 M1.b and 4 M2.b errors (gaps of 75-155 nm between a
     gate strap and a stub's via pad placed beyond it, and notches where 0.4 um via pads sat
     on 0.3 um Metal2 bars) and LVS with 86 nets against 34 (the same gaps opened the nets).
@@ -123,12 +123,17 @@ Layout and extraction (mapli_amp)
 25. KLayout's batch mode (-zz) printed nothing and exited 0 when the layout script raised
     (a PCell built with a wrong parameter came back as None). Fix: the script catches any
     exception, prints the traceback and ends with exit status 1.
-26. Area: the drawn amplifier is 426.7 x 69.5 um = 29,653 um2 against the plan's 25,000 um2.
-    Cause: Ca (68.3 um square, plus its Metal5 margin) sets the block's height, so the
-    transistors, in five rows around one routing channel, run 284 um long (the Mc1/Mcb1/Mcp
-    group's 14 units in one row), and both capacitors stand beside them. One floor plan
-    was drawn; shorter rows need more of them, which grows the height past Ca's. Open
-    (signoff/pending, layout_area).
+26. Area: the first floor plan was 426.7 x 69.5 um = 29,653 um2 against the plan's
+    25,000 um2. Cause: Ca (68.3 um square, plus its Metal5 margin) set the block's height and
+    the transistors, in five rows around one routing channel, ran 284 um long (the
+    Mc1/Mcb1/Mcp group's 14 units of 6 um fingers in one row), with both capacitors beside
+    them. Second floor plan: 8 um fingers for the long-L groups (Mc1/Mcb1/Mcp 7 units, Mc2/Mcb2
+    and Mc2c/Mcb2c 3 units each, all common-centroid), the local loop's devices moved under the
+    folding sinks, one ptap strip serving two NMOS rows, 1.4 um between devices, 0.6 um supply
+    tracks and closer capacitors: 364.2 x 73.1 um = 26,638 um2. Still 6.6 % over: the widest
+    row (Mc2c/Mcb2c, 226 um: 192 um of 8 um gates at L = 8 um) and the capacitors side by
+    side set the width; a third floor plan needs smaller capacitors or shorter long-L devices,
+    both design changes. Open (signoff/pending, layout_area).
 27. Large-signal recovery (S2), attempt 2: the first cut's loop made wide and fast. VM =
     VDD/2 from attempt 1's rhigh divider, long-L error pair (8u/4u), tail 4 units (10 uA),
     the fixed load M402a removed (all 0-60 uA of load under the loop). local_loop
@@ -235,3 +240,9 @@ Whole DAC (mapli_dac)
     cold runs (dac_prbs and dac_settle at ss_cold and both slow, cold crossings) also print
     "singular matrix: check node xdut.xcore.xamp.vb4" at the operating point: VB4, the
     amplifier's gate node behind the local loop's rppd break, is the lead to follow. Open.
+34. dac_settle at ff_hot, 20 pF (settling_load_ends) stopped with "timestep too small, trouble
+    with node vrefh" at the LD edge at 5.95 us once the extracted amplifier was simulated.
+    Cause: the extraction's capacitance-only nets (23): a copy of the run with those nets'
+    capacitors removed, or with rshunt at 10 GOhm instead of 1 TOhm, ran to the end (gear
+    integration did too). Fix: rshunt = 10 GOhm in [spice] options. The named node was not
+    the cause, as 33 found: ngspice names the first node of its list.

@@ -1,12 +1,9 @@
 # mapli_amp layout
 #
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mapli_amp.py
-#      -rd out=build/layout/mapli_amp.gds
-# Floor plan: two PMOS rows above a channel of horizontal Metal4 tracks (one a net), two NMOS
-# rows below it, the MIM capacitors to the right. Each device is one SG13_dev PCell; its
-# sources and drains are joined by Metal2 bars (0.4 um, as tall as the via pads) over the fingers, its gates by a poly strap above
-# them. Each terminal drops straight to its net's track: Metal3 from the PMOS rows, Metal5 from
-# the NMOS rows (so the two never meet); no wire takes any other path.
+# Two PMOS rows above a channel of Metal4 tracks (one a net), three NMOS rows below it, the MIM
+# capacitors beside. Each device is a SG13_dev PCell; Metal2 bars join its sources and drains,
+# a poly strap its gates. Each terminal drops straight to its net's track: Metal3 from above,
+# Metal5 from below, so the two never meet. make layout runs it.
 import os
 import sys
 import traceback
