@@ -43,8 +43,9 @@ other blocks from their schematics).
        its dominant pole; clamp on V4's low side; loop range 0-40 uA.
      - local_loop_pm (local_loop at vin 0.15 and 0.45, Middlebrook probe); dac_settle prints
        v4_out_us; the project's row settling_load_ends (20 pF and 150 pF, every corner).
-       V4 leaves its 0.35-0.75 V window for 1.0 us after the rising step at tt and 2.1 us at
-       ss_cold (aim 0.3 us): still open; settling meets 3 us at every corner and load.
+       After S2's repair (below), V4 leaves its window (0.324-0.694 x VDD) for at most
+       0.59 us after a full-scale step (ss_hot, 150 pF; aim 0.3 us, S2's 0.5 us): still open;
+       settling meets 1.5 us at every corner and load (extracted amplifier).
    * - R4
      - dac_idd as first written: a delivering source's current is negative, so any current
        passed "max 300"; with the clock stopped after reset the code was 0, not 128.

@@ -109,12 +109,14 @@ Layout and extraction (mapli_amp)
     cannot judge is not signed off. Fix: the first cut's local loop and load are back;
     Ma at L = 1.5 um (11) is kept. S2's aims stay open (signoff/pending, recovery_aims).
 23. The extracted amplifier failed amp_ac at ss_hot, vin 0.45 (ugbw 0.067 MHz, phase margin
-    -645 deg: a notch near 10-30 kHz that the schematic lacks). Cause: the extraction keeps
-    the substrate island under each rppd (the kit's EXTBlock) as a net with capacitance
-    only; with three such nets ngspice's AC solution was ill-conditioned: removing the
-    capacitors of any one other net, or of those three, gave 2.35 MHz and 87 deg. Fix:
+    -645 deg: a notch near 10-30 kHz that the schematic lacks). Cause: Magic extracts each
+    poly resistor's body (its "pres"/"xres" region) as a node of its own that is no terminal
+    of the resistor in the SPICE netlist (build/signoff/mapli_amp/cells/mapli_amp/flat.ext:
+    "device rsubckt rppd ... a_6140_n4108# ..."), so each rppd and rhigh leaves a net with
+    capacitance only; with such nets ngspice's AC solution was ill-conditioned: removing the
+    capacitors of any one other net, or of those nets, gave 2.35 MHz and 87 deg. Fix:
     rshunt in [spice] options (both configurations), which gives every net a DC path; first
-    1 TOhm, then 10 GOhm (34).
+    1 TOhm, then 10 GOhm (34). The resistors' own capacitance is in the kit's model.
 24. The first layout failed DRC with 86 M1.b and 4 M2.b errors (gaps of 75-155 nm between a
     gate strap and a stub's via pad placed beyond it, and notches where 0.4 um via pads sat
     on 0.3 um Metal2 bars) and LVS with 86 nets against 34 (the same gaps opened the nets).
@@ -244,5 +246,6 @@ Whole DAC (mapli_dac)
     with node vrefh" at the LD edge at 5.95 us once the extracted amplifier was simulated.
     Cause: the extraction's capacitance-only nets (23): a copy of the run with those nets'
     capacitors removed, or with rshunt at 10 GOhm instead of 1 TOhm, ran to the end (gear
-    integration did too). Fix: rshunt = 10 GOhm in [spice] options. The named node was not
-    the cause, as 33 found: ngspice names the first node of its list.
+    integration did too). Fix: rshunt = 10 GOhm in [spice] options; against 1 TOhm it moved
+    dc_gain by 0.02 dB (ff_hot, vin 0.15). The named node was not the cause, as 33 found:
+    ngspice names the first node of its list.
