@@ -104,13 +104,14 @@ XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (reference density), for R4 ~ 1 MOhm: the local loop then has
 * 30-45 dB of gain while V4 itself stays its dominant pole (R3)
 XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=3
-* M402: load in two parts, both fed from YL. M402a: 3 PMOS units at VBP, 7.5 uA fixed; it
+* M402: load in two parts, both fed from YL. M402a: 2 PMOS units at VBP, 5 uA fixed; it
 * keeps M402b's share (and so the local loop's gain, ~ gm402b R4) low where M401 carries
-* least (6.6 uA at ss_cold, code 255). M402b = 12 x M404 adds up to 12 x the tail (66 uA
+* least, yet below M401's current at every corner and code (6.6 uA at ss_cold, code 255;
+* 3 units put V4 at 0.68 V and M402c in triode at ff, 125 C, 1.08 V). M402b = 12 x M404 adds up to 12 x the tail (66 uA
 * reached at ss_cold) under the local loop's control: a range that covers M401's current at
 * every corner and code, and its rise on the falling full-scale step (74 uA at ss_cold,
 * 150 pF) (S2)
-XM402a Y4 VBP YL VDD sg13_lv_pmos w=12u l=2u ng=2
+XM402a Y4 VBP YL VDD sg13_lv_pmos w=8u l=2u ng=2
 XM402b Y4 VB4 YL VDD sg13_lv_pmos w=48u l=1u ng=6
 * M413: the load's switch (S2). In use K sits within 0.02 V of VSS and M413 is fully on (a few
 * mV at YL). When M401 turns off (V2 falls on a rising full-scale step), K rises to VDD and

@@ -113,7 +113,7 @@ L = 8 um, so C2 sits 6.5 mV above RC and Mc2 returns 56 nA more than twice the r
 current; Ma, at the edge of saturation there (A 4.6 mV above RA), brings 13 nA less: in all
 71 nA more leaves V1 than Ma brings (operating point of the same deck, schematic). A
 regulated cascode on Mc2c that held C2 at RC gave 0.02-0.31 mV at every corner but broke the
-loop's phase and gain margins (doc/failures.rst 42), so it is not in this cut. function_corners
+loop's phase and gain margins (doc/failures.rst 31), so it is not in this cut. function_corners
 still holds: dac_func worst error 0.11 / 0.27 / 0.27 / 0.72 LSB (tt / ss_cold / ss_hot /
 ff_hot, schematic).
 

@@ -176,6 +176,16 @@ Layout and extraction (mapli_amp)
     left ~70 mV high and the local loop, weak where M402b carries under 1 uA (code 255),
     takes ~0.5 us to re-centre it; through Cb that leaves a 1-2 mV tail in OUT, so the
     rising step now sets settle_us. ss_hot overshoots 23-41 mV on the rising step.
+35. Crossings with the extracted amplifier (make crossings): phase margin 39.8 deg at
+    x_ff_hot_lv (ff, 125 C, 1.08 V), 150 pF, vin 0.45, against 45. Cause: the fixed load
+    M402a (3 units, 7.5 uA) carried more than M401 at code 255 there, so the local loop could
+    not lower V4's load below it: V4 rose to 0.682 V, the cascode M402c went into triode,
+    and the damping stage lost its gain. Fix: M402a 2 units (8/2 um, 5 uA), below M401's
+    least current at every corner and code (6.6 uA at ss_cold). Afterwards, extracted
+    (make crossings): 54.3 deg and gain margin 11.6 dB at x_ff_hot_lv, 150 pF, vin 0.45;
+    schematic dac_settle over the four locked corners and 20 / 100 / 150 pF: settle_us at
+    most 1.17 us (ss_hot 100 pF; 1.32 us before), v4_out_us at most 0.53 us (ss_hot
+    150 pF; 0.53 before), other corners 0.34-0.46 us.
 
 Offset (mapli_amp, design review S6)
 ------------------------------------

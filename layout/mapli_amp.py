@@ -274,7 +274,7 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           [dummies(4, 0.5, "VDD"),
            unit("M203", 16, 2, "Y3", "VBP", "VDD", 2), unit("M203c", 16, 1, "V2", "VBPC", "Y3", 2),
            unit("M413", 20, 0.13, "YL", "K", "VDD", 4),
-           unit("M402a", 12, 2, "Y4", "VBP", "YL", 2), unit("M402b", 48, 1, "Y4", "VB4", "YL", 6),
+           unit("M402a", 8, 2, "Y4", "VBP", "YL", 2), unit("M402b", 48, 1, "Y4", "VB4", "YL", 6),
            unit("M402c", 56, 1, "V4", "VBPC", "Y4", 7), unit("M404", 4, 1, "VB4A", "VB4A", "VDD")])
 P_FAR = ([("well", "VDD"), dummies(8, 4, "VDD")] + [MC1, MC1, MCB1, MCP, MCB1, MC1, MC1] +
          [dummies(8, 4, "VDD")])
