@@ -5,7 +5,7 @@ The specification asks, before the corners count as closed, for each block's sho
 at the crossings that the ranges allow beyond the four locked corners: slow and cold, fast and
 hot at the low supply, and passives against transistors. ``make crossings`` runs them
 (configuration ``runs/crossings.toml``, outside signoff/ so that CI does not run it; about
-11 minutes on two threads). Each figure is held to the locked limit of the same name, repeated
+16 minutes on two threads). Each figure is held to the locked limit of the same name, repeated
 unchanged in that file; the table of a run is ``build/crossings/spec/table.md``.
 
 Corners
@@ -45,66 +45,88 @@ at all four.
 Results
 -------
 
-Run: ``signoff sim runs/crossings.toml bias_startup amp_ac local_loop dac_settle dac_inl -j 1``
-(the rows of ``make crossings`` before settling_load_ends was added), 2026-12-25, on the
-**schematic** as of commit b6f1b98 (before the reference decoupling of doc/failures.rst 33),
-ngspice 45, one thread; 635 s of wall time. Every figure is from the schematic.
+Run: ``make crossings`` (``signoff sim runs/crossings.toml bias_startup amp_ac local_loop
+dac_settle dac_inl -j 2 --out build/crossings``), 2026-12-25, on the tree of commit 1f2d79b
+(M402a at two units, doc/failures.rst 35), ngspice 45, one thread a run, about 16 minutes of wall
+time. mapli_amp is simulated from its **extracted layout** (Magic, capacitance only); the bias
+cell, string, switches and logic are **schematics**. signoff's own table of the run calls every
+row "met on the schematic" because not every cell has a layout.
 
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| crossing                 | bench             | figures (worst over the bench's conditions) | locked limit     | status   |
-+==========================+===================+=============================================+==================+==========+
-| x_ss_cold_hv             | bias_startup      | start_us 1.30 (1 us ramp), 0 (100 us);      | startup <= 10 us | met      |
-|                          |                   | Iref 7.89 uA                                |                  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | amp_ac            | gain 100.3 dB, UGBW 1.92 MHz, PM 85.0 deg   | >= 80 dB,        | met      |
-|                          |                   | (150 pF); gain margin 5.5 dB at 20 pF       | >= 1 MHz, >= 45  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_settle        | settle 0.81 us; v4_out_us 2.55              | settling <= 3 us | met      |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| x_ss_cold_bcs            | bias_startup      | start_us 1.80 (1 us ramp), 0 (100 us);      | startup <= 10 us | met      |
-|                          |                   | Iref 9.91 uA                                |                  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | amp_ac            | gain 98.2 dB, UGBW 2.64 MHz, PM 77.1 deg    | >= 80 dB,        | met      |
-|                          |                   | (150 pF); gain margin 5.7 dB at 20 pF       | >= 1 MHz, >= 45  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_settle        | settle 1.22 us; v4_out_us 1.01              | settling <= 3 us | met      |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| x_ff_hot_lv              | bias_startup      | start_us 1.25 (1 us ramp), 0 (100 us);      | startup <= 10 us | met      |
-|                          |                   | Iref 15.4 uA                                |                  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | amp_ac            | gain 84.9 dB (vin 0.15), UGBW 2.49 MHz,     | >= 80 dB,        | met      |
-|                          |                   | PM 66.8 deg (150 pF); VDD - V1 0.479 V      | >= 1 MHz, >= 45  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_settle        | settle 0.97 us; v4_out_us 0.43              | settling <= 3 us | met      |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_inl           | INL 0.107 LSB, DNL 0.068 LSB                | inl <= 0.5 LSB   | met      |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| x_ff_hot_wcs             | bias_startup      | start_us 1.29 (1 us ramp), 0 (100 us);      | startup <= 10 us | met      |
-|                          |                   | Iref 11.5 uA                                |                  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | amp_ac            | gain 85.4 dB (vin 0.15), UGBW 1.67 MHz,     | >= 80 dB,        | met      |
-|                          |                   | PM 80.0 deg (150 pF); VDD - V1              | >= 1 MHz, >= 45  |          |
-|                          |                   | 0.441 V                                     |                  |          |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_settle        | settle 1.17 us; v4_out_us 0.72              | settling <= 3 us | met      |
-+                          +-------------------+---------------------------------------------+------------------+----------+
-|                          | dac_inl           | INL 0.137 LSB, DNL 0.105 LSB                | inl <= 0.5 LSB   | met      |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| all four                 | local_loop        | not measured: the deck still alters         | local_loop_pm    | not run  |
-|                          |                   | ``v.xa.vlb``, which the amplifier no longer | >= 45 deg        |          |
-|                          |                   | has (its break is now an rppd, S4); the     |                  |          |
-|                          |                   | bench is being rewritten                    |                  |          |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
-| all four                 | dac_settle, 150 pF| not run yet (row settling_load_ends, added  | settling <= 3 us | not run  |
-|                          |                   | after this run for S10's second case)       |                  |          |
-+--------------------------+-------------------+---------------------------------------------+------------------+----------+
++---------------+-------------------+---------------------------------------------+------------------+-----------+
+| crossing      | bench             | figures (worst over the bench's conditions) | locked limit     | status    |
++===============+===================+=============================================+==================+===========+
+| x_ss_cold_hv  | bias_startup      | start_us 1.50 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 7.90 uA                                |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | amp_ac            | gain 99.6 dB, UGBW 1.78 MHz, PM 70.8 deg    | >= 80 dB,        | met       |
+|               |                   | (150 pF, vin 0.15); gain margin 12.3 dB     | >= 1 MHz, >= 45  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | local_loop        | 49.9 dB, 1.11 MHz, PM 82.9 deg              | >= 45 deg        | met       |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_settle        | 100 pF: not measured, ngspice stopped with  | settling <= 3 us | not       |
+|               |                   | "Timestep too small" at 1.10046 us, in the  |                  | measured  |
+|               |                   | falling LD edge (S10, doc/failures.rst 36); |                  | (S10)     |
+|               |                   | 150 pF: settle 1.01 us, v4_out_us 0.41      |                  |           |
++---------------+-------------------+---------------------------------------------+------------------+-----------+
+| x_ss_cold_bcs | bias_startup      | start_us 2.05 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 9.92 uA                                |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | amp_ac            | gain 97.7 dB, UGBW 2.39 MHz, PM 61.0 deg    | >= 80 dB,        | met       |
+|               |                   | (150 pF, vin 0.15); gain margin 11.1 dB     | >= 1 MHz, >= 45  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | local_loop        | 48.6 dB, 1.86 MHz, PM 78.1 deg              | >= 45 deg        | met       |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_settle        | 100 pF: settle 0.95 us, v4_out_us 0.30;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 0.99 us, 0.40                       |                  |           |
++---------------+-------------------+---------------------------------------------+------------------+-----------+
+| x_ff_hot_lv   | bias_startup      | start_us 1.26 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 15.4 uA                                |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | amp_ac            | gain 84.5 dB (vin 0.15), UGBW 2.43 MHz,     | >= 80 dB,        | met       |
+|               |                   | PM 54.3 deg (150 pF, vin 0.45; 39.8 deg     | >= 1 MHz, >= 45  |           |
+|               |                   | before failure 35's fix); gain margin       |                  |           |
+|               |                   | 11.6 dB                                     |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | local_loop        | 40.2 dB, 2.29 MHz, PM 79.8 deg              | >= 45 deg        | met       |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_settle        | 100 pF: settle 0.95 us, v4_out_us 0.37;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 1.06 us, 0.40                       |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_inl           | INL 0.164 LSB, DNL 0.067 LSB; buffer input  | inl <= 0.5 LSB   | met       |
+|               |                   | current 330 pA                              |                  |           |
++---------------+-------------------+---------------------------------------------+------------------+-----------+
+| x_ff_hot_wcs  | bias_startup      | start_us 1.28 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 11.5 uA                                |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | amp_ac            | gain 85.0 dB (vin 0.15), UGBW 1.61 MHz,     | >= 80 dB,        | met       |
+|               |                   | PM 70.1 deg (150 pF, vin 0.15); gain margin |  >= 1 MHz, >= 45 |           |
+|               |                   | 17.5 dB                                     |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | local_loop        | 42.4 dB, 1.37 MHz, PM 84.4 deg              | >= 45 deg        | met       |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_settle        | 100 pF: settle 1.34 us, v4_out_us 0.56;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 1.37 us, 0.58                       |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_inl           | INL 0.257 LSB, DNL 0.103 LSB; buffer input  | inl <= 0.5 LSB   | met       |
+|               |                   | current 349 pA                              |                  |           |
++---------------+-------------------+---------------------------------------------+------------------+-----------+
 
-UGBW is the ugbw row's figure (100 pF, worst over vin); the phase margin is the worst over
-20-150 pF and vin. Every locked row that ran is met at every crossing. Outside the locked rows, two of the project's
-aims are missed at the slow and cold crossings: the gain margin at 20 pF is 5.5-5.9 dB (S3's aim
-is 10 dB; 5.9 dB at the locked ss_cold too), and V4 is out of its window for 2.55 us after a step
-at x_ss_cold_hv (S2's aim is 0.5 us; the window 0.35-0.75 V is fixed, not scaled with the
-1.32 V supply, so part of this is the window). Both belong to the amplifier's repair.
+UGBW is the ugbw row's figure (100 pF, worst over vin); the phase margin and gain margin are the
+worst over 20, 50, 100 and 150 pF and vin 0.15, 0.3 and 0.45 V (the gain margin is the project's
+gain_margin row, at least 10 dB); dac_settle's 100 pF run is the settling row, its 150 pF run the
+settling_load_ends row (the crossings configuration runs the 150 pF end only). Every figure that
+was measured meets its locked limit and the project's gain-margin row. The crossing that
+missed a row in the first run with the extracted amplifier, phase margin 39.8 deg at
+x_ff_hot_lv, was mended in the circuit (doc/failures.rst 35) and stays a row of this
+configuration. One run was not measured: dac_settle at x_ss_cold_hv, 100 pF, where the
+simulator stopped in a logic edge (design review S10, open: doc/failures.rst 36 and
+signoff/pending, transient_robustness). S2's aim (v4_out_us <= 0.5 us) is missed at
+x_ff_hot_wcs (0.56 and 0.58 us), as at the locked slow, hot corner (signoff/pending,
+recovery_aims).
+
+An earlier run of the same benches on the schematic (commit b6f1b98, before the reference
+decoupling, the recovery repair and the layout) met every row it measured, with gain margins of
+5.5-5.9 dB at 20 pF (S3, repaired since) and v4_out_us up to 2.55 us (S2, repaired since).
 
 Rerun: ``make crossings``; then replace the table above from ``build/crossings/spec/table.md``
-and each bench's lines in ``build/crossings`` (``signoff sim`` prints every figure).
+and each bench's lines from the run's output (``signoff sim`` prints every figure).

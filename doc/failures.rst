@@ -259,3 +259,20 @@ Whole DAC (mapli_dac)
     integration did too). Fix: rshunt = 10 GOhm in [spice] options; against 1 TOhm it moved
     dc_gain by 0.02 dB (ff_hot, vin 0.15). The named node was not the cause, as 33 found:
     ngspice names the first node of its list.
+36. S10, continued, with the extracted amplifier and failure 35's fix. dac_settle at
+    x_ss_cold_hv, 100 pF (make crossings) stopped with "Timestep too small ... trouble with
+    node vrefh" at 1.10046 us, 0.46 ns into the falling LD edge; dac_prbs at ss_cold at
+    48.1505 us, 0.5 ns into a rising LD edge (a copy run alone to 49 us stopped at the same
+    time: a run repeats exactly). A copy of the settle deck with ``set ngdebug`` prints
+    "non-convergence, node vrefh is nan": the solution vector is NaN, and ngspice's NaN branch
+    of its convergence test does not set the trouble node, so the node it names was never the
+    cause (33, 34). Variants of the two failing decks, each run once through the failing edge:
+    Sparse in place of KLU, gear in place of trapezoidal integration (with KLU), rshunt 1 TOhm,
+    and nodesets from the operating point each ran through it; KLU with pivrel 1e-2 failed at
+    the initial time point; Sparse with gear failed at 3.20046 us, in the pseudo-random
+    sequence's first CLK edge. A stress copy of the settle deck with 92 LD edges during the
+    0-to-255 step ran to the end, with and without 2 fF on every net of the logic. So the stop
+    is a rare numerical event in the middle of a logic input's 1 ns edge that moves with any
+    perturbation of the run; the device whose evaluation yields the NaN was not found. Not
+    mended: no circuit or netlist change has been shown to remove it. Open (signoff/pending,
+    transient_robustness).

@@ -4,7 +4,7 @@
 #
 #   make -j 2 prbs   the pseudo-random code sequence (benches/dac_prbs.sp, typed out by
 #                    scripts/gen_prbs.tcl) through the whole DAC at the four locked corners, one
-#                    thread each (26-30 minutes a corner on a shared machine);
+#                    thread each (over 40 minutes a corner with the extracted amplifier);
 #                    build/prbs/CORNER/run.txt holds each corner's figures (post.log) and wall
 #                    time, build/prbs/summary.txt all of them; a failed corner leaves
 #                    build/prbs/CORNER.txt
