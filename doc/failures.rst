@@ -273,6 +273,23 @@ Whole DAC (mapli_dac)
     sequence's first CLK edge. A stress copy of the settle deck with 92 LD edges during the
     0-to-255 step ran to the end, with and without 2 fF on every net of the logic. So the stop
     is a rare numerical event in the middle of a logic input's 1 ns edge that moves with any
-    perturbation of the run; the device whose evaluation yields the NaN was not found. Not
-    mended: no circuit or netlist change has been shown to remove it. Open (signoff/pending,
-    transient_robustness).
+    perturbation of the run; the logs do not say which device yields the NaN. The
+    first CI run of this state then stopped the same way in settling_load_ends at tt, 20 pF
+    (6.10038 us, 0.38 ns into the falling LD edge). Attempt: method=gear (second-order gear
+    integration) in the [spice] options of every configuration; the three failing decks ran
+    to their end with it (x_ss_cold_hv 100 pF settles in 0.96 us, tt 20 pF in 0.78 us, ss_cold
+    dac_prbs to 49 us), but the next CI run stopped the same way in dac_func at ss_cold
+    (20.30004 us, at the start of an LD edge), a locked row; taken out again. Cause found
+    with a trap on the first invalid floating-point operation after the operating point
+    (a small preloaded library, not kept in the project, that enables FE_INVALID once
+    ngspice prints its initial transient solution), on the tt, 20 pF deck: the first NaN of
+    the transient comes from psp103.osdi, a square root of a negative number in JUNCAP2's SRH
+    current, wsrhstep = 1 - sqrt(1 - 2 psi* / (vbi - vjsrh)) (JUNCAP200_macrodefs.include).
+    The argument is positive in exact arithmetic (the smooth minimum keeps vjsrh below
+    vbi - 2 psi*) and rounds below zero only where the rounding of that minimum exceeds its
+    margin, at a junction forward bias of order 1e6 V or more, so a Newton iterate had run
+    away first; once the iterate is
+    NaN the run never recovers, at any time step. What makes an iterate run away in a logic
+    edge (most likely a poorly conditioned solve with the pivot order kept from the operating
+    point) was not shown, and the NaN is in the kit's model, which the project does not
+    change. Open (signoff/pending, transient_robustness and the row it leaves unmeasured).

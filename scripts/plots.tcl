@@ -6,7 +6,8 @@
 #           corner of the INL plot.
 # Writes doc/img/settle_CORNER.png (dac_settle at 100 pF), doc/img/loop_CORNER.png (amp_ac loop
 # gain at vin 0.3 V, 20/100/150 pF) and doc/img/inl_CORNER.png (dac_inl, endpoint INL) with
-# gnuplot. The figures are from the schematic; each plot's title names the bench and corner.
+# gnuplot. Each plot's title names the bench and corner, and says whether the run simulated
+# mapli_amp's extraction (its cells.spice says so) or the schematic.
 
 source [file join [file dirname [info script]] meas.tcl]
 
@@ -16,6 +17,14 @@ set icorner [expr {[llength $argv] > 2 ? [lindex $argv 2] : $corner}]
 file mkdir doc/img
 set tmp [file join /tmp mapli_plots_[pid]]
 file mkdir $tmp
+
+# what the run simulated: the extracted amplifier, or every cell as a schematic
+proc source_of {dir} {
+    set f [open [file join $dir cells.spice]]
+    set text [read $f]
+    close $f
+    expr {[string match "*mapli_amp, extracted by Magic*" $text] ? "extracted amplifier" : "schematic"}
+}
 
 proc gnuplot {script} {
     set f [open "|gnuplot" w]
@@ -32,7 +41,7 @@ foreach ti $t vi $v { puts $f "[expr {$ti * 1e6}] $vi" }
 close $f
 gnuplot "set terminal pngcairo noenhanced size 800,420 font ',10'
 set output 'doc/img/settle_$corner.png'
-set title 'dac_settle, $corner, 100 pF || 25 kOhm: code 0 -> 255 at 1 us, 255 -> 0 at 6 us (schematic)'
+set title 'dac_settle, $corner, 100 pF || 25 kOhm: code 0 -> 255 at 1 us, 255 -> 0 at 6 us ([source_of $d])'
 set xlabel 'time (us)'; set ylabel 'OUT (V)'; set grid
 plot '$tmp/settle.dat' using 1:2 with lines lw 2 title 'OUT'"
 
@@ -57,7 +66,7 @@ foreach c {20p 100p 150p} {
 }
 gnuplot "set terminal pngcairo noenhanced size 800,560 font ',10'
 set output 'doc/img/loop_$corner.png'
-set multiplot layout 2,1 title 'amp_ac, $corner, vin 0.3 V: loop gain T (schematic)'
+set multiplot layout 2,1 title 'amp_ac, $corner, vin 0.3 V: loop gain T ([source_of [file join $rundir amp_ac ${corner}_cload_100p_vin_0.3]])'
 set logscale x; set grid; set format x '%.0e'
 set ylabel '|T| (dB)'; set yrange \[-60:110\]
 plot '$tmp/loop_20p.dat' u 1:2 w l lw 2 t '20 pF', '$tmp/loop_100p.dat' u 1:2 w l lw 2 t '100 pF', '$tmp/loop_150p.dat' u 1:2 w l lw 2 t '150 pF'
@@ -78,7 +87,7 @@ for {set k 0} {$k < 256} {incr k} {
 close $o
 gnuplot "set terminal pngcairo noenhanced size 800,360 font ',10'
 set output 'doc/img/inl_$icorner.png'
-set title 'dac_inl, $icorner: endpoint INL through the synthesised decoder (schematic)'
+set title 'dac_inl, $icorner: endpoint INL through the synthesised decoder ([source_of [file join $rundir dac_inl $icorner]])'
 set xlabel 'code'; set ylabel 'INL (LSB)'; set grid; set xrange \[0:255\]
 plot '$tmp/inl.dat' u 1:2 w lp pt 7 ps 0.3 lw 1 t 'INL'"
 file delete -force $tmp
