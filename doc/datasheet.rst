@@ -3,11 +3,10 @@ Mapli datasheet
 
 The buffer amplifier mapli_amp is drawn (layout/mapli_amp.py) and every DAC figure in
 README.md's table simulates its extraction (Magic, capacitance only); the other blocks are
-schematics (hand-written SPICE, the logic as synthesised standard-cell transistors). The
-plots below are older, from the schematic of the first landing; the offset figures are from
-the schematic of the current cell, as each says. Simulated in ngspice 45 with the kit's
-models through ``signoff``; the run that made each figure is named with it. Limits are the
-specification's (signoff/mapli.limits.toml).
+schematics (hand-written SPICE, the logic as synthesised standard-cell transistors). Simulated
+in ngspice 45 with the kit's models through ``signoff``; the run that made each figure is named
+with it, and so is what it simulated. Limits are the specification's
+(signoff/mapli.limits.toml).
 
 Pins
 ----
@@ -24,28 +23,35 @@ Pins
 Figures
 -------
 
-The figures at every corner are in README.md's table (``signoff run signoff/mapli.toml``).
-The plots below are from the run folders of such a run (schematic); ``tclsh scripts/plots.tcl
-build/signoff/mapli/spec tt ff_hot`` redraws them after a run.
+The figures at every corner are in README.md's table, from ``make test`` (.ci/run) on a clean
+clone, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated the extracted amplifier.
+The plots below are from that run's folders; ``tclsh scripts/plots.tcl
+build/signoff/mapli/spec tt ss_cold`` redraws them after a run, and each plot's title says
+what the run simulated.
 
 .. image:: img/settle_tt.png
 
-Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm): code 255 is clocked in
-at 1 us and code 0 at 6 us. Both edges ring once after slewing (about 45 mV below VREFL on the
-falling step) before they settle; settling to 0.59 mV still takes 1.1 us at tt and 2.0 us at
-ss_cold, within the 3 us limit.
+Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm, extracted amplifier):
+code 255 is clocked in at 1 us and code 0 at 6 us. The rising step overshoots by 3.1 mV and the
+falling step undershoots VREFL by 3.6 mV after slewing; settling to 0.59 mV takes 1.19 us (rise)
+and 0.87 us (fall) at tt, 1.26 us at ss_hot, the worst corner, within the 3 us limit. V4 leaves
+its window (0.324-0.694 VDD) for 0.41 us at tt and 0.48 us at ss_hot; at 150 pF 0.55 us at
+ss_hot (the project's aim is 0.5 us, signoff/pending, recovery_aims).
 
 .. image:: img/loop_tt.png
 
-Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V) at 20, 100 and 150 pF.
+Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V, extracted amplifier) at 20, 100
+and 150 pF: 96 dB at DC, unity gain near 2 MHz; over every corner, load and vin the phase margin
+is at least 55.9 deg (ff_hot, 150 pF, vin 0.15) and the gain margin at least 12.1 dB (tt,
+150 pF, vin 0.45).
 
-.. image:: img/inl_ff_hot.png
+.. image:: img/inl_ss_cold.png
 
-Endpoint INL through the synthesised decoder (dac_inl, ff_hot, the corner with the most switch
-leakage, R6): the steps at every 16th code are the row changes; 0.16 LSB worst (0.03 LSB at tt,
-0.01-0.02 LSB at the slow corners). dac_inl sweeps the code through decoder, matrix and string
-and, in the same deck, the buffer's DC transfer, and composes the two at the buffer's gate input
-(the input current, 30 pA at tt and 126 pA at ff_hot, moves the tap by under 3 uV).
+Endpoint INL through the synthesised decoder (dac_inl, ss_cold, extracted amplifier): 0.20 LSB
+worst, a bow with its bottom near mid-scale, and small steps at row changes; tt 0.12, ss_hot
+0.16, ff_hot 0.12 LSB; DNL at most 0.087 LSB (ff_hot). dac_inl sweeps the code through decoder,
+matrix and string and, in the same deck, the buffer's DC transfer, and composes the two at the
+buffer's gate input. INL_RSHUNT_NOTE
 
 Layout of mapli_amp
 -------------------
@@ -66,7 +72,7 @@ item                              figure               note
 area                              26,638 um2           364.2 x 73.1 um; plan 25,000 um2 (missed)
 kit DRC (KLayout deck)            0 errors             antenna and density rules not run
 LVS (Magic, netgen)               match
-extracted wiring capacitance      1,457 fF             signoff's pex figure, all nets
+extracted wiring capacitance      1,456 fF             signoff's pex figure, all nets
 LU.b, worst N+ point to a tie     9.6 um               limit 20 um, every part of every N+ area
 wide-metal spacing, M1..M5, TM2   0 violations         M1 0.26 um, M4 0.43 um least found
 ================================  ===================  ======================================
@@ -105,17 +111,18 @@ MCB2C    n    64       8        0.063        0.172        0.011
 ======== ==== ======== ======== ============ ============ ==============
 
 Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset
---corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic``): 0.15 mV tt, -0.22 mV ss_cold,
--0.23 mV ss_hot, 0.67 mV ff_hot. The ff_hot figure is above the 0.4 mV the plan aims at:
-Mc2c's drain is V1, which follows VDD, and Mcb2c's (the replica's) is NG, two NMOS Vgs above
-VSS; V1 - NG is 0.31 V at ff_hot, and the Vgs of Mc2c moves with it by ~2 % of its Vds even at
-L = 8 um, so C2 sits 6.5 mV above RC and Mc2 returns 56 nA more than twice the replica's
-current; Ma, at the edge of saturation there (A 4.6 mV above RA), brings 13 nA less: in all
-71 nA more leaves V1 than Ma brings (operating point of the same deck, schematic). A
-regulated cascode on Mc2c that held C2 at RC gave 0.02-0.31 mV at every corner but broke the
-loop's phase and gain margins (doc/failures.rst 31), so it is not in this cut. function_corners
-still holds: dac_func worst error 0.11 / 0.27 / 0.27 / 0.72 LSB (tt / ss_cold / ss_hot /
-ff_hot, schematic).
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0``, 2026-12-25): on the extracted amplifier
+0.15 mV tt, -0.30 mV ss_cold, -0.29 mV ss_hot, 0.75 mV ff_hot; on the schematic (``--schematic``)
+0.18, -0.26, -0.25 and 0.78 mV. The ff_hot figure is above the 0.4 mV the plan aims at
+(signoff/pending, offset_aims): Mc2c's drain is V1, which follows VDD, and Mcb2c's (the
+replica's) is NG, two NMOS Vgs above VSS; V1 - NG is 0.31 V at ff_hot, and the Vgs of Mc2c
+moves with it by ~2 % of its Vds even at L = 8 um, so C2 sits 6.5 mV above RC and Mc2 returns
+56 nA more than twice the replica's current; Ma, at the edge of saturation there (A 4.6 mV
+above RA), brings 13 nA less: in all 71 nA more leaves V1 than Ma brings (operating point of the
+same deck, schematic, before M402a went to two units). A regulated cascode on Mc2c that held C2
+at RC gave 0.02-0.31 mV at every corner but broke the loop's phase and gain margins
+(doc/failures.rst 31), so it is not in this cut. function_corners still holds: dac_func worst
+error 0.10 / 0.50 / 0.44 / 0.76 LSB (tt / ss_cold / ss_hot / ff_hot, README.md's run).
 
 Switches and string
 -------------------
@@ -126,7 +133,12 @@ of 10 um x 1.3 um, 49.7 kOhm at tt (30.2 kOhm ff_hot, 71.1 kOhm ss_cold).
 Known limits of this cut
 ------------------------
 
-- ugbw_2mhz (stretch): 1.73 MHz at ss_hot, vin 0.15 V.
-- After the rising full-scale step V4 leaves its 0.35-0.75 V window for up to ~2 us at ss_cold
-  (v4_out_us; the plan aims at 0.3 us); settling still meets 3 us at every corner.
-- No layout, no model, no logic bench or flow yet: signoff/pending.
+- ugbw_2mhz (stretch): 1.69 MHz at ss_hot, vin 0.15 V (extracted amplifier).
+- After a full-scale step V4 is out of its window for up to 0.55 us (ss_hot, 150 pF; the aim
+  is 0.5 us); settling meets 1.5 us at every corner and load (1.26 us worst).
+- Systematic offset 0.75 mV at ff_hot (aim 0.4 mV); offset sigma 1.26 mV (tt, 50 samples,
+  extracted amplifier), within the 1.4 mV budget.
+- Drawn area 26,638 um2 against the plan's 25,000 um2.
+- A whole-DAC transient can stop in a logic input's edge (design review S10, doc/failures.rst
+  36); the 20 pF step at tt is not measured for that reason.
+- No model, no logic bench or flow yet: signoff/pending.

@@ -107,9 +107,10 @@ other blocks from their schematics).
        M410) switches V4's load off (M413) while M401 is off, so Cb keeps its charge on the
        rising step; the local loop compares V4 with 0.45 VDD (rhigh divider) and its mirror
        reaches 12 x the tail, so the load follows M401's rise on the falling step; M404's
-       source stays on VDD (attempt 1's second path through the break, 22). Extracted
-       amplifier: settling 1.42 us worst (ss_hot, 150 pF; was 2.27 us), aim met; v4_out_us
-       0.59 us worst (ss_hot, 150 pF) against the 0.5 us aim.
+       source stays on VDD (attempt 1's second path through the break, 22); M402a at two units
+       (35). Extracted amplifier (README.md's CI run): settling 1.26 us worst (ss_hot,
+       100 pF; was 2.27 us), aim met; v4_out_us 0.55 us worst (ss_hot, 150 pF) against the
+       0.5 us aim; the tt, 20 pF run stops (S10).
      - dac_settle and settling_load_ends print overshoot_mv, undershoot_mv and v4_out_us
        (V4's window scaled with VDD: 0.324-0.694 x VDD); local_loop; dc_gain. Open:
        signoff/pending, recovery_aims (v4_out_us).
@@ -121,7 +122,8 @@ other blocks from their schematics).
        estimated wire loads on V1, V2, V4, A, C2 while the cell was a schematic (11.7 dB
        worst), then the extracted layout in their place.
      - The project's row gain_margin (at least 10 dB, 20/50/100/150 pF, three vin, every
-       corner) on amp_ac, on the extracted amplifier: 12.3 dB worst.
+       corner) on amp_ac, on the extracted amplifier: 12.1 dB worst (tt, 150 pF, vin 0.45;
+       README.md's CI run).
    * - S4
      - The 0 V probe Vlb is an ideal element that LVS refuses; removing it breaks local_loop.
      - serious
@@ -140,9 +142,10 @@ other blocks from their schematics).
      - Systematic offset 0.64 mV at ff_hot; offset sigma 1.56 mV against a 1.4 mV budget.
      - moderate
      - Mab at Ma's W/L (its replica had stayed at the old L, the first cause of -0.78 mV at
-       ss_hot); folding sinks and Msd at L = 8 um. Systematic 0.15 / -0.22 / -0.23 / 0.67 mV
-       (tt / ss_cold / ss_hot / ff_hot, schematic), sigma 1.26 mV. ff_hot stays above
-       0.4 mV after three attempts (doc/failures.rst 29-31): Mc2c's drain follows V1.
+       ss_hot); folding sinks and Msd at L = 8 um. Systematic 0.15 / -0.30 / -0.29 / 0.75 mV
+       (tt / ss_cold / ss_hot / ff_hot, extracted amplifier), sigma 1.26 mV (extracted, CI
+       run). ff_hot stays above 0.4 mV after three attempts (doc/failures.rst 29-31): Mc2c's
+       drain follows V1.
      - offset_sigma; amp_offset without mismatch at every corner; function_corners; the
        offset table in doc/datasheet.rst (amp_sens, tests/sens_table.test). Open:
        signoff/pending, offset_aims.
@@ -176,10 +179,14 @@ other blocks from their schematics).
      - The whole-DAC transient stopped with 'timestep too small' at a reference node at a data
        or clock edge.
      - serious
-     - The named node is only the first of ngspice's list (doc/failures.rst 33). Causes
-       found: reference pins and logic inputs with next to no capacitance (33: 2 pF MIM
-       decoupling at each end of the string and wire loads on the logic inputs, in
-       cells/mapli_dac.sp), and the extraction's capacitance-only nets (34: rshunt 10 GOhm).
+     - The named node is only the first of ngspice's list, or a stale one (doc/failures.rst 33,
+       36). Mended in the circuit: reference pins and logic inputs with next to no capacitance
+       (33: 2 pF MIM decoupling at each end of the string and wire loads on the logic inputs,
+       in cells/mapli_dac.sp), and the extraction's capacitance-only nets (34: rshunt
+       10 GOhm). Still open (36): in a logic input's edge a Newton iterate can run away, the
+       kit's PSP103 model then returns NaN (JUNCAP2's SRH term) and ngspice does not recover;
+       gear integration only moved the stop.
      - make prbs (a fixed-seed sequence through every row and column transition, four
-       corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst);
-       settling_load_ends at 20 pF.
+       corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst); every transient
+       bench of CI. Open: signoff/pending, transient_robustness, and
+       mapli:spec:settling_load_ends (the tt, 20 pF run stops).

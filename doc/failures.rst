@@ -116,7 +116,7 @@ Layout and extraction (mapli_amp)
     capacitance only; with such nets ngspice's AC solution was ill-conditioned: removing the
     capacitors of any one other net, or of those nets, gave 2.35 MHz and 87 deg. Fix:
     rshunt in [spice] options (both configurations), which gives every net a DC path; first
-    1 TOhm, then 10 GOhm (34). The resistors' own capacitance is in the kit's model.
+    1 TOhm, then 10 GOhm (34), then 1 TOhm again (37). The resistors' own capacitance is in the kit's model.
 24. The first layout failed DRC with 86 M1.b and 4 M2.b errors (gaps of 75-155 nm between a
     gate strap and a stub's via pad placed beyond it, and notches where 0.4 um via pads sat
     on 0.3 um Metal2 bars) and LVS with 86 nets against 34 (the same gaps opened the nets).
@@ -293,3 +293,12 @@ Whole DAC (mapli_dac)
     edge (most likely a poorly conditioned solve with the pivot order kept from the operating
     point) was not shown, and the NaN is in the kit's model, which the project does not
     change. Open (signoff/pending, transient_robustness and the row it leaves unmeasured).
+37. dac_inl in the CI run after failure 35 gave INL 0.12 LSB at tt and 0.20 LSB at ss_cold, a
+    bow with its bottom near mid-scale (extracted amplifier), against 0.03 LSB at tt in the
+    first landing. Cause: the 10 GOhm that rshunt puts from every node to ground (34): at
+    each of the string's taps, its resistors' inner nodes and the switch nodes it draws
+    0.15-0.45 V / 10 GOhm, and those currents, fed through the string from both ends, bow the
+    tap voltages. The same benches with rshunt 1 TOhm (``signoff sim`` on a copy of
+    signoff/mapli.toml, dac_inl at tt and ss_cold): 0.026 and 0.027 LSB, DNL 0.036 and
+    0.028 LSB. Fix: rshunt back to 1 TOhm, the value that failure 23 needed; 34's reason for
+    10 GOhm did not hold (36).

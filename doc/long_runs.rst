@@ -2,9 +2,10 @@ Long runs outside CI
 ====================
 
 Runs too long for CI, each a make target whose configuration lives in runs/ (CI runs only the
-configurations in signoff/). Every figure here is from the **schematic** (hand-written cells
-with estimated wire loads, the logic as synthesised standard-cell transistors), ngspice 45 with
-the kit's models, one thread a run, on this machine while other runs shared it.
+configurations in signoff/). ngspice 45 with the kit's models, one thread a run, on this machine
+while other runs shared it. Each table says whether mapli_amp was simulated from its
+**extracted layout** or from its **schematic**; the other cells are schematics (hand-written,
+the logic as synthesised standard-cell transistors).
 
 Pseudo-random code sequence (make prbs)
 ---------------------------------------

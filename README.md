@@ -67,26 +67,28 @@ built yet, with its reason.
 
 ## Results
 
-From `make test` (`.ci/run`) on a clean clone, 2026-12-25, on this machine (8 cores): every
-figure is from the **schematic** (hand-written cells with estimated wire loads, the logic as
-synthesised standard-cell transistors), in ngspice 45 with the kit's models, at the four corners
-of the locked limits; none is from a layout or a model, which do not exist yet. The table is
+From `make test` (`.ci/run`) on a clean clone with an empty HOME, 2026-12-25, on this machine
+(8 cores), ngspice 45 with the kit's models, at the four corners of the locked limits. Every
+DAC bench simulates mapli_amp from its **extracted layout** (Magic, capacitance only); the bias
+cell, string, switches and logic are **schematics** (hand-written SPICE, the logic as
+synthesised standard-cell transistors); no figure is from a model, which does not exist yet.
+signoff words each status "on the schematic" because not every cell has a layout. The table is
 signoff's spec/table.md of that run (Worst = the worst corner and condition):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain into 100 pF \|\| 25 kOhm to ground, on transistors, at the ends and middle of the output range | at least 80 | 85.751 | dB | ff_hot vin=0.15 | 85.751 | 98.64 | met on the schematic |
-| unity-gain bandwidth with 100 pF \|\| 25 kOhm; on the extracted amplifier once it is drawn | at least 1 | 1.73 | MHz | ss_hot vin=0.15 | 1.73 | 2.6922 | met on the schematic |
-| stretch: unity-gain bandwidth with 100 pF \|\| 25 kOhm | at least 2 | 1.73 | MHz | ss_hot vin=0.15 | 1.73 | 2.6922 | missed on the schematic (stretch) |
-| phase margin in unity gain for any load from 20 to 150 pF (with 25 kOhm), on transistors | at least 45 | 59.268 | deg | ss_hot cload=150p vin=0.45 | 59.268 | 99.382 | met on the schematic |
-| phase margin of the damping-factor stage's local bias feedback loop, broken at one point, on transistors | at least 45 | 94.624 | deg | ff_hot | 94.624 | 95.67 | met on the schematic |
-| buffer input offset, one sigma over a fixed-seed mismatch run, untrimmed | at most 2 | 1.5562 | mV | tt, sigma of 50 samples | 1.5562 | 1.5562 | met on the schematic |
-| a full-scale step (both directions) settles to within 0.59 mV of its final value, from the clock edge, whole DAC on transistors, 100 pF \|\| 25 kOhm | at most 3 | 2.0336 | us | ss_cold | 0.94283 | 2.0336 | met on the schematic |
-| endpoint INL over all 256 codes, from DC operating points, whole DAC on transistors | at most 0.5 | 0.1576 | LSB | ff_hot | 0.014238 | 0.1576 | met on the schematic |
-| supply current at mid-scale (code 128), all supplies, less the references and the load, taken from a transient | at most 300 | 166.51 | uA | tt | 166.51 | 166.51 | met on the schematic |
-| a clocked code sequence through register, decoder, switches, string and buffer: worst settled output error against the ideal level of each code | at most 1 | 0.084009 | LSB | tt | 0.084009 | 0.084009 | met on the schematic |
-| the same clocked code sequence at every corner | at most 1 | 0.69198 | LSB | ff_hot | 0.084009 | 0.69198 | met on the schematic |
-| the self-biased bias cell reaches 98 % of its settled current within this time after the supply ramp ends, for fast and slow ramps | at most 10 | 1.9267 | us | ss_cold tramp=1u | 0 | 1.9267 | met on the schematic |
+| open-loop DC gain into 100 pF \|\| 25 kOhm to ground, on transistors, at the ends and middle of the output range | at least 80 | 85.197 | dB | ff_hot vin=0.15 | 85.197 | 97.994 | met on the schematic |
+| unity-gain bandwidth with 100 pF \|\| 25 kOhm; on the extracted amplifier once it is drawn | at least 1 | 1.6939 | MHz | ss_hot vin=0.15 | 1.6939 | 2.5539 | met on the schematic |
+| stretch: unity-gain bandwidth with 100 pF \|\| 25 kOhm | at least 2 | 1.6939 | MHz | ss_hot vin=0.15 | 1.6939 | 2.5539 | missed on the schematic (stretch) |
+| phase margin in unity gain for any load from 20 to 150 pF (with 25 kOhm), on transistors | at least 45 | 55.866 | deg | ff_hot cload=150p vin=0.15 | 55.866 | 92.08 | met on the schematic |
+| phase margin of the damping-factor stage's local bias feedback loop, broken at one point, on transistors | at least 45 | 77.31 | deg | ff_hot | 77.31 | 82.306 | met on the schematic |
+| buffer input offset, one sigma over a fixed-seed mismatch run, untrimmed | at most 2 | 1.2626 | mV | tt, sigma of 50 samples | 1.2626 | 1.2626 | met on the schematic |
+| a full-scale step (both directions) settles to within 0.59 mV of its final value, from the clock edge, whole DAC on transistors, 100 pF \|\| 25 kOhm | at most 3 | 1.2608 | us | ss_hot | 0.97833 | 1.2608 | met on the schematic |
+| endpoint INL over all 256 codes, from DC operating points, whole DAC on transistors | at most 0.5 | 0.20142 | LSB | ss_cold | 0.11538 | 0.20142 | met on the schematic |
+| supply current at mid-scale (code 128), all supplies, less the references and the load, taken from a transient | at most 300 | 181.11 | uA | tt | 181.11 | 181.11 | met on the schematic |
+| a clocked code sequence through register, decoder, switches, string and buffer: worst settled output error against the ideal level of each code | at most 1 | 0.10261 | LSB | tt | 0.10261 | 0.10261 | met on the schematic |
+| the same clocked code sequence at every corner | at most 1 | 0.76036 | LSB | ff_hot | 0.10261 | 0.76036 | met on the schematic |
+| the self-biased bias cell reaches 98 % of its settled current within this time after the supply ramp ends, for fast and slow ramps | at most 10 | 2.2122 | us | ss_cold tramp=1u | 0 | 2.2122 | met on the schematic |
 | the model's full-scale settling time against the transistors' at the same corner, as \|model - transistors\| / transistors | at most 15 |  | % |  |  |  | not measured |
 | stretch: THD of a 10 kHz full-scale sine, on the model | at most -60 |  | dBc |  |  |  | not measured (stretch) |
 | failed checks of the self-checking bench around the logic | at most 0 |  |  |  |  |  | not measured |
@@ -97,16 +99,27 @@ signoff's spec/table.md of that run (Worst = the worst corner and condition):
 | worst hold slack of the routed logic over the slow and fast libraries, with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | the clock period at which the slack rows are timed (50 MHz or faster) | at most 20 |  | ns |  |  |  | not measured |
 | the on-chip-variation derate applied to cells and nets in the slack rows | at least 5 |  | % |  |  |  | not measured |
-| large-signal stability at the ends of the load range (R3): the full-scale steps of the settling row with 20 pF and 150 pF \|\| 25 kOhm | at most 3 | 2.2219 | us | ss_cold cload=150p | 0.45622 | 2.2219 | met on the schematic |
+| large-signal stability at the ends of the load range (R3): the full-scale steps of the settling row with 20 pF and 150 pF \|\| 25 kOhm | at most 3 |  | us |  |  |  | not measured |
+| gain margin of the unity-gain loop over every -180 deg crossing above the unity-gain frequency, for any load from 20 to 150 pF (with 25 kOhm), at the ends and middle of the output range (S3); on the schematic with estimated wire loads, then extracted | at least 10 | 12.07 | dB | tt cload=150p vin=0.45 | 12.07 | 20.258 | met on the schematic |
 
-Rows not measured or not met are listed, with their reasons, in signoff/pending. More figures
-(systematic offset per corner, offset budget per device, plots) are in doc/datasheet.rst; the
-design review's findings and how each is covered are in doc/design_review.rst, the failures met
-on the way in doc/failures.rst.
+Rows not measured or not met are listed, with their reasons, in signoff/pending:
+settling_load_ends has no figure because the 20 pF run at tt stops in a logic edge (design
+review S10, doc/failures.rst 36); its other seven runs give 0.51-1.23 us (worst ss_hot,
+150 pF). INL_NOTE
+signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS match, extraction passed,
+its fault (pair_finger_swap) caught by LVS, area 26,638 um2, ugbw 1.69 MHz worst (ss_hot)
+on the extraction (the row itself is held to the schematic by signoff, see signoff/pending).
+signoff/mapli.toml's fault cb_to_v1 (Cb returned to V1, patched into the schematic and the
+layout script and redrawn) was caught: phase_margin 17.9 deg at ss_cold, 150 pF, on its
+extraction. More figures (systematic offset per corner, offset budget per device, plots, the layout rule
+figures) are in doc/datasheet.rst; the design review's findings and how each is covered are in
+doc/design_review.rst, the failures met on the way in doc/failures.rst, the runs outside CI in
+doc/crossings.rst and doc/long_runs.rst.
 
-CI wall time: 15 min 17 s (signoff run 909 s of it, its spec check) on 8 cores. Bench run times (one corner, one ngspice thread):
-amp_ac ~3 s a run (48 runs), amp_offset ~1 s a sample (50), local_loop ~2 s, bias_startup
-2-4 s, dac_settle 60-90 s a run (12 runs), dac_func ~130 s, dac_idd ~25 s, dac_inl 1-4 minutes
-(up to ~15 at ss_cold, where the code sweep through the standard-cell decoder falls back to
-gmin stepping at many codes). The sign-off's last line in that run: `SIGNOFF OPEN` (every
-failing item is on the pending list); the project's own tests: 70 passed, 0 failed.
+CI wall time: 1227 s (20 min 27 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
+check took 1179 s. Bench run times in that run (one run, one ngspice thread, from its run
+folders): amp_ac 2-5 s (60 runs), amp_offset 1-2 s a sample (50), local_loop 4-6 s, bias_startup
+5-16 s, dac_settle 73-104 s (12 runs), dac_func 120-130 s, dac_idd 24 s, dac_inl 102-1147 s
+(ss_cold the longest, the run's long pole). The sign-off's last lines in that run: `SIGNOFF OPEN
+mapli_amp` and `SIGNOFF OPEN mapli` (every failing item is on the pending list); the project's
+own tests: 147 passed, 0 failed.
