@@ -51,7 +51,11 @@ Endpoint INL through the synthesised decoder (dac_inl, ss_cold, extracted amplif
 worst, a bow with its bottom near mid-scale, and small steps at row changes; tt 0.12, ss_hot
 0.16, ff_hot 0.12 LSB; DNL at most 0.087 LSB (ff_hot). dac_inl sweeps the code through decoder,
 matrix and string and, in the same deck, the buffer's DC transfer, and composes the two at the
-buffer's gate input. INL_RSHUNT_NOTE
+buffer's gate input. The bow is the simulation's, not the string's: the configuration's
+10 GOhm from every node to ground (rshunt) draws 0.15-0.45 V / 10 GOhm at every tap and inner
+node of the string; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at ss_cold
+(DNL 0.036 and 0.028 LSB; ``signoff sim`` on a copy of signoff/mapli.toml, dac_inl,
+2026-12-25, doc/failures.rst 37).
 
 Layout of mapli_amp
 -------------------

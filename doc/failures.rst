@@ -116,7 +116,7 @@ Layout and extraction (mapli_amp)
     capacitance only; with such nets ngspice's AC solution was ill-conditioned: removing the
     capacitors of any one other net, or of those nets, gave 2.35 MHz and 87 deg. Fix:
     rshunt in [spice] options (both configurations), which gives every net a DC path; first
-    1 TOhm, then 10 GOhm (34), then 1 TOhm again (37). The resistors' own capacitance is in the kit's model.
+    1 TOhm, then 10 GOhm (34); 1 TOhm again made a locked row stop (37). The resistors' own capacitance is in the kit's model.
 24. The first layout failed DRC with 86 M1.b and 4 M2.b errors (gaps of 75-155 nm between a
     gate strap and a stub's via pad placed beyond it, and notches where 0.4 um via pads sat
     on 0.3 um Metal2 bars) and LVS with 86 nets against 34 (the same gaps opened the nets).
@@ -300,5 +300,8 @@ Whole DAC (mapli_dac)
     0.15-0.45 V / 10 GOhm, and those currents, fed through the string from both ends, bow the
     tap voltages. The same benches with rshunt 1 TOhm (``signoff sim`` on a copy of
     signoff/mapli.toml, dac_inl at tt and ss_cold): 0.026 and 0.027 LSB, DNL 0.036 and
-    0.028 LSB. Fix: rshunt back to 1 TOhm, the value that failure 23 needed; 34's reason for
-    10 GOhm did not hold (36).
+    0.028 LSB. Attempt: rshunt back to 1 TOhm, the value that failure 23 needed (34's reason
+    for 10 GOhm did not hold, 36); the CI run with it then stopped dac_func, a locked row, at
+    ss_cold (20.15 us) and ff_hot (20.20 us), each in an LD edge (S10). Back to 10 GOhm, with
+    which every locked row is measured; the INL figures of README.md's table stay
+    pessimistic by up to 0.17 LSB (the string's own INL is 0.03 LSB at tt and ss_cold).

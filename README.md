@@ -105,7 +105,10 @@ signoff's spec/table.md of that run (Worst = the worst corner and condition):
 Rows not measured or not met are listed, with their reasons, in signoff/pending:
 settling_load_ends has no figure because the 20 pF run at tt stops in a logic edge (design
 review S10, doc/failures.rst 36); its other seven runs give 0.51-1.23 us (worst ss_hot,
-150 pF). INL_NOTE
+150 pF). The INL figures are pessimistic: the 10 GOhm from every node to ground
+that the configuration adds (rshunt, doc/failures.rst 34) draws current from the string; with
+1 TOhm dac_inl gives 0.026 LSB at tt and 0.027 LSB at ss_cold, but dac_func then stops in a
+logic edge at ss_cold and ff_hot (doc/failures.rst 37).
 signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS match, extraction passed,
 its fault (pair_finger_swap) caught by LVS, area 26,638 um2, ugbw 1.69 MHz worst (ss_hot)
 on the extraction (the row itself is held to the schematic by signoff, see signoff/pending).
