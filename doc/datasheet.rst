@@ -24,7 +24,8 @@ Figures
 -------
 
 The figures at every corner are in README.md's table, from ``make test`` (.ci/run) on a clean
-clone, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated the extracted amplifier.
+clone of commit 96adddf, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated the
+extracted amplifier.
 The plots below are from that run's folders; ``tclsh scripts/plots.tcl
 build/signoff/mapli/spec tt ss_cold`` redraws them after a run, and each plot's title says
 what the run simulated.
@@ -51,7 +52,7 @@ Endpoint INL through the synthesised decoder (dac_inl, ss_cold, extracted amplif
 worst, a bow with its bottom near mid-scale, and small steps at row changes; tt 0.12, ss_hot
 0.16, ff_hot 0.12 LSB; DNL at most 0.087 LSB (ff_hot). dac_inl sweeps the code through decoder,
 matrix and string and, in the same deck, the buffer's DC transfer, and composes the two at the
-buffer's gate input. The bow is the simulation's, not the string's: the configuration's
+buffer's gate input. Most of the bow is the simulation's, not the string's: the configuration's
 10 GOhm from every node to ground (rshunt) draws 0.15-0.45 V / 10 GOhm at every tap and inner
 node of the string; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at ss_cold
 (DNL 0.036 and 0.028 LSB; ``signoff sim`` on a copy of signoff/mapli.toml, dac_inl,

@@ -31,7 +31,7 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 +------------+--------------------------------------------------------+-----------------+----------+
 | corner     | result                                                 | codes checked   | time     |
 +============+========================================================+=================+==========+
-| **Before the fix** (commit b6f1b98 with this bench)                                              |
+| **Schematic amplifier, before the fix** (commit b6f1b98 with this bench)                        |
 +------------+--------------------------------------------------------+-----------------+----------+
 | ff_hot     | stopped: "timestep too small ... trouble with node     | 34 of 73        | 846 s    |
 |            | vrefh" at 102.15 us (LD edge before code 155); worst   |                 |          |
@@ -41,7 +41,8 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 |            | rst_n" at 198.15 us (LD edge before code 15); worst    |                 |          |
 |            | error over the 66 codes sampled 0.336 LSB (code 248)   |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
-| **After the fix** (doc/failures.rst 33: reference decoupling and logic input wire loads)         |
+| **Schematic amplifier, after the fix** (doc/failures.rst 33: reference decoupling and logic     |
+| input wire loads)                                                                                |
 +------------+--------------------------------------------------------+-----------------+----------+
 | ff_hot     | whole sequence run; worst settled error 0.706 LSB      | 73 of 73        | 1756 s   |
 |            | (code 38); function_prbs met (at most 1 LSB)           |                 |          |
@@ -56,13 +57,34 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 | tt         | whole sequence run; worst settled error 0.085 LSB      | 73 of 73        | 1633 s   |
 |            | (code 38); function_prbs met                           |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
+| **Extracted amplifier** (commits 1f2d79b and c6981e1, whose netlists are the same: M402a at two  |
+| units, rshunt 10 GOhm, trapezoidal integration; the configuration of README.md's run)            |
++------------+--------------------------------------------------------+-----------------+----------+
+| ss_cold    | stopped: "timestep too small ... trouble with node     | 16 of 73        | 685 s    |
+|            | vrefh" at 48.1505 us, 0.5 ns into the LD edge before   |                 |          |
+|            | code 31 (S10, doc/failures.rst 36); a copy run alone   |                 |          |
+|            | to 49 us stopped at the same time                      |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| tt         | whole sequence run; worst settled error 0.094 LSB      | 73 of 73        | 1994 s   |
+|            | (code 7); function_prbs met                            |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| ss_hot     | whole sequence run; worst settled error 0.445 LSB      | 73 of 73        | 1957 s   |
+|            | (code 152); function_prbs met                          |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
+| ff_hot     | whole sequence run; worst settled error 0.768 LSB      | 73 of 73        | 2005 s   |
+|            | (code 38); function_prbs met                           |                 |          |
++------------+--------------------------------------------------------+-----------------+----------+
 
-ff_hot after the fix ran alone through ``signoff sim runs/prbs.toml dac_prbs --corner ff_hot``;
-ss_cold, ss_hot and tt through ``make prbs`` (ss_hot and tt with -j 2). The run times are over
-the 25-minute aim because the machine's other six cores were busy throughout; a quiet machine
-should take about 15 minutes a corner (dac_func, 24 us, took 105 s at ss_cold). The settled
-errors follow dac_func's (0.084 LSB at tt, 0.69 at ff_hot), led by the buffer's systematic
-offset at ff_hot (S6). S10 stays open: ss_cold does not finish.
+With the schematic amplifier, ff_hot after the fix ran alone through ``signoff sim
+runs/prbs.toml dac_prbs --corner ff_hot``; ss_cold, ss_hot and tt through ``make prbs`` (ss_hot
+and tt with -j 2), on a machine whose other six cores were busy throughout. With the extracted
+amplifier: ss_cold through ``make -j 4 prbs`` (the other corners of that run stopped at the
+bench's time-out, then 40 minutes, which is now 100), tt, ss_hot and ff_hot through ``make -j 3
+prbs PRBS_CORNERS="tt ss_hot ff_hot"``, while CI or other ngspice runs shared the machine. The
+settled errors follow dac_func's (README.md's run: 0.10 LSB at tt, 0.76 at ff_hot), led by the
+buffer's systematic offset at ff_hot (S6). S10 stays open: ss_cold does not finish
+(signoff/pending, transient_robustness). A run of ss_cold with rshunt 1 TOhm (doc/failures.rst
+37) was started and stopped before its end: no result.
 
 Crossings (make crossings)
 --------------------------

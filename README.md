@@ -67,13 +67,13 @@ built yet, with its reason.
 
 ## Results
 
-From `make test` (`.ci/run`) on a clean clone with an empty HOME, 2026-12-25, on this machine
-(8 cores), ngspice 45 with the kit's models, at the four corners of the locked limits. Every
-DAC bench simulates mapli_amp from its **extracted layout** (Magic, capacitance only); the bias
-cell, string, switches and logic are **schematics** (hand-written SPICE, the logic as
-synthesised standard-cell transistors); no figure is from a model, which does not exist yet.
-signoff words each status "on the schematic" because not every cell has a layout. The table is
-signoff's spec/table.md of that run (Worst = the worst corner and condition):
+From `make test` (`.ci/run`) on a clean clone of commit 96adddf with an empty HOME, 2026-12-25,
+on this machine (8 cores), ngspice 45 with the kit's models, at the four corners of the locked
+limits. Every DAC bench simulates mapli_amp from its **extracted layout** (Magic, capacitance
+only); the bias cell, string, switches and logic are **schematics** (hand-written SPICE, the
+logic as synthesised standard-cell transistors); no figure is from a model, which does not exist
+yet. signoff words each status "on the schematic" because not every cell has a layout. The table
+is signoff's spec/table.md of that run (Worst = the worst corner and condition):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,25 +104,25 @@ signoff's spec/table.md of that run (Worst = the worst corner and condition):
 
 Rows not measured or not met are listed, with their reasons, in signoff/pending:
 settling_load_ends has no figure because the 20 pF run at tt stops in a logic edge (design
-review S10, doc/failures.rst 36); its other seven runs give 0.51-1.23 us (worst ss_hot,
-150 pF). The INL figures are pessimistic: the 10 GOhm from every node to ground
-that the configuration adds (rshunt, doc/failures.rst 34) draws current from the string; with
-1 TOhm dac_inl gives 0.026 LSB at tt and 0.027 LSB at ss_cold, but dac_func then stops in a
-logic edge at ss_cold and ff_hot (doc/failures.rst 37).
-signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS match, extraction passed,
-its fault (pair_finger_swap) caught by LVS, area 26,638 um2, ugbw 1.69 MHz worst (ss_hot)
-on the extraction (the row itself is held to the schematic by signoff, see signoff/pending).
-signoff/mapli.toml's fault cb_to_v1 (Cb returned to V1, patched into the schematic and the
-layout script and redrawn) was caught: phase_margin 17.9 deg at ss_cold, 150 pF, on its
-extraction. More figures (systematic offset per corner, offset budget per device, plots, the layout rule
-figures) are in doc/datasheet.rst; the design review's findings and how each is covered are in
-doc/design_review.rst, the failures met on the way in doc/failures.rst, the runs outside CI in
-doc/crossings.rst and doc/long_runs.rst.
+review S10, doc/failures.rst 36); its other seven runs give 0.51-1.23 us (worst ss_hot, 150 pF).
+The INL figures are pessimistic: the 10 GOhm from every node to ground that the configuration
+adds (rshunt, doc/failures.rst 34) draws current from the string; with 1 TOhm dac_inl gives
+0.026 LSB at tt and 0.027 LSB at ss_cold, but dac_func then stops in a logic edge at ss_cold and
+ff_hot (doc/failures.rst 37). signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS
+match, extraction passed, its fault (pair_finger_swap) caught by LVS, area 26,638 um2, ugbw 1.69
+MHz worst (ss_hot) on the extraction (the row itself is held to the schematic by signoff, see
+signoff/pending). signoff/mapli.toml's fault cb_to_v1 (Cb returned to V1, patched into the
+schematic and the layout script and redrawn) was caught: phase_margin 17.9 deg at ss_cold, 150
+pF, on its extraction. More figures (systematic offset per corner, offset budget per device,
+plots, the layout rule figures) are in doc/datasheet.rst; the design review's findings and how
+each is covered are in doc/design_review.rst, the failures met on the way in doc/failures.rst,
+the runs outside CI in doc/crossings.rst and doc/long_runs.rst.
 
-CI wall time: 1227 s (20 min 27 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
-check took 1179 s. Bench run times in that run (one run, one ngspice thread, from its run
-folders): amp_ac 2-5 s (60 runs), amp_offset 1-2 s a sample (50), local_loop 4-6 s, bias_startup
-5-16 s, dac_settle 73-104 s (12 runs), dac_func 120-130 s, dac_idd 24 s, dac_inl 102-1147 s
-(ss_cold the longest, the run's long pole). The sign-off's last lines in that run: `SIGNOFF OPEN
-mapli_amp` and `SIGNOFF OPEN mapli` (every failing item is on the pending list); the project's
-own tests: 147 passed, 0 failed.
+CI wall time: 1155 s (19 min 15 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
+check took 1109 s. Bench run times in that run (one run, one ngspice thread, from its run
+folders): amp_ac 2-4 s (60 runs), amp_offset about 1 s a sample (50), local_loop 3-5 s,
+bias_startup 5-17 s, dac_settle 68-97 s (12 runs), dac_func 119-122 s, dac_idd 22 s, dac_inl 90
+s (ff_hot) to 1080 s (ss_cold, the run's long pole). The sign-off's last lines in that run:
+`SIGNOFF OPEN mapli_amp` and `SIGNOFF OPEN mapli` (every failing item is on the pending list);
+the project's own tests: 147 passed, 0 failed. An earlier CI run of a commit with the same
+netlists (c6981e1) gave the same table in 1227 s.
