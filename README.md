@@ -124,5 +124,5 @@ folders): amp_ac 2-4 s (60 runs), amp_offset about 1 s a sample (50), local_loop
 bias_startup 5-17 s, dac_settle 68-97 s (12 runs), dac_func 119-122 s, dac_idd 22 s, dac_inl 90
 s (ff_hot) to 1080 s (ss_cold, the run's long pole). The sign-off's last lines in that run:
 `SIGNOFF OPEN mapli_amp` and `SIGNOFF OPEN mapli` (every failing item is on the pending list);
-the project's own tests: 147 passed, 0 failed. An earlier CI run of a commit with the same
-netlists (c6981e1) gave the same table in 1227 s.
+the project's own tests: 147 passed, 0 failed. CI runs of c6981e1 and 5951f86, whose netlists
+are the same, gave the same table in 1227 s and 1266 s.
