@@ -104,10 +104,10 @@ XM401 D401 V2 VSS VSS sg13_lv_nmos w=12u l=0.15u ng=3
 * M401c: cascode at VBNC (reference density), for R4 ~ 1 MOhm: the local loop then has
 * 30-45 dB of gain while V4 itself stays its dominant pole (R3)
 XM401c V4 VBNC D401 VSS sg13_lv_nmos w=24u l=1u ng=3
-* M402: load in two parts, both fed from YL. M402a: 2 PMOS units at VBP, 5 uA fixed; it
+* M402: load in two parts, both fed from YL. M402a: 2 PMOS units at VBP (3.7-7.6 uA); it
 * keeps M402b's share (and so the local loop's gain, ~ gm402b R4) low where M401 carries
-* least, yet below M401's current at every corner and code (6.6 uA at ss_cold, code 255;
-* 3 units put V4 at 0.68 V and M402c in triode at ff, 125 C, 1.08 V). M402b = 12 x M404 adds up to 12 x the tail (66 uA
+* least (7.8 uA at ss_cold, code 255); 3 units left M402b 16 uA instead of 20 at ff, 125 C,
+* 1.08 V, and 39.8 deg of phase margin there (doc/failures.rst 35). M402b = 12 x M404, up to 12 x the tail (66 uA
 * reached at ss_cold) under the local loop's control: a range that covers M401's current at
 * every corner and code, and its rise on the falling full-scale step (74 uA at ss_cold,
 * 150 pF) (S2)

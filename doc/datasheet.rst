@@ -144,6 +144,9 @@ Known limits of this cut
 - Systematic offset 0.75 mV at ff_hot (aim 0.4 mV); offset sigma 1.26 mV (tt, 50 samples,
   extracted amplifier), within the 1.4 mV budget.
 - Drawn area 26,638 um2 against the plan's 25,000 um2.
+- The damping stage's cascode M402c works below its Vdsat at the hot corners with 1.08 V
+  (ss_hot, and the fast, hot crossings; doc/failures.rst 35), so V4's resistance is lower
+  there; every row holds at those corners.
 - A whole-DAC transient can stop in a logic input's edge (design review S10, doc/failures.rst
   36); the 20 pF step at tt is not measured for that reason.
 - No model, no logic bench or flow yet: signoff/pending.

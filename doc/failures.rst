@@ -177,88 +177,21 @@ Layout and extraction (mapli_amp)
     takes ~0.5 us to re-centre it; through Cb that leaves a 1-2 mV tail in OUT, so the
     rising step now sets settle_us. ss_hot overshoots 23-41 mV on the rising step.
 35. Crossings with the extracted amplifier (make crossings): phase margin 39.8 deg at
-    x_ff_hot_lv (ff, 125 C, 1.08 V), 150 pF, vin 0.45, against 45. Cause: the fixed load
-    M402a (3 units, 7.5 uA) carried more than M401 at code 255 there, so the local loop could
-    not lower V4's load below it: V4 rose to 0.682 V, the cascode M402c went into triode,
-    and the damping stage lost its gain. Fix: M402a 2 units (8/2 um, 5 uA), below M401's
-    least current at every corner and code (6.6 uA at ss_cold). Afterwards, extracted
-    (make crossings): 54.3 deg and gain margin 11.6 dB at x_ff_hot_lv, 150 pF, vin 0.45;
-    schematic dac_settle over the four locked corners and 20 / 100 / 150 pF: settle_us at
-    most 1.17 us (ss_hot 100 pF; 1.32 us before), v4_out_us at most 0.53 us (ss_hot
-    150 pF; 0.53 before), other corners 0.34-0.46 us.
-
-Offset (mapli_amp, design review S6)
-------------------------------------
-
-Figures from the schematic: amp_offset without mismatch at the four corners (``--samples 0
---schematic``), offset_sigma (amp_offset, tt, 50 samples, seed 1), amp_ac and local_loop at
-the four corners, dac_idd at tt and dac_func at tt and ff_hot (all four for 30).
-
-29. Systematic offset -0.41 / -0.60 / -0.78 / -0.13 mV (tt / ss_cold / ss_hot / ff_hot) with
-    the cell as landed. Cause: when Ma went to L = 1.5 um (11) its replica Mab stayed at
-    L = 2 um and W/L 16 (Ma: W/L 42.7 at twice the current), so RA sat 13-24 mV above A,
-    Mcb1 at a lower Vds than Mc1, and Mc1 gave 33-63 nA more than twice Mcb1's current.
-    Attempt 1: Mab a half copy of Ma (32 x 1.5 um, 4 fingers), and the folding sinks
-    M104/M105 with Msd at L = 8 um and the same W/L (offset_sigma's second term): 0.12 /
-    -0.26 / -0.27 / 0.62 mV, offset_sigma 1.56 -> 1.26 mV, dac_func 0.08 / 0.68 LSB (tt /
-    ff_hot). But phase margin 61.1 -> 55.9 deg and gain margin 12.1 -> 10.9 dB (ss_hot,
-    150 pF, vin 0.45, where the loop gain runs flat near 0 dB from 2 to 3 MHz); Mab at
-    1.5 um alone gave 57.5 deg and 11.1 dB there. Fix: 30.
-30. Attempt 2, kept: Mab at L = 2 um with Ma's W/L (42.5 x 2 um, 5 fingers), sinks as in 29.
-    0.15 / -0.22 / -0.23 / 0.67 mV; offset_sigma 1.26 mV (seeds 2-4: 1.13, 1.32, 1.50 mV;
-    amp_sens table 1.31 mV); phase margin 61.1 deg, gain margin 12.6 dB, dc_gain 86.3 dB,
-    ugbw 1.75 MHz (worst of the four corners); local_loop pm 94.3 deg; dac_idd 166.9 uA;
-    dac_func 0.11 / 0.27 / 0.27 / 0.72 LSB (four corners). Gate area +501 um2 (sinks and
-    Msd +480, Mab +21). The ff_hot figure stays above the plan's 0.4 mV: Mc2c's drain is V1
-    (VDD - Vsg of M200) while the replica's Mcb2c sits at NG (two NMOS Vgs); V1 - NG runs
-    from -0.16 V (ss_cold) to +0.31 V (ff_hot), and at L = 8 um Mc2c's Vgs still moves by
-    ~2 % of its Vds, so C2 sits 6.5 mV above RC there and Mc2 returns 56 nA too much. Shifting Mab's or Mcb2c's density
-    by a finger moved all corners together (best found: -0.11 / -0.42 / -0.50 / 0.30 mV);
-    Mc2c/Mcb2c at L = 16 um gave 0.56 mV at ff_hot for 4 x their area.
-31. Attempt 3: a regulated cascode on Mc2c, so that C2 no longer follows V1. Mc2c at
-    32 x 2 um with its gate on a new node NGM, driven by Mrg (gate C2, a 2-finger copy of
-    Mcb2 at the same density) through Mrgc (a copy of Mcb2c, gate NG, so Mrg sits at Mcb2's
-    Vds), loaded by Mrp (4 fingers of Mcp, gate PG). Systematic 0.15 / 0.05 / 0.02 / 0.31 mV,
-    dc_gain 89.0 dB; but phase margin 31.9 deg (ss_hot, 150 pF, vin 0.45) and gain margin
-    7.7 dB (ss_cold, 150 pF), and offset_sigma 1.57 mV at seed 1 (seeds 2-4: 1.01, 1.45,
-    1.43 mV; the table's terms did not change, the new devices change the draws). Cause:
-    the loop's ss_hot shape depends on Mc2c as it is: the same lead at 1-3 MHz appears with
-    the small Mc2c on NG and no booster, and the booster on the full-size Mc2c peaked the
-    loop gain by 3 dB near 3 MHz; 9 pF on NG, 10 pF on NGM or 1-2 pF on V1 did not restore
-    it. Taken out; the cut is 30. Left: such a return needs the loop's compensation
-    reworked with it.
-32. The offset table took A_VT as a pair's figure, sigma = A_VT / sqrt(2 W L), and its root
-    sum of squares (1.11 mV) fell below the 50-sample run (1.56 mV). The kit's statistical
-    models draw each device's delvto with A_VT / sqrt(W L) (sg13g2_moslv_mod_mismatch.lib),
-    the sqrt(2) between the two figures. Fix: scripts/sens_table.tcl uses the per-device
-    sigma, with tests (tests/sens_table.test).
-
-Whole DAC (mapli_dac)
----------------------
-
-33. The pseudo-random sequence (dac_prbs, with no pad capacitance in the bench) stopped with
-    "timestep too small" at ff_hot (102.15 us, trouble with node vrefh) and at ss_cold
-    (198.15 us, node rst_n), both on an LD edge, with nothing analog moving: the saved
-    waveforms show only the muxes switching. ngspice names the first node in its list that
-    fails the convergence test (NIconvTest), and VREFH and RST_N are the first nodes after the
-    bench's fixed sources; both had no capacitance of their own (VREFH ~1 fF from the top
-    unit, RST_N the flops' gates), only 50 Ohm to their source and device charges. Entry 17's
-    1 pF at the bench's reference pins hid it for VREFH only. Fix, in the circuit
-    (cells/mapli_dac.sp): 2 pF MIM decoupling at each end of the string (VREFH, VREFL) and
-    estimated wire loads of 25 fF on the logic inputs (CLK, RST_N, LD, D0..D7). With it
-    ff_hot runs the whole sequence; ss_cold still stops, at 189.15 us (the end of an LD edge,
-    node vrefh again), so the named node is not the cause, the fix is not complete, and the
-    pass at ff_hot may owe as much to the changed time steps as to the capacitance. The
-    cold runs (dac_prbs and dac_settle at ss_cold and both slow, cold crossings) also print
-    "singular matrix: check node xdut.xcore.xamp.vb4" at the operating point: VB4, the
-    amplifier's gate node behind the local loop's rppd break, is the lead to follow. Open.
-34. dac_settle at ff_hot, 20 pF (settling_load_ends) stopped with "timestep too small, trouble
-    with node vrefh" at the LD edge at 5.95 us once the extracted amplifier was simulated.
-    Cause: the extraction's capacitance-only nets (23): a copy of the run with those nets'
-    capacitors removed, or with rshunt at 10 GOhm instead of 1 TOhm, ran to the end (gear
-    integration did too). Fix: rshunt = 10 GOhm in [spice] options; against 1 TOhm it moved
-    dc_gain by 0.02 dB (ff_hot, vin 0.15). The named node was not the cause, as 33 found:
-    ngspice names the first node of its list.
+    x_ff_hot_lv (ff, 125 C, 1.08 V), 150 pF, vin 0.45, against 45. Operating point there
+    (schematic, vin 0.45, where M401 carries least): M401 27.1 uA, the fixed load M402a
+    (3 units) 10.9 uA, so the local loop's M402b held only 16.2 uA; V4 0.682 V, and the
+    cascode M402c at Vsd 0.096 V against a Vdsat of 0.187 V, in triode. Fix: M402a 2 units
+    (8/2 um): 7.4 uA, M402b 19.7 uA, V4 0.668 V. Afterwards, extracted (make crossings):
+    54.3 deg and gain margin 11.6 dB at x_ff_hot_lv, 150 pF, vin 0.45; schematic dac_settle
+    over the four locked corners and 20 / 100 / 150 pF: settle_us at most 1.17 us (ss_hot
+    100 pF; 1.32 us before), v4_out_us at most 0.53 us (ss_hot 150 pF; 0.53 before). Not
+    mended: M402c stays below its Vdsat at the hot corners with 1.08 V (Vsd / Vdsat 0.106 /
+    0.186 V at x_ff_hot_lv, 0.100 / 0.182 V at ss_hot, 0.122 / 0.168 V at x_ff_hot_wcs; 0.22-
+    0.37 V against 0.10-0.18 V at tt, ss_cold, ff_hot and the cold crossings), so R4 is lower
+    there than the plan's; every row still holds at those corners. The first reading of this
+    failure, that M402a carried more than M401, was wrong: M401 carries 2.5 times as much.
+    (Operating points: amp_ac decks of ``signoff sim ... amp_ac --schematic --at vin=0.45``
+    with an ``op`` and the devices' ids, vds and vdss printed.)
 36. S10, continued, with the extracted amplifier and failure 35's fix. dac_settle at
     x_ss_cold_hv, 100 pF (make crossings) stopped with "Timestep too small ... trouble with
     node vrefh" at 1.10046 us, 0.46 ns into the falling LD edge; dac_prbs at ss_cold at
