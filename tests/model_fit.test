@@ -1,0 +1,230 @@
+# Model fitting tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+# a loop gain A0 / (1 + j f/fp1) / (1 - x^2 + 2 j zeta x), x = f / fn, written out here
+proc T {a0 fp1 fn zeta f} {
+    set x [expr {$f / $fn}]
+    set y [expr {$f / $fp1}]
+    set mag [expr {$a0 / hypot(1.0, $y) / hypot(1.0 - $x * $x, 2.0 * $zeta * $x)}]
+    set ph [expr {-atan($y) - atan2(2.0 * $zeta * $x, 1.0 - $x * $x)}]
+    list $mag $ph
+}
+# its unity-gain frequency, phase margin and phase crossover, by bisection on the closed form
+proc figures {a0 fp1 fn zeta} {
+    set lo 1.0; set hi 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set m [expr {sqrt($lo * $hi)}]
+        if {[lindex [T $a0 $fp1 $fn $zeta $m] 0] > 1.0} { set lo $m } else { set hi $m }
+    }
+    set fu $lo
+    set pm [expr {180.0 + [lindex [T $a0 $fp1 $fn $zeta $fu] 1] * 180.0 / $::pi}]
+    set lo $fu; set hi 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set m [expr {sqrt($lo * $hi)}]
+        if {[lindex [T $a0 $fp1 $fn $zeta $m] 1] > -$::pi} { set lo $m } else { set hi $m }
+    }
+    list $fu $pm $lo
+}
+proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
+
+test pair-1 {the pair of a known loop is found again} -body {
+    lassign [figures 65000.0 30.0 11e6 0.6] fu pm f180
+    set d [mapli::fit::pair_fit 65000.0 $fu $pm $f180]
+    list [near [dict get $d fn] 11e6 1e-3] [near [dict get $d zeta] 0.6 1e-3] \
+         [near [dict get $d fp1] 30.0 1e-3]
+} -result {1 1 1}
+
+test pair-2 {a heavily damped pair at a lower frequency, likewise} -body {
+    lassign [figures 1e4 200.0 4e6 1.3] fu pm f180
+    set d [mapli::fit::pair_fit 1e4 $fu $pm $f180]
+    list [near [dict get $d fn] 4e6 1e-3] [near [dict get $d zeta] 1.3 1e-3] \
+         [near [dict get $d fp1] 200.0 1e-3]
+} -result {1 1 1}
+
+test pair-3 {twice the unity-gain frequency gives another pair (not within 10 %)} -body {
+    lassign [figures 65000.0 30.0 11e6 0.6] fu pm f180
+    set d [mapli::fit::pair_fit 65000.0 [expr {2 * $fu}] $pm $f180]
+    expr {[near [dict get $d zeta] 0.6 0.1] && [near [dict get $d fp1] 30.0 0.1]}
+} -result 0
+
+test pair-4 {a phase margin outside 0 .. 90 deg fails} -body {
+    mapli::fit::pair_fit 65000.0 2e6 95 1e7
+} -returnCodes error -match glob -result {*phase margin*}
+
+test pair-5 {a phase crossover below the unity-gain frequency fails} -body {
+    mapli::fit::pair_fit 65000.0 2e6 60 1e6
+} -returnCodes error -match glob -result {*F180*}
+
+test pair-6 {a garbled number fails} -body {
+    mapli::fit::pair_fit 65000.0 2e6x 60 1e7
+} -returnCodes error -match glob -result {*FU must be a positive number*}
+
+# T = K / (j f/f0 (1 + j f/f2)^2): its phase is -180 deg exactly at f2
+proc three_pole {f0 f2 freqs} {
+    set re {}; set im {}
+    foreach f $freqs {
+        set mag [expr {1.0 / (($f / $f0) * (1.0 + ($f / $f2) ** 2))}]
+        set ph [expr {-$::pi / 2 - 2.0 * atan($f / $f2)}]
+        lappend re [expr {$mag * cos($ph)}]
+        lappend im [expr {$mag * sin($ph)}]
+    }
+    list $re $im
+}
+set freqs {}
+for {set k 0} {$k <= 240} {incr k} { lappend freqs [expr {10.0 ** (2 + $k / 40.0)}] }
+
+test cross-1 {the phase crossover of a known loop} -body {
+    lassign [three_pole 1e6 7e6 $freqs] re im
+    near [mapli::fit::phase_crossover $freqs $re $im 1e6] 7e6 2e-3
+} -result 1
+
+test cross-2 {a loop that never reaches -180 deg fails} -body {
+    set re {}; set im {}
+    foreach f $freqs { lappend re [expr {1.0 / (1.0 + ($f / 1e3) ** 2)}]; lappend im [expr {-($f / 1e3) / (1.0 + ($f / 1e3) ** 2)}] }
+    mapli::fit::phase_crossover $freqs $re $im 1e3
+} -returnCodes error -match glob -result {*does not cross -180*}
+
+# a trapezoid: up at UP V/s from 1 us, down at DN V/s from 4 us, 0.3 V
+proc trapezoid {up dn} {
+    set t {}; set v {}
+    for {set k 0} {$k <= 7000} {incr k} {
+        set x [expr {$k * 1e-9}]
+        if {$x < 1e-6} { set y 0.15 } elseif {$x < 4e-6} { set y [expr {min(0.45, 0.15 + $up * ($x - 1e-6))}] } else { set y [expr {max(0.15, 0.45 - $dn * ($x - 4e-6))}] }
+        lappend t $x; lappend v $y
+    }
+    list $t $v
+}
+
+test slew-1 {known rates up and down} -body {
+    lassign [trapezoid 2e6 3e6] t v
+    lassign [mapli::fit::slew_rates $t $v 1e-6 4e-6 7e-6 20e-9] up dn
+    list [near $up 2e6 1e-3] [near $dn 3e6 1e-3]
+} -result {1 1}
+
+test slew-2 {the same with the faster edge the other way} -body {
+    lassign [trapezoid 3e6 2e6] t v
+    lassign [mapli::fit::slew_rates $t $v 1e-6 4e-6 7e-6 20e-9] up dn
+    list [near $up 3e6 1e-3] [near $dn 2e6 1e-3]
+} -result {1 1}
+
+test slew-3 {no rise fails} -body {
+    lassign [trapezoid 0.0 3e6] t v
+    mapli::fit::slew_rates $t $v 1e-6 4e-6 7e-6 20e-9
+} -returnCodes error -match glob -result {*no rise*}
+
+test slew-4 {a window outside the waveform fails} -body {
+    lassign [trapezoid 2e6 3e6] t v
+    mapli::fit::slew_rates $t $v 1e-6 4e-6 8e-6 20e-9
+} -returnCodes error -match glob -result {*outside*}
+
+test rout-1 {output resistance and offset from rows in any order} -body {
+    set rows [list {10e-6 0.3001513 0.0001513} {-10e-6 0.3001487 0.0001487} {0 0.30015 0.00015}]
+    lassign [mapli::fit::rout_vos $rows] r vos
+    list [near $r 0.13 1e-3] [near $vos 0.00015 1e-9]
+} -result {1 1}
+
+test rout-2 {a falling output with current into it (a sign) fails} -body {
+    mapli::fit::rout_vos [list {-10e-6 0.30015 0} {0 0.3 0} {10e-6 0.29985 0}]
+} -returnCodes error -match glob -result {*not positive*}
+
+test rout-3 {no zero-current row fails} -body {
+    mapli::fit::rout_vos [list {-10e-6 0.3 0} {5e-6 0.3001 0} {10e-6 0.3002 0}]
+} -returnCodes error -match glob -result {*zero test current*}
+
+test tap-1 {R and C of a known RC} -body {
+    set re {}; set im {}
+    foreach f $freqs {
+        set w [expr {2 * $::pi * $f * 2e3 * 1.5e-12}]
+        lappend re [expr {2e3 / (1 + $w * $w)}]; lappend im [expr {-2e3 * $w / (1 + $w * $w)}]
+    }
+    lassign [mapli::fit::tap_rc $freqs $re $im] r c
+    list [near $r 2e3 1e-3] [near $c 1.5e-12 5e-3]
+} -result {1 1}
+
+test tap-2 {an impedance that does not fall 3 dB fails} -body {
+    set re {}; set im {}
+    foreach f $freqs { lappend re 2e3; lappend im 0.0 }
+    mapli::fit::tap_rc $freqs $re $im
+} -returnCodes error -match glob -result {*does not fall 3 dB*}
+
+test tap-3 {the string term from codes 0 and 128} -body {
+    mapli::fit::tap_fit 2000.0 [expr {2000.0 + 64 * 200.0}]
+} -result {2000.0 200.0}
+
+test tap-4 {a resistance that falls towards mid-code fails} -body {
+    mapli::fit::tap_fit 2000.0 1900.0
+} -returnCodes error -match glob -result {*must rise*}
+
+# a step's late bump: final + A exp(-((t - tp)/w)^2) over 1 .. 4 us
+proc bump {a tp w} {
+    set t {}; set v {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set x [expr {1e-6 + $k * 1e-9}]
+        lappend t $x; lappend v [expr {0.4 + $a * exp(-pow(($x - $tp) / $w, 2))}]
+    }
+    list $t $v
+}
+
+test lobe-1 {a negative late bump: peak, its time after the edge, and trailing half-width} -body {
+    lassign [bump -1.4e-3 1.95e-6 0.2e-6] t v
+    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    list [near [dict get $d epk] -1.4e-3 1e-3] [near [dict get $d tpk] 0.95e-6 2e-3] \
+         [near [dict get $d thw] [expr {0.2e-6 * sqrt(log(2.0))}] 1e-2]
+} -result {1 1 1}
+
+# two bumps of opposite sign: A1 at 1.5 us, then A2 at 2.2 us
+proc two {a1 a2} {
+    set t {}; set v {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set x [expr {1e-6 + $k * 1e-9}]
+        lappend t $x
+        lappend v [expr {0.4 + $a1 * exp(-pow(($x - 1.5e-6) / 0.1e-6, 2)) + $a2 * exp(-pow(($x - 2.2e-6) / 0.15e-6, 2))}]
+    }
+    list $t $v
+}
+
+test lobe-2 {of a large early ring and a small late bump, the late one} -body {
+    lassign [two 8e-3 -1.2e-3] t v
+    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    list [near [dict get $d epk] -1.2e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3]
+} -result {1 1}
+
+test lobe-3 {of a small early ring and a large late bump, the late one} -body {
+    lassign [two -1.2e-3 8e-3] t v
+    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    list [near [dict get $d epk] 8e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3] \
+         [near [dict get $d thw] [expr {0.15e-6 * sqrt(log(2.0))}] 1e-2]
+} -result {1 1 1}
+
+test lobe-4 {no error beyond the tolerance fails} -body {
+    lassign [bump -0.4e-3 1.95e-6 0.2e-6] t v
+    mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3
+} -returnCodes error -match glob -result {*no error beyond*}
+
+test lobe-5 {an error still growing at the end fails} -body {
+    set t {}; set v {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set x [expr {1e-6 + $k * 1e-9}]
+        lappend t $x; lappend v [expr {0.4 + 1e-2 * pow(($x - 1e-6) / 3e-6, 20)}]
+    }
+    mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3
+} -returnCodes error -match glob -result {*does not fall to half*}
+
+test bump-1 {the exponent gives the width asked for} -body {
+    set k [mapli::fit::bump_k 0.3]
+    set h [expr {0.5 + 0.15}]
+    near [expr {(4 * $h * (1 - $h)) ** $k}] 0.5 1e-9
+} -result 1
+
+test bump-2 {a width of 1 or more fails} -body {
+    mapli::fit::bump_k 1.0
+} -returnCodes error -match glob -result {*between 0 and 1*}
+
+cleanupTests
