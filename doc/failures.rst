@@ -238,3 +238,13 @@ Layout and extraction (mapli_amp)
     ss_cold (20.15 us) and ff_hot (20.20 us), each in an LD edge (S10). Back to 10 GOhm, with
     which every locked row is measured; the INL figures of README.md's table stay
     pessimistic by up to 0.17 LSB (the string's own INL is 0.03 LSB at tt and ss_cold).
+
+Logic flow (mapli_logic)
+------------------------
+
+38. The flow's hook for each corner's worst slack (flow/corner_slack.tcl) stopped the final
+    report with "STA-0562 report_worst_slack -corner is not a known keyword or flag": in
+    OpenROAD 26Q2 the timer's corners are scenes and report_worst_slack takes none. Fix: the
+    hook writes ``report_checks -path_delay max|min -scenes C -format slack_only`` for each
+    corner, and scripts/logic_flow.tcl takes the worst over the path groups and corners and
+    checks it against the flow's own finish__timing__setup__ws and __hold__ws.
