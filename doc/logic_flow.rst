@@ -110,5 +110,7 @@ derate_pct              5
 
 The routed block holds 135 cells, among them 8 ``sg13g2_dfrbpq_1``, 3 clock
 buffers and 46 buffers of the flow's port buffering and repair (16 of them
-``sg13g2_buf_8``, on the ROW outputs); synthesis gave 89 cells, 1,243 um2. Wall time: 62 s under ``signoff sim`` and 68 s by hand, about 1.2
-cores on average, 0.6 GB peak memory.
+``sg13g2_buf_8``, on the ROW outputs); synthesis gave 89 cells, 1,243 um2.
+
+Wall time: 62 s, and 72 s with an empty HOME, under ``signoff sim``; 68 s by hand;
+about 1.2 cores on average, 0.6 GB peak memory.
