@@ -10,12 +10,16 @@
 #                    build/prbs/CORNER.txt
 #   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
 #                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
+#   make mismatch-inl  the string's endpoint INL from the kit's rhigh mismatch (R8), drawn by
+#                    scripts/mismatch_inl.tcl with a fixed seed on the string equation (no
+#                    simulation, seconds); build/mismatch_inl/result.txt
 
 SIGNOFF      ?= signoff
+TCLSH        ?= tclsh
 PRBS_CORNERS ?= tt ss_cold ss_hot ff_hot
 CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
 
-.PHONY: prbs crossings
+.PHONY: prbs crossings mismatch-inl
 
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
 	@for c in $(PRBS_CORNERS); do echo "== $$c"; cat build/prbs/$$c/run.txt; done \
@@ -36,3 +40,11 @@ build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes ru
 
 crossings: logic layout
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
+
+# seed and sample count of the recorded run (doc/long_runs.rst)
+MISMATCH_SAMPLES ?= 1000
+MISMATCH_SEED    ?= 20261225
+mismatch-inl:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(TCLSH) scripts/mismatch_inl.tcl -samples $(MISMATCH_SAMPLES) -seed $(MISMATCH_SEED) \
+	    -out build/mismatch_inl/result.txt
