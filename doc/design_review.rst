@@ -82,7 +82,9 @@ other blocks from their schematics).
      - 6 um2 string units give ~1.8 % probability of a code over 0.5 LSB INL from mismatch.
      - moderate
      - Units 10 um x 1.3 um (13 um2).
-     - A recorded make target with fixed-seed mismatch INL on the model: pending (mismatch_inl).
+     - make mismatch-inl: 1000 fixed-seed draws of the kit's rhigh mismatch on the model's string
+       equation (no simulation): 1.30 % a unit, worst 0.455 LSB, mean + 3 sigma of each
+       sample's worst 0.339 LSB, none of 1000 over 0.5 LSB (doc/long_runs.rst).
    * - R9
      - CI time: dac_func with 8 codes and faults aimed at settling exceeded 30 minutes.
      - moderate

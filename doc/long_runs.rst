@@ -90,3 +90,46 @@ Crossings (make crossings)
 --------------------------
 
 Recorded in doc/crossings.rst.
+
+String mismatch INL (make mismatch-inl)
+---------------------------------------
+
+``make mismatch-inl`` runs ``scripts/mismatch_inl.tcl`` (tests in tests/mismatch_inl.test), the
+fixed-seed check of design review R8. It simulates nothing: it draws the 256 unit resistances of
+the string and applies the string equation that the model uses, tap k = VREFL + (VREFH - VREFL)
+sum_{i<k} R_i / sum R_i, then takes endpoint INL (line through codes 0 and 255, which removes the
+buffer's offset and gain). The unit's size comes from cells/mapli_rstring.sp (rhigh w = 10 um,
+l = 1.3 um) and the mismatch from the kit's ngspice models (resistors_mod_mismatch.lib, rhigh,
+r3_cmc): sheet resistance log-normal with relative sigma smm_rsh / sqrt(W L) (smm_rsh = 5 % um),
+width sigma smm_w / sqrt(L) and length sigma smm_l / sqrt(W) (0.01 um^1.5 each), with W = 9.96 um
+and L = 1.3 um as the subcircuit hands them to r3_cmc; the two heads (rzspec / w = 8 Ohm each)
+carry no mismatch term, so they dilute the body's 1.41 % to 1.30 % a unit.
+
+``make mismatch-inl`` on commit 333ab5e, 2026-12-25, seed 20261225, 1000 samples (about 2 s;
+build/mismatch_inl/result.txt):
+
++------------------------------------------------------------+--------------------+
+| figure                                                     | value              |
++============================================================+====================+
+| unit: nominal resistance, of which heads                   | 193.66 Ohm, 16 Ohm |
++------------------------------------------------------------+--------------------+
+| unit: relative sigma (body and heads)                      | 1.297 %            |
++------------------------------------------------------------+--------------------+
+| largest INL magnitude over the codes, worst of the samples | 0.455 LSB          |
++------------------------------------------------------------+--------------------+
+| per-sample largest INL magnitude: mean, sigma              | 0.175, 0.055 LSB   |
++------------------------------------------------------------+--------------------+
+| per-sample largest INL magnitude: mean + 3 sigma           | 0.339 LSB          |
++------------------------------------------------------------+--------------------+
+| INL at code 128: sigma                                     | 0.107 LSB          |
++------------------------------------------------------------+--------------------+
+| samples with a code over 0.5 LSB                           | 0 of 1000          |
++------------------------------------------------------------+--------------------+
+
+The mid-code sigma is 3.6 % above the closed form 1.297 % x sqrt(128 x 127 / 255) = 0.104 LSB,
+1.6 times the standard error of a sigma from 1000 samples (2.2 %). The unit's sigma was checked
+once against the simulator: an ngspice 45 operating point of 2000 separate 10 x 1.3 um rhigh
+units with the kit's res_typ_mismatch section gave a relative sigma of 1.306 % (that deck is not
+kept in the project). The kit's nsmm_* draws are gauss(1, 1, 1), a spread of one sigma about a
+shift of one sigma common to every unit; the common shift (the units' mean was 1.7 % above
+nominal in that run) moves no tap ratio and is left out of the draw.
