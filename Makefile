@@ -12,7 +12,7 @@
 #   make logic | cells | cells-update | vth    see mk/logic.mk
 #   make layout  draws mapli_amp (layout/mapli_amp.py) into build/layout/mapli_amp.gds;
 #                make layout-png also writes doc/img/layout.png
-#   make -j 2 prbs | crossings                 long runs outside CI, see mk/runs.mk
+#   make -j 2 prbs | crossings | fault-logic-inl   long runs outside CI, see mk/runs.mk
 #
 # Needs PDK_ROOT (the kit), ngspice, yosys, klayout, tclsh with tcllib, signoff, and PYTHON_EXE
 # (a Python with the klayout module).

@@ -10,12 +10,20 @@
 #                    build/prbs/CORNER.txt
 #   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
 #                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
+#   make fault-logic-inl  the logic fault (tests/faults/odd_rows_not_reversed.patch) through
+#                    dac_inl at tt: a file copy of the sources in build/fault_logic/ with this
+#                    tree's layout, patched, its logic synthesised, then runs/fault_logic.toml;
+#                    build/fault_logic.txt keeps the figures and wall time; fails unless the
+#                    inl row is missed
 
 SIGNOFF      ?= signoff
 PRBS_CORNERS ?= tt ss_cold ss_hot ff_hot
 CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
 
-.PHONY: prbs crossings
+FAULT_LOGIC_DIR   ?= build/fault_logic
+FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
+
+.PHONY: prbs crossings fault-logic-inl
 
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
 	@for c in $(PRBS_CORNERS); do echo "== $$c"; cat build/prbs/$$c/run.txt; done \
@@ -36,3 +44,22 @@ build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes ru
 
 crossings: logic layout
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
+
+# The copy holds the files git knows (tracked, or new and not ignored), so nothing built here
+# comes along but the layout, which the patch does not touch.
+fault-logic-inl: layout
+	rm -rf $(FAULT_LOGIC_DIR) build/fault_logic.txt
+	mkdir -p $(FAULT_LOGIC_DIR)/build/layout
+	git ls-files -co --exclude-standard -z | tar -cf - --null -T - | tar -xf - -C $(FAULT_LOGIC_DIR)
+	cp build/layout/mapli_amp.gds $(FAULT_LOGIC_DIR)/build/layout/
+	cd $(FAULT_LOGIC_DIR) && patch -p1 < $(FAULT_LOGIC_PATCH)
+	$(MAKE) --no-print-directory -C $(FAULT_LOGIC_DIR) logic
+	@start=$$(date +%s); \
+	( cd $(FAULT_LOGIC_DIR) && $(SIGNOFF) sim runs/fault_logic.toml dac_inl --corner tt -j 1 \
+	    --out build/fault_inl ) > $(FAULT_LOGIC_DIR)/sim.log 2>&1; st=$$?; \
+	cat $(FAULT_LOGIC_DIR)/sim.log; \
+	{ cat $(FAULT_LOGIC_DIR)/build/fault_inl/spec/dac_inl/tt/post.log 2>/dev/null; \
+	  grep -E '^row ' $(FAULT_LOGIC_DIR)/sim.log; \
+	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } | tee build/fault_logic.txt; \
+	grep -q '^row inl, missed' $(FAULT_LOGIC_DIR)/sim.log || \
+	  { echo "fault-logic-inl: the inl row was not missed: the fault was not caught" >&2; exit 1; }
