@@ -135,6 +135,44 @@ Switches and string
 Tap and column switches W = 2 um, L = 0.5 um (doc/switch_length.rst). String: 256 rhigh units
 of 10 um x 1.3 um, 49.7 kOhm at tt (30.2 kOhm ff_hot, 71.1 kOhm ss_cold).
 
+Logic bench (logic_sim)
+-----------------------
+
+``benches/logic_tb.sv`` checks mapli_logic against a reference of its own of the register and
+the serpentine (tap k = 16 r + j: ROW the one-hot of r = k / 16; COL the one-hot of j on even
+rows and of 15 - j on odd rows). ``scripts/logic_sim.tcl`` compiles it with Icarus Verilog
+(``iverilog -g2012``) twice and runs both in $SIGNOFF_DIR (build/logic_sim/ when run by hand):
+on the RTL (rtl/*.sv), and on the synthesised netlist build/logic/mapli_logic.v (``make
+logic``) with the kit's sg13g2 standard-cell Verilog models (zero delay). It prints the failed
+checks and unknown bits of both views added, and the codes checked by the view that checked
+fewer. A missing tool, netlist or bench output, a failed compilation, an unparsed line or a
+bench that did not reach its end exits 1 with no figure (tests/logic_sim.test).
+
+=========================  ========  ===========================================================
+checks (each view)         count     what
+=========================  ========  ===========================================================
+reset                      5         RST_N low from 1 ns, no load, D unknown: code 0 selected and
+                                     no x or z bit of ROW and COL in reset, after its release,
+                                     and after three edges with LD low
+every code, 0 to 255       4 x 256   loaded through D and LD at the CLK rise, each from the one
+                                     before: the previous code before the edge, the new one
+                                     1 ns after it, after D moves while CLK is high, and after
+                                     an edge with LD low
+asynchronous reset         4 x 15    codes 17 r: loaded; code 0 1 ns after RST_N falls with no
+                                     clock edge; an edge with LD high in reset loads nothing;
+                                     released
+=========================  ========  ===========================================================
+
+``signoff sim signoff/mapli.toml logic_sim`` (the bench's only corner is tt), 2026-12-25, on
+the tree of commit fc21527: RTL and netlist each 0 of 1,089 checks failed, 256 codes checked,
+0 unknown bits; figures failures = 0, codes_checked = 256, unknown_outputs = 0 (about 1 s).
+The fault odd_rows_not_reversed, on the patched copy that ``make fault-logic-inl`` made, with
+its logic synthesised again: 519 failed checks in each view (failures = 1038), codes_checked =
+256, unknown_outputs = 0; through dac_inl, INL 31.0 LSB at tt (doc/long_runs.rst). Variants of the RTL tried on scratch copies
+(not kept) each failed the bench: a synchronous reset, LD ignored, a latch, the falling clock
+edge, reset to code 1, D0 lost, the odd-row test on D5; so did the netlist with one mux input
+moved to another D bit.
+
 Known limits of this cut
 ------------------------
 
@@ -149,4 +187,4 @@ Known limits of this cut
   there; every row holds at those corners.
 - A whole-DAC transient can stop in a logic input's edge (design review S10, doc/failures.rst
   36); the 20 pF step at tt is not measured for that reason.
-- No model, no logic bench or flow yet: signoff/pending.
+- No model and no logic flow yet: signoff/pending.

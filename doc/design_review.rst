@@ -77,7 +77,9 @@ other blocks from their schematics).
        into the synthesised decoder, which drives the transistor switch matrix and string; the
        buffer's DC transfer is swept in the same deck and composed at its gate input
        (doc/failures.rst, 18).
-     - inl (dac_inl). The logic fault (odd rows not reversed) is pending with logic_sim.
+     - inl (dac_inl). The logic fault odd_rows_not_reversed fails logic_selfcheck (logic_sim,
+       RTL and netlist) in CI, and inl (31.0 LSB at tt) through make fault-logic-inl
+       (doc/long_runs.rst).
    * - R8
      - 6 um2 string units give ~1.8 % probability of a code over 0.5 LSB INL from mismatch.
      - moderate

@@ -238,3 +238,17 @@ Layout and extraction (mapli_amp)
     ss_cold (20.15 us) and ff_hot (20.20 us), each in an LD edge (S10). Back to 10 GOhm, with
     which every locked row is measured; the INL figures of README.md's table stay
     pessimistic by up to 0.17 LSB (the string's own INL is 0.03 LSB at tt and ss_cold).
+
+Logic bench (logic_sim)
+-----------------------
+
+38. benches/logic_tb.sv's first cut held RST_N low from time 0 by its declaration's initial
+    value. That value makes no falling edge, so the RTL register's
+    ``always_ff @(posedge CLK or negedge RST_N)`` never ran: on the RTL every output stayed x
+    through reset and the LD-low edges (160 unknown bits, 6 failed checks). Fix: RST_N starts
+    unknown and falls at 1 ns, as a power-up reset does.
+39. The first tests/logic_sim.test made its stand-in cell folder with tcltest's makeDirectory
+    under the name ``cells``. tcltest's temporary folder is the working folder by default,
+    here the project's root, so the test wrote into cells/ and cleanupTests then deleted the
+    folder with the project's SPICE cells in it. Fix: the test sets its own temporary folder
+    under $TMPDIR (configure -tmpdir) and gives its files names of their own.

@@ -90,3 +90,29 @@ Crossings (make crossings)
 --------------------------
 
 Recorded in doc/crossings.rst.
+
+The logic fault through dac_inl (make fault-logic-inl)
+------------------------------------------------------
+
+``make fault-logic-inl`` copies the sources that git knows to ``build/fault_logic/`` with this
+tree's drawn amplifier (build/layout/mapli_amp.gds), applies
+``tests/faults/odd_rows_not_reversed.patch`` there (the decoder does not reverse the odd rows),
+synthesises the copy's logic (``make logic``) and runs ``signoff sim runs/fault_logic.toml
+dac_inl --corner tt -j 1`` in it. runs/fault_logic.toml includes the locked limits and lists the
+cells, the [spice] options and dac_inl as signoff/mapli.toml does. The target fails unless the
+inl row is missed; ``build/fault_logic.txt`` keeps the figures and the wall time. In CI the
+same patch is signoff/mapli.toml's fault odd_rows_not_reversed, held to logic_selfcheck.
+
+Run of 2026-12-25 on commit fc21527, tt, mapli_amp from its **extracted layout** (Magic), the
+other cells schematics (the decoder as synthesised standard-cell transistors), one thread,
+292 s:
+
+==========  ===========  ===========  =====================================================
+corner      inl_lsb      dnl_lsb      result
+==========  ===========  ===========  =====================================================
+tt          30.97        16.04        inl missed (at most 0.5 LSB): the fault is caught
+==========  ===========  ===========  =====================================================
+
+On the odd rows the fault selects tap 16 r + 15 - j for code 16 r + j, up to 15 LSB away; code
+255 then reads tap 240, so the endpoint line itself tilts and the worst code sits about 31 LSB
+from it. Without the patch the INL at tt is 0.12 LSB (README.md's run, doc/datasheet.rst).

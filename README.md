@@ -34,7 +34,7 @@ class-AB push-pull output.
 | mapli_amp | cells/mapli_amp.sp, layout/mapli_amp.py | three-stage DLPC buffer (hand-written); drawn from the kit's PCells by one script (`make layout`; build/layout/mapli_amp.gds, not committed) |
 | mapli_rstring | cells/mapli_rstring.sp | 256 rhigh units, typed out by scripts/gen_rstring.tcl |
 | mapli_switches | cells/mapli_switches.sp | tap and column switches, typed out by scripts/gen_switches.tcl |
-| mapli_decoder, mapli_logic | rtl/*.sv | SystemVerilog; `make logic` synthesises them with Yosys to sg13g2 standard cells (build/logic/mapli_logic.spice, generated) |
+| mapli_decoder, mapli_logic | rtl/*.sv | SystemVerilog; `make logic` synthesises them with Yosys to sg13g2 standard cells (build/logic/mapli_logic.spice, generated); benches/logic_tb.sv checks the RTL and the netlist in Icarus (logic_sim, doc/datasheet.rst) |
 | mapli_dac_core, mapli_dac | cells/mapli_dac.sp | the top levels (hand-written) |
 
 ## The two commands
@@ -64,6 +64,14 @@ unchanged copies of the specification's lock. **Only a last line `SIGNOFF PASS` 
 off.** While rows are
 open the run ends `SIGNOFF OPEN`; signoff/pending lists every row, cell and fault not met or not
 built yet, with its reason.
+
+Planted faults, each a patch (tests/faults/) that signoff applies to a copy, whose row must fail:
+
+| fault | configuration | the deliberate bug | must fail |
+|---|---|---|---|
+| pair_finger_swap | signoff/mapli_amp.toml | one input-pair unit's drain on the other side (layout script) | lvs |
+| cb_to_v1 | signoff/mapli.toml | Cb returned to V1 (schematic and layout script, redrawn) | phase_margin |
+| odd_rows_not_reversed | signoff/mapli.toml | the decoder does not reverse odd rows (RTL, synthesised again) | logic_selfcheck; inl through `make fault-logic-inl`, outside CI (doc/long_runs.rst) |
 
 ## Results
 
