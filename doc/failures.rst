@@ -248,3 +248,17 @@ Logic flow (mapli_logic)
     hook writes ``report_checks -path_delay max|min -scenes C -format slack_only`` for each
     corner, and scripts/logic_flow.tcl takes the worst over the path groups and corners and
     checks it against the flow's own finish__timing__setup__ws and __hold__ws.
+
+Logic bench (logic_sim)
+-----------------------
+
+39. benches/logic_tb.sv's first cut held RST_N low from time 0 by its declaration's initial
+    value. That value makes no falling edge, so the RTL register's
+    ``always_ff @(posedge CLK or negedge RST_N)`` never ran: on the RTL every output stayed x
+    through reset and the LD-low edges (160 unknown bits, 6 failed checks). Fix: RST_N starts
+    unknown and falls at 1 ns, as a power-up reset does.
+40. The first tests/logic_sim.test made its stand-in cell folder with tcltest's makeDirectory
+    under the name ``cells``. tcltest's temporary folder is the working folder by default,
+    here the project's root, so the test wrote into cells/ and cleanupTests then deleted the
+    folder with the project's SPICE cells in it. Fix: the test sets its own temporary folder
+    under $TMPDIR (configure -tmpdir) and gives its files names of their own.
