@@ -22,7 +22,7 @@
 * The largest systematic term is Mc2's: Mc2c's drain is V1, which follows VDD, while Mcb2c's
 * is NG, two NMOS Vgs above VSS; V1 - NG runs from -0.16 V (ss_cold) to +0.31 V (ff_hot), and
 * at L = 8 um this kit's NMOS still moves Vgs by ~2 % of Vds, so C2 - RC = +6.5 mV and the
-* offset +0.67 mV at ff_hot (doc/failures.rst 40-42).
+* offset +0.67 mV at ff_hot (doc/failures.rst 29-31).
 .subckt mapli_amp VDD VSS INP INN OUT VBP VBPC VBN VBNC
 
 * ---- Av1: folded-cascode PMOS pair ----------------------------------------------------------
@@ -75,7 +75,7 @@ XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
 * Mab at Ma's W/L (21.3) at half Ma's current, so that RA = A and Mcb1 sits at Mc1's Vds: at
 * L = 2 um with Ma at 1.5 um it had W/L 16, RA 13-24 mV above A, and Mc1 gave 33-63 nA more
 * than twice Mcb1 (up to -0.8 mV). L = 2 um, not Ma's 1.5 um: at 1.5 um the replica cost
-* the loop 4 deg of phase margin at ss_hot, 150 pF (doc/failures.rst 40).
+* the loop 4 deg of phase margin at ss_hot, 150 pF (doc/failures.rst 29, 30).
 * Mc2 returns 2 x the replica's current; its error is referred to the input through gm1.
 XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=12
 XMab NG VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5

@@ -192,6 +192,78 @@ Layout and extraction (mapli_amp)
     failure, that M402a carried more than M401, was wrong: M401 carries 2.5 times as much.
     (Operating points: amp_ac decks of ``signoff sim ... amp_ac --schematic --at vin=0.45``
     with an ``op`` and the devices' ids, vds and vdss printed.)
+Offset (mapli_amp, design review S6)
+------------------------------------
+
+Figures from the schematic: amp_offset without mismatch at the four corners (``--samples 0
+--schematic``), offset_sigma (amp_offset, tt, 50 samples, seed 1), amp_ac and local_loop at
+the four corners, dac_idd at tt and dac_func at tt and ff_hot (all four for 30).
+
+29. Systematic offset -0.41 / -0.60 / -0.78 / -0.13 mV (tt / ss_cold / ss_hot / ff_hot) with
+    the cell as landed. Cause: when Ma went to L = 1.5 um (11) its replica Mab stayed at
+    L = 2 um and W/L 16 (Ma: W/L 42.7 at twice the current), so RA sat 13-24 mV above A,
+    Mcb1 at a lower Vds than Mc1, and Mc1 gave 33-63 nA more than twice Mcb1's current.
+    Attempt 1: Mab a half copy of Ma (32 x 1.5 um, 4 fingers), and the folding sinks
+    M104/M105 with Msd at L = 8 um and the same W/L (offset_sigma's second term): 0.12 /
+    -0.26 / -0.27 / 0.62 mV, offset_sigma 1.56 -> 1.26 mV, dac_func 0.08 / 0.68 LSB (tt /
+    ff_hot). But phase margin 61.1 -> 55.9 deg and gain margin 12.1 -> 10.9 dB (ss_hot,
+    150 pF, vin 0.45, where the loop gain runs flat near 0 dB from 2 to 3 MHz); Mab at
+    1.5 um alone gave 57.5 deg and 11.1 dB there. Fix: 30.
+30. Attempt 2, kept: Mab at L = 2 um with Ma's W/L (42.5 x 2 um, 5 fingers), sinks as in 29.
+    0.15 / -0.22 / -0.23 / 0.67 mV; offset_sigma 1.26 mV (seeds 2-4: 1.13, 1.32, 1.50 mV;
+    amp_sens table 1.31 mV); phase margin 61.1 deg, gain margin 12.6 dB, dc_gain 86.3 dB,
+    ugbw 1.75 MHz (worst of the four corners); local_loop pm 94.3 deg; dac_idd 166.9 uA;
+    dac_func 0.11 / 0.27 / 0.27 / 0.72 LSB (four corners). Gate area +501 um2 (sinks and
+    Msd +480, Mab +21). The ff_hot figure stays above the plan's 0.4 mV: Mc2c's drain is V1
+    (VDD - Vsg of M200) while the replica's Mcb2c sits at NG (two NMOS Vgs); V1 - NG runs
+    from -0.16 V (ss_cold) to +0.31 V (ff_hot), and at L = 8 um Mc2c's Vgs still moves by
+    ~2 % of its Vds, so C2 sits 6.5 mV above RC there and Mc2 returns 56 nA too much. Shifting Mab's or Mcb2c's density
+    by a finger moved all corners together (best found: -0.11 / -0.42 / -0.50 / 0.30 mV);
+    Mc2c/Mcb2c at L = 16 um gave 0.56 mV at ff_hot for 4 x their area.
+31. Attempt 3: a regulated cascode on Mc2c, so that C2 no longer follows V1. Mc2c at
+    32 x 2 um with its gate on a new node NGM, driven by Mrg (gate C2, a 2-finger copy of
+    Mcb2 at the same density) through Mrgc (a copy of Mcb2c, gate NG, so Mrg sits at Mcb2's
+    Vds), loaded by Mrp (4 fingers of Mcp, gate PG). Systematic 0.15 / 0.05 / 0.02 / 0.31 mV,
+    dc_gain 89.0 dB; but phase margin 31.9 deg (ss_hot, 150 pF, vin 0.45) and gain margin
+    7.7 dB (ss_cold, 150 pF), and offset_sigma 1.57 mV at seed 1 (seeds 2-4: 1.01, 1.45,
+    1.43 mV; the table's terms did not change, the new devices change the draws). Cause:
+    the loop's ss_hot shape depends on Mc2c as it is: the same lead at 1-3 MHz appears with
+    the small Mc2c on NG and no booster, and the booster on the full-size Mc2c peaked the
+    loop gain by 3 dB near 3 MHz; 9 pF on NG, 10 pF on NGM or 1-2 pF on V1 did not restore
+    it. Taken out; the cut is 30. Left: such a return needs the loop's compensation
+    reworked with it.
+32. The offset table took A_VT as a pair's figure, sigma = A_VT / sqrt(2 W L), and its root
+    sum of squares (1.11 mV) fell below the 50-sample run (1.56 mV). The kit's statistical
+    models draw each device's delvto with A_VT / sqrt(W L) (sg13g2_moslv_mod_mismatch.lib),
+    the sqrt(2) between the two figures. Fix: scripts/sens_table.tcl uses the per-device
+    sigma, with tests (tests/sens_table.test).
+
+Whole DAC (mapli_dac)
+---------------------
+
+33. The pseudo-random sequence (dac_prbs, with no pad capacitance in the bench) stopped with
+    "timestep too small" at ff_hot (102.15 us, trouble with node vrefh) and at ss_cold
+    (198.15 us, node rst_n), both on an LD edge, with nothing analog moving: the saved
+    waveforms show only the muxes switching. ngspice names the first node in its list that
+    fails the convergence test (NIconvTest), and VREFH and RST_N are the first nodes after the
+    bench's fixed sources; both had no capacitance of their own (VREFH ~1 fF from the top
+    unit, RST_N the flops' gates), only 50 Ohm to their source and device charges. Entry 17's
+    1 pF at the bench's reference pins hid it for VREFH only. Fix, in the circuit
+    (cells/mapli_dac.sp): 2 pF MIM decoupling at each end of the string (VREFH, VREFL) and
+    estimated wire loads of 25 fF on the logic inputs (CLK, RST_N, LD, D0..D7). With it
+    ff_hot runs the whole sequence; ss_cold still stops, at 189.15 us (the end of an LD edge,
+    node vrefh again), so the named node is not the cause, the fix is not complete, and the
+    pass at ff_hot may owe as much to the changed time steps as to the capacitance. The
+    cold runs (dac_prbs and dac_settle at ss_cold and both slow, cold crossings) also print
+    "singular matrix: check node xdut.xcore.xamp.vb4" at the operating point: VB4, the
+    amplifier's gate node behind the local loop's rppd break, is the lead to follow. Open.
+34. dac_settle at ff_hot, 20 pF (settling_load_ends) stopped with "timestep too small, trouble
+    with node vrefh" at the LD edge at 5.95 us once the extracted amplifier was simulated.
+    Cause: the extraction's capacitance-only nets (23): a copy of the run with those nets'
+    capacitors removed, or with rshunt at 10 GOhm instead of 1 TOhm, ran to the end (gear
+    integration did too). Fix: rshunt = 10 GOhm in [spice] options; against 1 TOhm it moved
+    dc_gain by 0.02 dB (ff_hot, vin 0.15). The named node was not the cause, as 33 found:
+    ngspice names the first node of its list.
 36. S10, continued, with the extracted amplifier and failure 35's fix. dac_settle at
     x_ss_cold_hv, 100 pF (make crossings) stopped with "Timestep too small ... trouble with
     node vrefh" at 1.10046 us, 0.46 ns into the falling LD edge; dac_prbs at ss_cold at
@@ -262,3 +334,45 @@ Logic bench (logic_sim)
     here the project's root, so the test wrote into cells/ and cleanupTests then deleted the
     folder with the project's SPICE cells in it. Fix: the test sets its own temporary folder
     under $TMPDIR (configure -tmpdir) and gives its files names of their own.
+
+Model (model/mapli_dac.va, bench model)
+---------------------------------------
+
+41. The first model (code bits through tanh, string tap, tap RC, a slew-limited integrator with
+    the pair fitted to amp_ac's GBW, phase margin and phase crossover, closed-loop output
+    resistance and offset) settled the full-scale step in 0.48 us at tt against the
+    transistors' 1.19 us (settle_error_pct 59.9; ``signoff sim signoff/mapli.toml model
+    --corner tt``). Cause: the transistors' step is within 0.1 mV of its final value by
+    0.5 us, as the model's is, and then dips by 1.4 mV at 0.9-1.0 us after the edge: the
+    damping stage's recovery after its load switch re-closes (failure 28, S2). The same dip is
+    in the amplifier's own step (amp.sp: -1.42 mV at 0.9 us), so it belongs to the
+    amplifier's large signal, which no small-signal figure predicts. Attempt 2: a recovery
+    term driven while the dominant stage slews, through two lags: its bump peaks too early and
+    decays too slowly whatever the time constant (0.4-0.6 us), so it could match the settling
+    time only by a wrong shape. Attempt 3: a hold that the slew sets and that runs down in a
+    time td, adding an input-referred bump a (4 h (1 - h))^k as it passes 1/2, with a, td and
+    k fitted to the peak, peak time and half-width of the amplifier's error after the model
+    alone settles: tt 0.74 %, but at ss_cold, ss_hot and ff_hot (20.4, 47.4 and 61.8 %) that
+    window held the amplifier's large-signal ringing (ss_hot: +24.8 mV at 0.4 us, ff_hot
+    +9.8 mV at 0.3 us), not the last bump, and the fit ran away (k up to 1.6e6). Kept: the
+    same bump, its amplitude and width from the amplifier's last error lobe (the one that
+    holds the last time the error exceeds 0.59 mV, read after the model alone settles), its
+    delay by bisection so that the model's step of the amplifier settles when amp.sp's step
+    does. The model bench prints settle_model_plain_us, the model's DAC step without the
+    bump, beside settle_model_us. What the row then compares is the assembled model (string,
+    tap impedance, logic, and the amplifier as fitted) with the whole DAC on transistors; the
+    amplifier's late recovery itself is fitted, not predicted.
+
+Planted faults
+--------------
+
+42. The specification's model-moving fault is Ma's current source (Mc1) at a quarter size.
+    With Mc1 alone at a quarter (schematic, tt) the replica still returns 2 x Mcb1's current
+    through Mc2, 17 uA more than Ma brings into V1, and V1 falls to 0.08 V: the amplifier has
+    no working point (loop gain -145 dB at 1 Hz), so no model can be fitted. With Mc1 and its
+    replica Mcb1 both at a quarter, phase margin -35.7 deg (tt, 20 pF, vin 0.45) and 2.6 deg
+    at 100 pF, vin 0.3, where no step settles in the model bench's window. The fault kept is
+    the same slip at half size (Mc1 2 of its 4 units, Mcb1 1 of its 2; tests/faults/
+    ava_leg_half.patch): phase margin 39.2 deg (ss_hot, 150 pF, vin 0.45; schematic), gain
+    margin 4.6 dB, ugbw 2.10 MHz at tt (1.98 without), so the model's fitted GBW moves and its
+    step can still be fitted.

@@ -24,9 +24,11 @@ module mapli_dac(VDDD, VSS, VREFH, VREFL, D0, D1, D2, D3, D4, D5, D6, D7, OUT);
     parameter real fp1 = 20 from (0:inf);
     parameter real srp = 1e6 from (0:inf);
     parameter real srn = 1e6 from (0:inf);
-    // nondominant complex pair: natural frequency and damping
+    // nondominant complex pair: natural frequency and damping; a zero at fz ahead of it
+    // (fz = 0: none)
     parameter real fn = 5e6 from (0:inf);
     parameter real zeta = 0.7 from (0:inf);
+    parameter real fz = 0 from [0:inf);
     // closed-loop output resistance, systematic offset (OUT - INP)
     parameter real rout = 1 from (0:inf);
     parameter real vos = 0;
@@ -48,7 +50,7 @@ module mapli_dac(VDDD, VSS, VREFH, VREFL, D0, D1, D2, D3, D4, D5, D6, D7, OUT);
     localparam real hend = 0.02;
 
     real b0, b1, b2, b3, b4, b5, b6, b7, vt, code, vth, rth;
-    real r1, gm, ip, in, ve, is, tn, u, gup, gdn, h1, h2;
+    real r1, gm, ip, in, ve, is, tn, tz, u, gup, gdn, h1, h2;
 
     analog begin
         // registered code, from the bits' voltages
@@ -91,10 +93,16 @@ module mapli_dac(VDDD, VSS, VREFH, VREFL, D0, D1, D2, D3, D4, D5, D6, D7, OUT);
             is = in * tanh(u);
         I(x1, VSS) <+ -is + V(x1, VSS) / r1 + c1 * ddt(V(x1, VSS));
 
-        // nondominant pair: x2 = x1 / (1 + 2 zeta s tn + s^2 tn^2), tn = 1 / (2 pi fn)
+        // nondominant pair: x2 = x1 (1 + s tz) / (1 + 2 zeta s tn + s^2 tn^2),
+        // tn = 1 / (2 pi fn), tz = 1 / (2 pi fz)
         tn = 1 / (`M_TWO_PI * fn);
+        if (fz > 0)
+            tz = 1 / (`M_TWO_PI * fz);
+        else
+            tz = 0;
         I(x2, VSS) <+ gn * (tn * ddt(V(x2, VSS)) - V(x3, VSS));
-        I(x3, VSS) <+ gn * (tn * ddt(V(x3, VSS)) - V(x1, VSS) + V(x2, VSS) + 2 * zeta * V(x3, VSS));
+        I(x3, VSS) <+ gn * (tn * ddt(V(x3, VSS)) - V(x1, VSS) - tz * ddt(V(x1, VSS))
+                            + V(x2, VSS) + 2 * zeta * V(x3, VSS));
 
         // recovery: while slewing (|u| beyond 1) the hold rises to 1 in tset, then falls at
         // 1 / td until it ends

@@ -143,7 +143,7 @@ proc mapli::model::sine_deck {dir} {
 # recovery P TA VA: P with the recovery bump of each direction fitted to the amplifier's own
 # steps TA, VA (amp.sp: up at 1 us, down at 4 us, end 7 us). Its amplitude and width are those
 # of the amplifier's last error lobe (the one that holds the last time the error exceeds the
-# tolerance); its delay is found by bisection so that the model's step of model_amp_step.sp
+# tolerance) after the time the model without the bump settles; its delay is found by bisection so that the model's step of model_amp_step.sp
 # settles when the amplifier's step does. A direction in which the model without the bump
 # settles no earlier than the amplifier has no bump (a = 0).
 proc mapli::model::recovery {p ta va} {
@@ -157,7 +157,7 @@ proc mapli::model::recovery {p ta va} {
         set lin [dict get [mapli::meas::settle_step $tm $vm $te $tn $tol] settle]
         set target($k) [dict get [mapli::meas::settle_step $ta $va $te $tn $tol] settle]
         if {$target($k) <= $lin} continue
-        set lobe($k) [mapli::fit::last_lobe $ta $va $te $tn $tol]
+        set lobe($k) [mapli::fit::last_lobe $ta $va $te [expr {$te + $lin}] $tn $tol]
         dict set p a$k [dict get $lobe($k) epk]
         set lo($k) [expr {0.1 * $target($k)}]
         set hi($k) [expr {2.5 * $target($k)}]
@@ -208,7 +208,8 @@ proc mapli::model::main {} {
     set pm [dict get $lf pm_deg]
     set a0 [expr {pow(10.0, [dict get $lf gain_db] / 20.0)}]
     set f180 [mapli::fit::phase_crossover $freq $re $im $fu]
-    set pair [mapli::fit::pair_fit $a0 $fu $pm $f180]
+    set gm [dict get $lf gain_margin_db]
+    set pair [mapli::fit::loop_fit $a0 $fu $pm $f180 $gm]
 
     # amplifier in unity gain: output resistance, offset, slew rates
     set dir [transistor amp benches/model/amp.sp]
@@ -235,8 +236,10 @@ proc mapli::model::main {} {
 
     set p [dict create rstr $rs(128) rtap0 $rtap0 rtapk $rtapk ctap $cz(128) \
         a0 $a0 fp1 [dict get $pair fp1] srp $srp srn $srn \
-        fn [dict get $pair fn] zeta [dict get $pair zeta] rout $rout vos $vos]
-    # the damping stage's recovery, from the amplifier's own steps (amp.sp)
+        fn [dict get $pair fn] zeta [dict get $pair zeta] fz [dict get $pair fz] rout $rout vos $vos]
+    # the DAC step on the model without its recovery (for the record), then the damping
+    # stage's recovery, from the amplifier's own steps (amp.sp)
+    set ts_plain [settle [on_model model_step_plain benches/model/model_step.sp [card $p]]]
     lassign [mapli::meas::read_vectors [file join $sd amp slew.txt] 1] ta va
     set p [recovery $p $ta $va]
     set card [card $p]
@@ -259,10 +262,11 @@ proc mapli::model::main {} {
     set thd [mapli::thd::thd_dbc $t $v $sine_lead $sine_f0 $sine_m]
 
     dict create settle_error_pct [expr {abs($ts_m - $ts_t) / $ts_t * 100.0}] thd_dbc $thd \
-        settle_model_us $ts_m settle_transistor_us $ts_t \
+        settle_model_us $ts_m settle_transistor_us $ts_t settle_model_plain_us $ts_plain \
         fit_gbw_mhz [expr {$fu / 1e6}] fit_pm_deg $pm fit_f180_mhz [expr {$f180 / 1e6}] \
         fit_a0_db [dict get $lf gain_db] fit_fp1_hz [dict get $pair fp1] \
         fit_fn_mhz [expr {[dict get $pair fn] / 1e6}] fit_zeta [dict get $pair zeta] \
+        fit_fz_mhz [expr {[dict get $pair fz] / 1e6}] fit_gm_db $gm fit_model_gm_db [dict get $pair gm] \
         fit_srp_v_us [expr {$srp / 1e6}] fit_srn_v_us [expr {$srn / 1e6}] \
         fit_rout_ohm $rout fit_vos_mv [expr {$vos * 1e3}] fit_rstr_kohm [expr {$rs(128) / 1e3}] \
         fit_rtap0_kohm [expr {$rtap0 / 1e3}] fit_rtapk_ohm $rtapk fit_ctap_pf [expr {$cz(128) * 1e12}] \

@@ -27,16 +27,21 @@ proc mapli::fit::phase_crossover {freq re im fu} {
     error "loop gain: the phase does not cross -180 deg above [format %.4g $fu] Hz"
 }
 
-# loop_model A0 FP1 FN ZETA F: the model's loop gain at F (Hz) as {re im}:
-#   T = A0 / (1 + s/p1) / (1 + 2 zeta s/wn + (s/wn)^2), p1 = 2 pi FP1, wn = 2 pi FN.
-proc mapli::fit::loop_model {a0 fp1 fn zeta f} {
+# loop_model A0 FP1 FN ZETA F ?FZ?: the model's loop gain at F (Hz) as {re im}:
+#   T = A0 (1 + s/z) / (1 + s/p1) / (1 + 2 zeta s/wn + (s/wn)^2), p1 = 2 pi FP1, wn = 2 pi FN,
+#   z = 2 pi FZ (FZ = 0: no zero).
+proc mapli::fit::loop_model {a0 fp1 fn zeta f {fz 0}} {
     set x [expr {double($f) / $fn}]
     set y [expr {double($f) / $fp1}]
     # 1 / ((1 + j y) (1 - x^2 + j 2 zeta x))
     set dr [expr {(1.0 - $x * $x) - 2.0 * $zeta * $x * $y}]
     set di [expr {2.0 * $zeta * $x + $y * (1.0 - $x * $x)}]
     set d2 [expr {$dr * $dr + $di * $di}]
-    list [expr {$a0 * $dr / $d2}] [expr {-$a0 * $di / $d2}]
+    set zr [expr {$a0 * $dr / $d2}]
+    set zi [expr {-$a0 * $di / $d2}]
+    if {$fz == 0} { return [list $zr $zi] }
+    set q [expr {double($f) / $fz}]
+    list [expr {$zr - $q * $zi}] [expr {$zi + $q * $zr}]
 }
 
 # pair_phase X ZETA: phase lag (deg, 0..180) of 1 / (1 + 2 zeta j x - x^2).
@@ -51,21 +56,23 @@ proc mapli::fit::pair_phase {x zeta} {
 # be 180 - PM - atan(FU/FP1) at FU and 180 - atan(F180/FP1) at F180; for a trial FN, ZETA
 # follows from the lag at FU, and FN is found by bisection (in log f) on the lag at F180; FP1
 # is then set from the magnitude at FU, and the whole repeats until FP1 settles.
-proc mapli::fit::pair_fit {a0 fu pm f180} {
+proc mapli::fit::pair_fit {a0 fu pm f180 {fz 0}} {
     variable pi
     foreach {v what} [list $a0 A0 $fu FU $f180 F180] {
         if {![string is double -strict $v] || $v <= 0} { error "pair_fit: $what must be a positive number, not '$v'" }
     }
-    if {![string is double -strict $pm] || $pm <= 0 || $pm >= 90} {
-        error "pair_fit: the phase margin must lie between 0 and 90 deg, not '$pm'"
+    if {![string is double -strict $pm] || $pm <= 0 || $pm >= 180} {
+        error "pair_fit: the phase margin must lie between 0 and 180 deg, not '$pm'"
     }
     if {$a0 <= 1} { error "pair_fit: A0 must exceed 1" }
     if {$f180 <= $fu} { error "pair_fit: F180 ($f180) must lie above FU ($fu)" }
     set fp1 [expr {$fu / $a0}]
     for {set it 0} {$it < 50} {incr it} {
-        set lag_u [expr {180.0 - $pm - atan($fu / $fp1) * 180.0 / $pi}]
-        set lag_x [expr {180.0 - atan($f180 / $fp1) * 180.0 / $pi}]
-        if {$lag_u <= 0 || $lag_x <= $lag_u} {
+        set lead_u [expr {$fz == 0 ? 0.0 : atan($fu / $fz) * 180.0 / $pi}]
+        set lead_x [expr {$fz == 0 ? 0.0 : atan($f180 / $fz) * 180.0 / $pi}]
+        set lag_u [expr {180.0 - $pm - atan($fu / $fp1) * 180.0 / $pi + $lead_u}]
+        set lag_x [expr {180.0 - atan($f180 / $fp1) * 180.0 / $pi + $lead_x}]
+        if {$lag_u <= 0 || $lag_x <= $lag_u || $lag_x >= 180} {
             error "pair_fit: no damped pair fits (lag [format %.2f $lag_u] deg at FU,\
                    [format %.2f $lag_x] deg at F180)"
         }
@@ -93,6 +100,7 @@ proc mapli::fit::pair_fit {a0 fu pm f180} {
         if {!($zeta > 0)} { error "pair_fit: no damped pair fits (zeta $zeta)" }
         # magnitude at FU: A0 |P2(FU)| / sqrt(1 + (FU/FP1)^2) = 1
         set p2 [expr {1.0 / hypot(1.0 - $xu * $xu, 2.0 * $zeta * $xu)}]
+        if {$fz != 0} { set p2 [expr {$p2 * hypot(1.0, $fu / $fz)}] }
         set g [expr {$a0 * $p2}]
         if {$g <= 1.0} { error "pair_fit: A0 |P2(FU)| = $g <= 1: no dominant pole fits" }
         set fp1_new [expr {$fu / sqrt($g * $g - 1.0)}]
@@ -104,6 +112,44 @@ proc mapli::fit::pair_fit {a0 fu pm f180} {
         error "pair_fit: FN [format %.4g $fn] Hz ran to the end of its search range"
     }
     dict create fp1 $fp1 fn $fn zeta $zeta
+}
+
+# model_gm A0 FIT F180: the gain margin (dB) of loop_model with the dict FIT at F180.
+proc mapli::fit::model_gm {a0 fit f180} {
+    lassign [loop_model $a0 [dict get $fit fp1] [dict get $fit fn] [dict get $fit zeta] $f180 \
+        [dict get $fit fz]] re im
+    expr {-20.0 * log10(hypot($re, $im))}
+}
+
+# loop_fit A0 FU PM F180 GM: pair_fit with a zero FZ that also gives the gain margin GM (dB)
+# at F180. The model's gain margin rises as FZ falls (the pair then lags more at FU and damps
+# more); FZ is found by bisection in log f over [FU / 2, 1000 F180]. Where even no zero gives
+# more than GM, there is none (FZ = 0). Returns a dict fp1 fn zeta fz gm (the model's margin).
+proc mapli::fit::loop_fit {a0 fu pm f180 gm} {
+    if {![string is double -strict $gm]} { error "loop_fit: GM must be a number, not '$gm'" }
+    set d [pair_fit $a0 $fu $pm $f180]
+    dict set d fz 0
+    set g0 [model_gm $a0 $d $f180]
+    if {$g0 >= $gm} { dict set d gm $g0; return $d }
+    set lo [expr {log10($fu / 2.0)}]
+    set hi [expr {log10($f180) + 3.0}]
+    # at the low end the margin must exceed GM, or no zero in range fits
+    set dlo [pair_fit $a0 $fu $pm $f180 [expr {pow(10.0, $lo)}]]
+    dict set dlo fz [expr {pow(10.0, $lo)}]
+    if {[model_gm $a0 $dlo $f180] < $gm} {
+        error "loop_fit: no zero above [format %.4g [expr {$fu / 2.0}]] Hz gives a gain margin of $gm dB"
+    }
+    for {set k 0} {$k < 80} {incr k} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        set t [pair_fit $a0 $fu $pm $f180 [expr {pow(10.0, $mid)}]]
+        dict set t fz [expr {pow(10.0, $mid)}]
+        if {[model_gm $a0 $t $f180] > $gm} { set lo $mid } else { set hi $mid }
+    }
+    set fz [expr {pow(10.0, 0.5 * ($lo + $hi))}]
+    set d [pair_fit $a0 $fu $pm $f180 $fz]
+    dict set d fz $fz
+    dict set d gm [model_gm $a0 $d $f180]
+    return $d
 }
 
 # slew_rates T V T_UP T_DOWN T_END TAU: the steepest rise over [T_UP, T_DOWN) and the steepest
@@ -206,24 +252,24 @@ proc mapli::fit::tap_fit {r0 rmid} {
     list $r0 [expr {($rmid - $r0) / 64.0}]
 }
 
-# last_lobe T V T_EDGE T_END TOL: the lobe of the error e = v - final (final: time mean over
-# the last 10 % of [T_EDGE, T_END]) that holds the last time |e| exceeds TOL, the lobe being
-# the run of samples with that sign of e around it. Returns a dict of its largest |e| epk (V,
+# last_lobe T V T_EDGE T_FROM T_END TOL: over [T_FROM, T_END], the lobe of the error
+# e = v - final (final: time mean over the last 10 % of [T_EDGE, T_END]) that holds the last
+# time |e| exceeds TOL, the lobe being the run of samples with that sign of e around it. Returns a dict of its largest |e| epk (V,
 # signed), its time tpk (s after T_EDGE), and thw, the time from the peak until |e| first falls
 # to |epk| / 2 (s). Errors: a window outside the waveform, no error beyond TOL, or an error
 # that does not fall to half its peak before T_END.
-proc mapli::fit::last_lobe {t v t_edge t_end tol} {
-    if {!($t_edge < $t_end)} { error "last_lobe: window out of order" }
+proc mapli::fit::last_lobe {t v t_edge t_from t_end tol} {
+    if {!($t_edge <= $t_from && $t_from < $t_end)} { error "last_lobe: windows out of order" }
     if {!($tol > 0)} { error "last_lobe: the tolerance must be positive" }
     set final [mapli::meas::time_mean $t $v [expr {$t_end - 0.1 * ($t_end - $t_edge)}] $t_end]
-    lassign [mapli::meas::window $t $v $t_edge $t_end] wt wv
+    lassign [mapli::meas::window $t $v $t_from $t_end] wt wv
     set e {}
     foreach y $wv { lappend e [expr {$y - $final}] }
     set n [llength $e]
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
         if {abs([lindex $e $i]) > $tol} break
     }
-    if {$i < 0} { error "last_lobe: no error beyond [format %.4g $tol] V after the edge" }
+    if {$i < 0} { error "last_lobe: no error beyond [format %.4g $tol] V after [format %.4g $t_from] s" }
     set sg [expr {[lindex $e $i] > 0 ? 1 : -1}]
     set j0 $i
     while {$j0 > 0 && [lindex $e $j0-1] * $sg > 0} { incr j0 -1 }

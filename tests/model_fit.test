@@ -8,29 +8,35 @@ source [file join $root scripts model_fit.tcl]
 
 set pi [expr {acos(-1.0)}]
 
-# a loop gain A0 / (1 + j f/fp1) / (1 - x^2 + 2 j zeta x), x = f / fn, written out here
-proc T {a0 fp1 fn zeta f} {
+# a loop gain A0 (1 + j f/fz) / (1 + j f/fp1) / (1 - x^2 + 2 j zeta x), x = f / fn, written
+# out here (fz = 0: no zero)
+proc T {a0 fp1 fn zeta f {fz 0}} {
     set x [expr {$f / $fn}]
     set y [expr {$f / $fp1}]
     set mag [expr {$a0 / hypot(1.0, $y) / hypot(1.0 - $x * $x, 2.0 * $zeta * $x)}]
     set ph [expr {-atan($y) - atan2(2.0 * $zeta * $x, 1.0 - $x * $x)}]
+    if {$fz > 0} {
+        set mag [expr {$mag * hypot(1.0, $f / $fz)}]
+        set ph [expr {$ph + atan($f / $fz)}]
+    }
     list $mag $ph
 }
-# its unity-gain frequency, phase margin and phase crossover, by bisection on the closed form
-proc figures {a0 fp1 fn zeta} {
+# its unity-gain frequency, phase margin, phase crossover and gain margin (dB), by bisection on
+# the closed form
+proc figures {a0 fp1 fn zeta {fz 0}} {
     set lo 1.0; set hi 1e9
     for {set i 0} {$i < 200} {incr i} {
         set m [expr {sqrt($lo * $hi)}]
-        if {[lindex [T $a0 $fp1 $fn $zeta $m] 0] > 1.0} { set lo $m } else { set hi $m }
+        if {[lindex [T $a0 $fp1 $fn $zeta $m $fz] 0] > 1.0} { set lo $m } else { set hi $m }
     }
     set fu $lo
-    set pm [expr {180.0 + [lindex [T $a0 $fp1 $fn $zeta $fu] 1] * 180.0 / $::pi}]
+    set pm [expr {180.0 + [lindex [T $a0 $fp1 $fn $zeta $fu $fz] 1] * 180.0 / $::pi}]
     set lo $fu; set hi 1e9
     for {set i 0} {$i < 200} {incr i} {
         set m [expr {sqrt($lo * $hi)}]
-        if {[lindex [T $a0 $fp1 $fn $zeta $m] 1] > -$::pi} { set lo $m } else { set hi $m }
+        if {[lindex [T $a0 $fp1 $fn $zeta $m $fz] 1] > -$::pi} { set lo $m } else { set hi $m }
     }
-    list $fu $pm $lo
+    list $fu $pm $lo [expr {-20.0 * log10([lindex [T $a0 $fp1 $fn $zeta $lo $fz] 0])}]
 }
 proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
@@ -54,8 +60,8 @@ test pair-3 {twice the unity-gain frequency gives another pair (not within 10 %)
     expr {[near [dict get $d zeta] 0.6 0.1] && [near [dict get $d fp1] 30.0 0.1]}
 } -result 0
 
-test pair-4 {a phase margin outside 0 .. 90 deg fails} -body {
-    mapli::fit::pair_fit 65000.0 2e6 95 1e7
+test pair-4 {a phase margin outside 0 .. 180 deg fails} -body {
+    mapli::fit::pair_fit 65000.0 2e6 185 1e7
 } -returnCodes error -match glob -result {*phase margin*}
 
 test pair-5 {a phase crossover below the unity-gain frequency fails} -body {
@@ -65,6 +71,23 @@ test pair-5 {a phase crossover below the unity-gain frequency fails} -body {
 test pair-6 {a garbled number fails} -body {
     mapli::fit::pair_fit 65000.0 2e6x 60 1e7
 } -returnCodes error -match glob -result {*FU must be a positive number*}
+
+test zero-1 {a loop with a zero: the zero, the pair and the margin found again} -body {
+    lassign [figures 90000.0 21.0 9e6 0.3 3e7] fu pm f180 gm
+    set d [mapli::fit::loop_fit 90000.0 $fu $pm $f180 $gm]
+    list [near [dict get $d fz] 3e7 1e-2] [near [dict get $d zeta] 0.3 1e-2] \
+         [near [dict get $d fn] 9e6 1e-2] [near [dict get $d gm] $gm 1e-3]
+} -result {1 1 1 1}
+
+test zero-2 {a margin that the pair alone already exceeds: no zero} -body {
+    lassign [figures 65000.0 30.0 11e6 0.6] fu pm f180 gm
+    set d [mapli::fit::loop_fit 65000.0 $fu $pm $f180 [expr {$gm - 3.0}]]
+    list [dict get $d fz] [near [dict get $d zeta] 0.6 1e-3] [near [dict get $d gm] $gm 1e-3]
+} -result {0 1 1}
+
+test zero-3 {a garbled gain margin fails} -body {
+    mapli::fit::loop_fit 65000.0 2e6 60 1e7 x12
+} -returnCodes error -match glob -result {*GM must be a number*}
 
 # T = K / (j f/f0 (1 + j f/f2)^2): its phase is -180 deg exactly at f2
 proc three_pole {f0 f2 freqs} {
@@ -174,7 +197,7 @@ proc bump {a tp w} {
 
 test lobe-1 {a negative late bump: peak, its time after the edge, and trailing half-width} -body {
     lassign [bump -1.4e-3 1.95e-6 0.2e-6] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
     list [near [dict get $d epk] -1.4e-3 1e-3] [near [dict get $d tpk] 0.95e-6 2e-3] \
          [near [dict get $d thw] [expr {0.2e-6 * sqrt(log(2.0))}] 1e-2]
 } -result {1 1 1}
@@ -192,20 +215,30 @@ proc two {a1 a2} {
 
 test lobe-2 {of a large early ring and a small late bump, the late one} -body {
     lassign [two 8e-3 -1.2e-3] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
     list [near [dict get $d epk] -1.2e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3]
 } -result {1 1}
 
 test lobe-3 {of a small early ring and a large late bump, the late one} -body {
     lassign [two -1.2e-3 8e-3] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3]
+    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
     list [near [dict get $d epk] 8e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3] \
          [near [dict get $d thw] [expr {0.15e-6 * sqrt(log(2.0))}] 1e-2]
 } -result {1 1 1}
 
+test lobe-3b {a lobe that runs back to the edge is read from T_FROM on} -body {
+    set t {}; set v {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set x [expr {1e-6 + $k * 1e-9}]
+        lappend t $x; lappend v [expr {0.4 + 0.3 * exp(-($x - 1e-6) / 0.05e-6) + 4e-3 * exp(-pow(($x - 1.6e-6) / 0.2e-6, 2))}]
+    }
+    set d [mapli::fit::last_lobe $t $v 1e-6 1.45e-6 4e-6 0.59e-3]
+    list [near [dict get $d epk] 4e-3 2e-2] [near [dict get $d tpk] 0.6e-6 2e-2]
+} -result {1 1}
+
 test lobe-4 {no error beyond the tolerance fails} -body {
     lassign [bump -0.4e-3 1.95e-6 0.2e-6] t v
-    mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3
+    mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3
 } -returnCodes error -match glob -result {*no error beyond*}
 
 test lobe-5 {an error still growing at the end fails} -body {
@@ -214,7 +247,7 @@ test lobe-5 {an error still growing at the end fails} -body {
         set x [expr {1e-6 + $k * 1e-9}]
         lappend t $x; lappend v [expr {0.4 + 1e-2 * pow(($x - 1e-6) / 3e-6, 20)}]
     }
-    mapli::fit::last_lobe $t $v 1e-6 4e-6 0.59e-3
+    mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3
 } -returnCodes error -match glob -result {*does not fall to half*}
 
 test bump-1 {the exponent gives the width asked for} -body {
