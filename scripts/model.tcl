@@ -141,11 +141,11 @@ proc mapli::model::sine_deck {dir} {
 }
 
 # recovery P TA VA: P with the recovery bump of each direction fitted to the amplifier's own
-# steps TA, VA (amp.sp: up at 1 us, down at 4 us, end 7 us). Its amplitude and width are those
-# of the amplifier's last error lobe (the one that holds the last time the error exceeds the
-# tolerance) after the time the model without the bump settles; its delay is found by bisection so that the model's step of model_amp_step.sp
-# settles when the amplifier's step does. A direction in which the model without the bump
-# settles no earlier than the amplifier has no bump (a = 0).
+# steps TA, VA (amp.sp: up at 1 us, down at 4 us, end 7 us), in a direction where the model
+# without the bump settles (at t_lin) before the amplifier does (at t_set): the bump's height
+# is the amplifier's largest error over [t_lin, t_set], its width such that it falls from there
+# to the tolerance by t_set, and its delay, by bisection, such that the model's step of
+# model_amp_step.sp settles at t_set. Elsewhere there is no bump (a = 0).
 proc mapli::model::recovery {p ta va} {
     variable tol
     set edges {{1e-6 4e-6 p} {4e-6 7e-6 n}}
@@ -157,17 +157,20 @@ proc mapli::model::recovery {p ta va} {
         set lin [dict get [mapli::meas::settle_step $tm $vm $te $tn $tol] settle]
         set target($k) [dict get [mapli::meas::settle_step $ta $va $te $tn $tol] settle]
         if {$target($k) <= $lin} continue
-        set lobe($k) [mapli::fit::last_lobe $ta $va $te [expr {$te + $lin}] $tn $tol]
-        dict set p a$k [dict get $lobe($k) epk]
+        lassign [mapli::fit::late_peak $ta $va $te [expr {$te + $lin}] [expr {$te + $target($k)}] $tn] \
+            epk($k) tpk($k)
+        if {abs($epk($k)) <= $tol} { error "recovery: the $k step's largest late error is within the tolerance" }
+        dict set p a$k $epk($k)
         set lo($k) [expr {0.1 * $target($k)}]
-        set hi($k) [expr {2.5 * $target($k)}]
+        set hi($k) [expr {4.0 * $target($k)}]
         lappend fit $k
     }
     for {set it 1} {$it <= 30 && [llength $fit]} {incr it} {
         foreach k $fit {
             set td($k) [expr {0.5 * ($lo($k) + $hi($k))}]
             dict set p td$k $td($k)
-            dict set p k$k [mapli::fit::bump_k [expr {min(0.9, 2.0 * [dict get $lobe($k) thw] / $td($k))}]]
+            set dh [expr {min(0.49, ($target($k) - $tpk($k)) / $td($k))}]
+            dict set p k$k [mapli::fit::bump_k_fall [expr {$tol / abs($epk($k))}] $dh]
         }
         set d [on_model amp_step_$it benches/model/model_amp_step.sp [card $p]]
         lassign [mapli::meas::read_vectors [file join $d settle.txt] 1] tm vm
@@ -182,7 +185,7 @@ proc mapli::model::recovery {p ta va} {
         }
     }
     foreach k $fit {
-        if {$hi($k) >= 2.5 * $target($k) * 0.999 || $lo($k) <= 0.1 * $target($k) * 1.001} {
+        if {$hi($k) >= 4.0 * $target($k) * 0.999 || $lo($k) <= 0.1 * $target($k) * 1.001} {
             error "recovery: the delay of the $k bump ran to the end of its range"
         }
     }

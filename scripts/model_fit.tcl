@@ -123,14 +123,16 @@ proc mapli::fit::model_gm {a0 fit f180} {
 
 # loop_fit A0 FU PM F180 GM: pair_fit with a zero FZ that also gives the gain margin GM (dB)
 # at F180. The model's gain margin rises as FZ falls (the pair then lags more at FU and damps
-# more); FZ is found by bisection in log f over [FU / 2, 1000 F180]. Where even no zero gives
-# more than GM, there is none (FZ = 0). Returns a dict fp1 fn zeta fz gm (the model's margin).
+# more); FZ is found by bisection in log f over [FU / 2, 1000 F180]. Where no zero gives GM or
+# more already, there is none (FZ = 0). Returns a dict fp1 fn zeta fz gm (the model's margin).
 proc mapli::fit::loop_fit {a0 fu pm f180 gm} {
     if {![string is double -strict $gm]} { error "loop_fit: GM must be a number, not '$gm'" }
-    set d [pair_fit $a0 $fu $pm $f180]
-    dict set d fz 0
-    set g0 [model_gm $a0 $d $f180]
-    if {$g0 >= $gm} { dict set d gm $g0; return $d }
+    # without a zero first; a phase margin near or above 90 deg leaves no pair without one
+    if {![catch {pair_fit $a0 $fu $pm $f180} d]} {
+        dict set d fz 0
+        set g0 [model_gm $a0 $d $f180]
+        if {$g0 >= $gm} { dict set d gm $g0; return $d }
+    }
     set lo [expr {log10($fu / 2.0)}]
     set hi [expr {log10($f180) + 3.0}]
     # at the low end the margin must exceed GM, or no zero in range fits
@@ -141,7 +143,11 @@ proc mapli::fit::loop_fit {a0 fu pm f180 gm} {
     }
     for {set k 0} {$k < 80} {incr k} {
         set mid [expr {0.5 * ($lo + $hi)}]
-        set t [pair_fit $a0 $fu $pm $f180 [expr {pow(10.0, $mid)}]]
+        # a zero too high to leave a pair counts as too little margin
+        if {[catch {pair_fit $a0 $fu $pm $f180 [expr {pow(10.0, $mid)}]} t]} {
+            set hi $mid
+            continue
+        }
         dict set t fz [expr {pow(10.0, $mid)}]
         if {[model_gm $a0 $t $f180] > $gm} { set lo $mid } else { set hi $mid }
     }
@@ -252,51 +258,25 @@ proc mapli::fit::tap_fit {r0 rmid} {
     list $r0 [expr {($rmid - $r0) / 64.0}]
 }
 
-# last_lobe T V T_EDGE T_FROM T_END TOL: over [T_FROM, T_END], the lobe of the error
-# e = v - final (final: time mean over the last 10 % of [T_EDGE, T_END]) that holds the last
-# time |e| exceeds TOL, the lobe being the run of samples with that sign of e around it. Returns a dict of its largest |e| epk (V,
-# signed), its time tpk (s after T_EDGE), and thw, the time from the peak until |e| first falls
-# to |epk| / 2 (s). Errors: a window outside the waveform, no error beyond TOL, or an error
-# that does not fall to half its peak before T_END.
-proc mapli::fit::last_lobe {t v t_edge t_from t_end tol} {
-    if {!($t_edge <= $t_from && $t_from < $t_end)} { error "last_lobe: windows out of order" }
-    if {!($tol > 0)} { error "last_lobe: the tolerance must be positive" }
+# late_peak T V T_EDGE T_FROM T_TO T_END: the largest error |e| over [T_FROM, T_TO], e = v -
+# final (final: time mean over the last 10 % of [T_EDGE, T_END]), as {epk tpk}: the error (V,
+# signed) and its time after T_EDGE (s). Errors: windows out of order or outside the waveform.
+proc mapli::fit::late_peak {t v t_edge t_from t_to t_end} {
+    if {!($t_edge <= $t_from && $t_from < $t_to && $t_to < $t_end)} { error "late_peak: windows out of order" }
     set final [mapli::meas::time_mean $t $v [expr {$t_end - 0.1 * ($t_end - $t_edge)}] $t_end]
-    lassign [mapli::meas::window $t $v $t_from $t_end] wt wv
-    set e {}
-    foreach y $wv { lappend e [expr {$y - $final}] }
-    set n [llength $e]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        if {abs([lindex $e $i]) > $tol} break
+    lassign [mapli::meas::window $t $v $t_from $t_to] wt wv
+    set epk 0.0; set tpk $t_from
+    foreach x $wt y $wv {
+        if {abs($y - $final) > abs($epk)} { set epk [expr {$y - $final}]; set tpk $x }
     }
-    if {$i < 0} { error "last_lobe: no error beyond [format %.4g $tol] V after [format %.4g $t_from] s" }
-    set sg [expr {[lindex $e $i] > 0 ? 1 : -1}]
-    set j0 $i
-    while {$j0 > 0 && [lindex $e $j0-1] * $sg > 0} { incr j0 -1 }
-    set j1 $i
-    while {$j1 < $n - 1 && [lindex $e $j1+1] * $sg > 0} { incr j1 }
-    set ipk $j0
-    for {set j $j0} {$j <= $j1} {incr j} {
-        if {abs([lindex $e $j]) > abs([lindex $e $ipk])} { set ipk $j }
-    }
-    set epk [lindex $e $ipk]
-    set tpk [lindex $wt $ipk]
-    for {set j $ipk} {$j < $n} {incr j} {
-        set e1 [expr {abs([lindex $e $j])}]
-        if {$e1 <= 0.5 * abs($epk)} {
-            set e0 [expr {abs([lindex $e $j-1])}]
-            set x0 [lindex $wt $j-1]
-            set x1 [lindex $wt $j]
-            set th [expr {$x0 + ($x1 - $x0) * ($e0 - 0.5 * abs($epk)) / ($e0 - $e1)}]
-            return [dict create epk $epk tpk [expr {$tpk - $t_edge}] thw [expr {$th - $tpk}]]
-        }
-    }
-    error "last_lobe: the error does not fall to half its peak before [format %.4g $t_end] s"
+    list $epk [expr {$tpk - $t_edge}]
 }
 
-# bump_k WH: the exponent k of (4 h (1 - h))^k whose full width at half height is WH (in h,
-# 0 < WH < 1): k = ln(1/2) / ln(1 - WH^2), at least 1.
-proc mapli::fit::bump_k {wh} {
-    if {!($wh > 0 && $wh < 1)} { error "bump_k: the width [format %.4g $wh] must lie between 0 and 1" }
-    expr {max(1.0, log(0.5) / log(1.0 - $wh * $wh))}
+# bump_k_fall RATIO DH: the exponent k of (4 h (1 - h))^k that falls from 1 at h = 1/2 to RATIO
+# (0 < RATIO < 1) at h = 1/2 +- DH (0 < DH < 1/2): k = ln(RATIO) / ln(1 - 4 DH^2), at least 1.
+proc mapli::fit::bump_k_fall {ratio dh} {
+    if {!($ratio > 0 && $ratio < 1)} { error "bump_k_fall: RATIO [format %.4g $ratio] must lie between 0 and 1" }
+    if {!($dh > 0 && $dh < 0.5)} { error "bump_k_fall: DH [format %.4g $dh] must lie between 0 and 1/2" }
+    expr {max(1.0, log($ratio) / log(1.0 - 4.0 * $dh * $dh))}
 }
+

@@ -85,6 +85,12 @@ test zero-2 {a margin that the pair alone already exceeds: no zero} -body {
     list [dict get $d fz] [near [dict get $d zeta] 0.6 1e-3] [near [dict get $d gm] $gm 1e-3]
 } -result {0 1 1}
 
+test zero-2b {a phase margin above 90 deg, which needs the zero, likewise} -body {
+    lassign [figures 90000.0 21.0 9e6 0.25 6e6] fu pm f180 gm
+    set d [mapli::fit::loop_fit 90000.0 $fu $pm $f180 $gm]
+    list [expr {$pm > 90}] [near [dict get $d fz] 6e6 1e-2] [near [dict get $d zeta] 0.25 1e-2]
+} -result {1 1 1}
+
 test zero-3 {a garbled gain margin fails} -body {
     mapli::fit::loop_fit 65000.0 2e6 60 1e7 x12
 } -returnCodes error -match glob -result {*GM must be a number*}
@@ -195,12 +201,11 @@ proc bump {a tp w} {
     list $t $v
 }
 
-test lobe-1 {a negative late bump: peak, its time after the edge, and trailing half-width} -body {
+test peak-1 {a negative late bump: its error and time after the edge} -body {
     lassign [bump -1.4e-3 1.95e-6 0.2e-6] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
-    list [near [dict get $d epk] -1.4e-3 1e-3] [near [dict get $d tpk] 0.95e-6 2e-3] \
-         [near [dict get $d thw] [expr {0.2e-6 * sqrt(log(2.0))}] 1e-2]
-} -result {1 1 1}
+    lassign [mapli::fit::late_peak $t $v 1e-6 1.4e-6 2.6e-6 4e-6] e tp
+    list [near $e -1.4e-3 1e-3] [near $tp 0.95e-6 2e-3]
+} -result {1 1}
 
 # two bumps of opposite sign: A1 at 1.5 us, then A2 at 2.2 us
 proc two {a1 a2} {
@@ -213,51 +218,41 @@ proc two {a1 a2} {
     list $t $v
 }
 
-test lobe-2 {of a large early ring and a small late bump, the late one} -body {
+test peak-2 {the larger of two, the early one, in the window} -body {
     lassign [two 8e-3 -1.2e-3] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
-    list [near [dict get $d epk] -1.2e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3]
+    lassign [mapli::fit::late_peak $t $v 1e-6 1.2e-6 2.6e-6 4e-6] e tp
+    list [near $e 8e-3 1e-3] [near $tp 0.5e-6 2e-3]
 } -result {1 1}
 
-test lobe-3 {of a small early ring and a large late bump, the late one} -body {
+test peak-3 {the larger of two, the late one, in the window} -body {
     lassign [two -1.2e-3 8e-3] t v
-    set d [mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3]
-    list [near [dict get $d epk] 8e-3 1e-3] [near [dict get $d tpk] 1.2e-6 2e-3] \
-         [near [dict get $d thw] [expr {0.15e-6 * sqrt(log(2.0))}] 1e-2]
-} -result {1 1 1}
-
-test lobe-3b {a lobe that runs back to the edge is read from T_FROM on} -body {
-    set t {}; set v {}
-    for {set k 0} {$k <= 3000} {incr k} {
-        set x [expr {1e-6 + $k * 1e-9}]
-        lappend t $x; lappend v [expr {0.4 + 0.3 * exp(-($x - 1e-6) / 0.05e-6) + 4e-3 * exp(-pow(($x - 1.6e-6) / 0.2e-6, 2))}]
-    }
-    set d [mapli::fit::last_lobe $t $v 1e-6 1.45e-6 4e-6 0.59e-3]
-    list [near [dict get $d epk] 4e-3 2e-2] [near [dict get $d tpk] 0.6e-6 2e-2]
+    lassign [mapli::fit::late_peak $t $v 1e-6 1.2e-6 2.6e-6 4e-6] e tp
+    list [near $e 8e-3 1e-3] [near $tp 1.2e-6 2e-3]
 } -result {1 1}
 
-test lobe-4 {no error beyond the tolerance fails} -body {
-    lassign [bump -0.4e-3 1.95e-6 0.2e-6] t v
-    mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3
-} -returnCodes error -match glob -result {*no error beyond*}
+test peak-4 {only the window counts} -body {
+    lassign [two 8e-3 -1.2e-3] t v
+    lassign [mapli::fit::late_peak $t $v 1e-6 1.8e-6 2.6e-6 4e-6] e tp
+    list [near $e -1.2e-3 1e-3] [near $tp 1.2e-6 2e-3]
+} -result {1 1}
 
-test lobe-5 {an error still growing at the end fails} -body {
-    set t {}; set v {}
-    for {set k 0} {$k <= 3000} {incr k} {
-        set x [expr {1e-6 + $k * 1e-9}]
-        lappend t $x; lappend v [expr {0.4 + 1e-2 * pow(($x - 1e-6) / 3e-6, 20)}]
-    }
-    mapli::fit::last_lobe $t $v 1e-6 1e-6 4e-6 0.59e-3
-} -returnCodes error -match glob -result {*does not fall to half*}
+test peak-5 {windows out of order fail} -body {
+    lassign [two 8e-3 -1.2e-3] t v
+    mapli::fit::late_peak $t $v 1e-6 2.6e-6 1.8e-6 4e-6
+} -returnCodes error -match glob -result {*out of order*}
 
-test bump-1 {the exponent gives the width asked for} -body {
-    set k [mapli::fit::bump_k 0.3]
-    set h [expr {0.5 + 0.15}]
-    near [expr {(4 * $h * (1 - $h)) ** $k}] 0.5 1e-9
+test fall-1 {the exponent falls to the ratio asked for at the offset asked for} -body {
+    set k [mapli::fit::bump_k_fall 0.25 0.1]
+    set h [expr {0.5 - 0.1}]
+    near [expr {(4 * $h * (1 - $h)) ** $k}] 0.25 1e-9
 } -result 1
 
-test bump-2 {a width of 1 or more fails} -body {
-    mapli::fit::bump_k 1.0
-} -returnCodes error -match glob -result {*between 0 and 1*}
+test fall-2 {a ratio of 1 or more fails} -body {
+    mapli::fit::bump_k_fall 1.2 0.1
+} -returnCodes error -match glob -result {*RATIO*}
+
+test fall-3 {an offset of 1/2 or more fails} -body {
+    mapli::fit::bump_k_fall 0.3 0.5
+} -returnCodes error -match glob -result {*DH*}
 
 cleanupTests
