@@ -354,11 +354,19 @@ Model (model/mapli_dac.va, bench model)
     k fitted to the peak, peak time and half-width of the amplifier's error after the model
     alone settles: tt 0.74 %, but at ss_cold, ss_hot and ff_hot (20.4, 47.4 and 61.8 %) that
     window held the amplifier's large-signal ringing (ss_hot: +24.8 mV at 0.4 us, ff_hot
-    +9.8 mV at 0.3 us), not the last bump, and the fit ran away (k up to 1.6e6). Kept: the
-    same bump, its amplitude and width from the amplifier's last error lobe (the one that
-    holds the last time the error exceeds 0.59 mV, read after the model alone settles), its
-    delay by bisection so that the model's step of the amplifier settles when amp.sp's step
-    does. The model bench prints settle_model_plain_us, the model's DAC step without the
+    +9.8 mV at 0.3 us), not the last bump, and the fit ran away (k up to 1.6e6). A fourth
+    reading, the amplifier's last error lobe, broke where the waveform's small ringing
+    changes the sign of the error inside a slow decay (ava_leg_half's falling step at tt:
+    a "lobe" of 0.6 mV and 26 ns). Kept: the same bump, its height the amplifier's largest
+    error between the time the model alone settles and the time the amplifier settles, its
+    width such that it falls from there to 0.59 mV by that time, and its delay found by
+    bisection so that the model's step of the amplifier settles when amp.sp's step does
+    (scripts/model.tcl, recovery). With it: 0.009 / 0.23 / 0.12 / 0.11 % (tt / ss_cold /
+    ss_hot / ff_hot). The two-point pair fit gave ava_leg_half a pair with zeta 0.096 and a
+    model that oscillated where the transistors settle (phase margin 87.8 deg but gain margin
+    7.4 dB at tt); the fit now adds a zero ahead of the pair, set so that the model's gain
+    margin is the amplifier's (scripts/model_fit.tcl, loop_fit), where the pair alone gives
+    less. The model bench prints settle_model_plain_us, the model's DAC step without the
     bump, beside settle_model_us. What the row then compares is the assembled model (string,
     tap impedance, logic, and the amplifier as fitted) with the whole DAC on transistors; the
     amplifier's late recovery itself is fitted, not predicted.
