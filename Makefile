@@ -25,6 +25,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 include mk/logic.mk
 include mk/runs.mk
+include mk/plots.mk
 
 .PHONY: run test signoff owntests layout layout-png rules
 

@@ -46,7 +46,7 @@ and 150 pF: 96 dB at DC, unity gain near 2 MHz; over every corner, load and vin 
 is at least 55.9 deg (ff_hot, 150 pF, vin 0.15) and the gain margin at least 12.1 dB (tt,
 150 pF, vin 0.45).
 
-.. image:: img/inl_ss_cold.png
+.. image:: img/inl_dnl.png
 
 Endpoint INL through the synthesised decoder (dac_inl, ss_cold, extracted amplifier): 0.20 LSB
 worst, a bow with its bottom near mid-scale, and small steps at row changes; tt 0.12, ss_hot
@@ -57,6 +57,18 @@ buffer's gate input. Most of the bow is the simulation's, not the string's: the 
 node of the string; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at ss_cold
 (DNL 0.036 and 0.028 LSB; ``signoff sim`` on a copy of signoff/mapli.toml, dac_inl,
 2026-12-25, doc/failures.rst 37).
+
+Plots
+-----
+
+Drawn by ``make plots`` (scripts/plots.tcl); each title names the bench, the corner, what the run
+simulated and the run.
+
+.. image:: img/offset_tt.png
+
+.. image:: img/startup.png
+
+.. image:: img/thd_model_tt.png
 
 Layout of mapli_amp
 -------------------

@@ -1,0 +1,5 @@
+* cells of the run
+* mapli_amp, extracted by Magic
+.subckt mapli_amp VDD VSS INP INN OUT VBP VBPC VBN VBNC
+C1 OUT VSS 1f
+.ends

@@ -1,0 +1,3 @@
+* cells of the run
+.subckt mapli_bias VDD VSS VBP VBPC VBN VBNC
+.ends
