@@ -1,74 +1,173 @@
 Mapli datasheet
 ===============
 
-The buffer amplifier mapli_amp is drawn (layout/mapli_amp.py) and every DAC figure in
-README.md's table simulates its extraction (Magic, capacitance only); the other blocks are
-schematics (hand-written SPICE, the logic as synthesised standard-cell transistors). Simulated
-in ngspice 45 with the kit's models through ``signoff``; the run that made each figure is named
-with it, and so is what it simulated. Limits are the specification's
-(signoff/mapli.limits.toml).
+Mapli is an 8-bit resistor-string DAC with a buffered output for the analog peripheral of a
+microcontroller, on IHP SG13G2 with sg13_lv devices at 1.2 V. A code register and a row/column
+decoder select one of 256 taps of an rhigh string between the reference pins; a three-stage
+buffer with dual-loop parallel compensation drives the tap onto OUT, for loads of 20-150 pF in
+parallel with 25 kOhm to ground.
+
+Every figure below names the run that made it and what that run simulated: **extracted** (the
+buffer amplifier mapli_amp from its drawn layout, Magic, capacitance only, with the other blocks
+as schematics: hand-written SPICE, the logic as synthesised standard-cell transistors),
+**schematic**, or **model** (model/mapli_dac.va). "CI run" is ``make test`` (.ci/run) on a
+clean clone of commit @CICOMMIT@, @CIDATE@, whose ``signoff run signoff/mapli.toml`` simulated
+the extracted amplifier at the four corners of the specification (tt: 1.2 V, 27 C; ss_cold:
+1.08 V, -40 C; ss_hot: 1.08 V, 125 C; ff_hot: 1.32 V, 125 C). Limits are the specification's
+(signoff/mapli.limits.toml); README.md's table holds every row at every corner.
 
 Pins
 ----
 
-``mapli_dac VDD VDDD VSS VREFH VREFL CLK RST_N LD D0..D7 OUT`` (cells/mapli_dac.sp).
+``mapli_dac VDD VDDD VSS VREFH VREFL CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7 OUT``
+(cells/mapli_dac.sp)
 
-- VDD: analog supply, 1.08-1.32 V. VDDD: logic supply (same range).
-- VREFH, VREFL: string references, 0.45 V and 0.15 V from the bench; they carry the string's
-  ~6 uA and are not part of the supply current.
-- CLK, LD, D0..D7: the code is loaded at a rising CLK edge while LD = 1. RST_N low clears the
-  register to code 0 (asynchronous).
-- OUT: buffered tap voltage, VREFL + code/256 (VREFH - VREFL), for 20-150 pF || 25 kOhm.
+=========  =========  ===============================================================================
+pin        direction  use
+=========  =========  ===============================================================================
+VDD        supply     analog supply, 1.08-1.32 V
+VDDD       supply     logic supply, 1.08-1.32 V
+VSS        supply     ground
+VREFH      input      upper reference, 0.45 V; carries the string's current (6 uA at tt, 4-10 uA)
+VREFL      input      lower reference, 0.15 V; returns the string's current
+CLK        input      the register loads D0..D7 at a rising edge while LD = 1 (20 ns period or longer)
+RST_N      input      low: the register clears to code 0 at once (asynchronous)
+LD         input      load enable, sampled at the CLK rise
+D0..D7     input      code, D7 the most significant bit
+OUT        output     VREFL + code / 256 (VREFH - VREFL) + offset, into 20-150 pF || 25 kOhm
+=========  =========  ===============================================================================
 
-Figures
--------
+Characteristics
+---------------
 
-The figures at every corner are in README.md's table, from ``make test`` (.ci/run) on a clean
-clone of commit 96adddf, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated the
-extracted amplifier.
-The plots below are from that run's folders; ``tclsh scripts/plots.tcl
-build/signoff/mapli/spec tt ss_cold`` redraws them after a run, and each plot's title says
-what the run simulated.
+VREFH = 0.45 V and VREFL = 0.15 V (1 LSB = 1.17 mV), load 100 pF || 25 kOhm unless stated.
+Min and max are over the four corners (and the loads and input levels stated); typ is tt.
 
-.. image:: img/settle_tt.png
+======================================  ========  ========  ========  ======  ====================================================
+parameter                               min       typ       max       unit    run (source)
+======================================  ========  ========  ========  ======  ====================================================
+resolution                                        8                   bit
+output, code 0 and code 255             0.150               0.449     V       VREFL and VREFL + 255/256 (VREFH - VREFL), ideal
+endpoint INL, all codes                           0.120     0.201     LSB     dac_inl, CI run (extracted); max at ss_cold;
+                                                                              includes up to 0.17 LSB from the simulation's rshunt
+                                                                              (doc/failures.rst 37)
+DNL, all codes                                    0.030     0.087     LSB     dac_inl, CI run (extracted); max at ff_hot
+string INL from rhigh mismatch                    0.175     0.455     LSB     make mismatch-inl, 1000 samples, seed 20261225 (model's
+                                                                              string equation, kit's mismatch figure); typ: mean of
+                                                                              the samples' worst code, max: worst sample; mean +
+                                                                              3 sigma 0.339 LSB; no sample over 0.5 LSB
+worst settled error, clocked codes                0.103     0.760     LSB     dac_func, CI run (extracted); max at ff_hot
+full-scale settling to 0.59 mV          0.98      1.19      1.26      us      dac_settle, both steps, CI run (extracted)
+settling, 20 pF and 150 pF              0.51                1.23      us      dac_settle, CI run (extracted); 7 of 8 runs (tt, 20 pF
+                                                                              stops: design review S10)
+slew rate, up / down                    1.14 /    1.74 /    2.99 /    V/us    model bench's amplifier step (amp.sp), CI run
+                                        1.55      2.02      2.39              (extracted)
+overshoot after a full-scale step                 3.1       26.1      mV      dac_settle, CI run (extracted); 150 pF: 42.8 mV
+                                                                              (ss_hot)
+offset, systematic                      -0.30     0.15      0.75      mV      amp_offset --samples 0 (extracted)
+offset, sigma                                     1.26                mV      amp_offset, 50 samples, tt, CI run (extracted)
+open-loop DC gain                       85.2      96.3      98.0      dB      amp_ac, vin 0.15-0.45 V, CI run (extracted)
+unity-gain bandwidth                    1.69      1.98      2.55      MHz     amp_ac, vin 0.15-0.45 V, CI run (extracted)
+phase margin, 20-150 pF                 55.9      77.2      92.1      deg     amp_ac, vin 0.15-0.45 V, CI run (extracted); typ at
+                                                                              100 pF, vin 0.3 V
+gain margin, 20-150 pF                  12.1      12.9      20.3      dB      amp_ac, vin 0.15-0.45 V, CI run (extracted); typ at
+                                                                              100 pF, vin 0.3 V
+local bias loop phase margin            77.3      82.3      82.3      deg     local_loop, CI run (extracted)
+supply current, code 128                          181                 uA      dac_idd, CI run (extracted); VDD and VDDD, less the
+                                                                              load and the references
+bias start-up after a 1 us ramp         0.98      1.08      2.21      us      bias_startup, CI run (extracted)
+THD, 10 kHz full-scale sine             -74.4     -71.1     -67.0     dBc     model bench, CI run (model)
+model's settling against transistors    0.009     0.009     0.23      %       model bench, CI run (model and extracted)
+logic clock period                                20                  ns      logic_flow, CI run: 5 % derate, setup slack 7.80 ns
+                                                                              (slow), hold slack 0.149 ns (fast), routed, 0
+                                                                              violations
+======================================  ========  ========  ========  ======  ====================================================
 
-Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm, extracted amplifier):
-code 255 is clocked in at 1 us and code 0 at 6 us. The rising step overshoots by 3.1 mV and the
-falling step undershoots VREFL by 3.6 mV after slewing; settling to 0.59 mV takes 1.19 us (rise)
-and 0.87 us (fall) at tt, 1.26 us at ss_hot, the worst corner, within the 3 us limit. V4 leaves
-its window (0.324-0.694 VDD) for 0.41 us at tt and 0.48 us at ss_hot; at 150 pF 0.55 us at
-ss_hot (the project's aim is 0.5 us, signoff/pending, recovery_aims).
-
-.. image:: img/loop_tt.png
-
-Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V, extracted amplifier) at 20, 100
-and 150 pF: 96 dB at DC, unity gain near 2 MHz; over every corner, load and vin the phase margin
-is at least 55.9 deg (ff_hot, 150 pF, vin 0.15) and the gain margin at least 12.1 dB (tt,
-150 pF, vin 0.45).
-
-.. image:: img/inl_dnl.png
-
-Endpoint INL through the synthesised decoder (dac_inl, ss_cold, extracted amplifier): 0.20 LSB
-worst, a bow with its bottom near mid-scale, and small steps at row changes; tt 0.12, ss_hot
-0.16, ff_hot 0.12 LSB; DNL at most 0.087 LSB (ff_hot). dac_inl sweeps the code through decoder,
-matrix and string and, in the same deck, the buffer's DC transfer, and composes the two at the
-buffer's gate input. Most of the bow is the simulation's, not the string's: the configuration's
-10 GOhm from every node to ground (rshunt) draws 0.15-0.45 V / 10 GOhm at every tap and inner
-node of the string; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at ss_cold
-(DNL 0.036 and 0.028 LSB; ``signoff sim`` on a copy of signoff/mapli.toml, dac_inl,
-2026-12-25, doc/failures.rst 37).
+Figures of merit at tt (amp_ac's unity-gain bandwidth, the model bench's slew rates and dac_idd's
+current, CI run, extracted): FOM_S = GBW CL / P = 1.98 MHz x 100 pF / (1.2 V x 181 uA) =
+0.91 MHz pF / uW; FOM_L = SR CL / P, with SR the mean of 1.74 V/us up and 2.02 V/us down, =
+1.88 V/us x 100 pF / 217 uW = 0.87 (V/us) pF / uW. P is the whole DAC's at mid-scale (bias cell,
+buffer and logic), not the buffer's alone.
 
 Plots
 -----
 
-Drawn by ``make plots`` (scripts/plots.tcl); each title names the bench, the corner, what the run
-simulated and the run.
+Drawn by ``make plots`` (scripts/plots.tcl) from the CI run's folders; each title names the
+bench, the corner, what the run simulated and the run.
+
+.. image:: img/settle_tt.png
+
+Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm, extracted): code 255 is
+clocked in at 1 us and code 0 at 6 us; V4, the damping stage's node, on the right axis with
+its window. Settled to 0.59 mV in 1.19 us (rise) and 0.87 us (fall). After the rising step's
+slew the output is within 0.1 mV by 0.5 us, then dips by 1.4 mV near 1.9 us when the damping
+stage's load switch re-closes and its local loop re-centres V4 (design review S2); that dip
+sets the settling time.
+
+.. image:: img/loop_tt.png
+
+Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V, extracted) at 20, 100 and 150 pF.
+
+.. image:: img/inl_dnl.png
+
+Endpoint INL and DNL over all codes through the synthesised decoder (dac_inl, extracted), at tt
+and at the worst corner, ss_cold. The bow with its bottom near mid-scale is mostly the
+simulation's: the 10 GOhm from every node to ground that the configuration adds (rshunt) draws
+current from every tap; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at
+ss_cold (doc/failures.rst 37).
 
 .. image:: img/offset_tt.png
 
+Input offset of the buffer over 50 fixed-seed mismatch samples (amp_offset, tt, extracted).
+
 .. image:: img/startup.png
 
+Start-up of the bias cell after a 1 us supply ramp (bias_startup, tt and ss_cold, extracted).
+
 .. image:: img/thd_model_tt.png
+
+Spectrum of the model's 10 kHz full-scale sine (model bench, tt): 41 cycles in 4096 codes at a
+999 kHz update rate, harmonics 2-10 marked; an ideal 8-bit staircase of the same codes measures
+-77.2 dBc.
+
+Model
+-----
+
+model/mapli_dac.va (Verilog-A, OpenVAF; continuous time only) models the DAC from the
+registered code bits to OUT: ``mapli_dac VDDD VSS VREFH VREFL D0 .. D7 OUT``. Compile it with
+``openvaf model/mapli_dac.va`` and load it in ngspice with ``pre_osdi``; the model bench writes
+a ``.model`` card of its parameters at each corner into its run folder (model.inc).
+
+==========================  ============================================================================
+part                        equations and where its parameters come from (the model bench, same corner)
+==========================  ============================================================================
+code bits                   b = (1 + tanh((V(Dk) - VDDD/2) / vbit)) / 2, code = sum 2^k b
+string                      rstr between VREFH and VREFL (the tap bench's string current); tap
+                            VREFL + code/256 (VREFH - VREFL)
+tap impedance               rtap0 + rtapk k (256 - k) / 256 with ctap (AC impedance at the buffer's
+                            input at codes 0 and 128, string, switches and loaded amplifier)
+dominant stage              gm into c1 || r1, gain a0, pole fp1, current limited to c1 srp up and
+                            c1 srn down (tanh); a0 from amp_ac's DC gain, srp and srn from the
+                            amplifier's own steps (largest slope over 20 ns)
+nondominant pair            fn, zeta and a zero fz: the unity-gain frequency, phase margin and
+                            -180 deg frequency of amp_ac's loop gain at 100 pF, vin 0.3 V, and its
+                            gain margin where the pair alone gives less
+output                      closed-loop output resistance rout and offset vos (DC sweep of a
+                            test current into OUT, unity gain, 0.3 V)
+recovery                    a bump a (4 h (1 - h))^k of input-referred error as a hold h, set while
+                            the dominant stage slews, runs down in td: height and width from the
+                            amplifier's largest late error, td so that the model's amplifier step
+                            settles when the amplifier's own step does (amp.sp)
+==========================  ============================================================================
+
+The model bench (CI run) at tt / ss_cold / ss_hot / ff_hot: fitted GBW 1.98 / 1.77 / 1.76 /
+2.55 MHz; full-scale settling 1.189 / 0.897 / 1.259 / 1.014 us on the model against 1.190 /
+0.895 / 1.261 / 1.015 us on transistors (settle_error_pct 0.009 / 0.23 / 0.12 / 0.11 %); the
+model without its recovery settles in 0.48 / 0.60 / 0.58 / 0.30 us; THD -71.1 / -67.0 / -70.6 /
+-74.4 dBc. The recovery is fitted to the amplifier's own step, so the settling row compares the
+assembled model (string, tap, logic and the fitted amplifier) with the whole DAC on transistors,
+not a prediction of the amplifier's large-signal recovery from its small-signal figures
+(doc/failures.rst 41).
 
 Layout of mapli_amp
 -------------------
@@ -154,7 +253,7 @@ Logic bench (logic_sim)
 the serpentine (tap k = 16 r + j: ROW the one-hot of r = k / 16; COL the one-hot of j on even
 rows and of 15 - j on odd rows). ``scripts/logic_sim.tcl`` compiles it with Icarus Verilog
 (``iverilog -g2012``) twice and runs both in $SIGNOFF_DIR (build/logic_sim/ when run by hand):
-on the RTL (rtl/*.sv), and on the synthesised netlist build/logic/mapli_logic.v (``make
+on the RTL (``rtl/*.sv``), and on the synthesised netlist build/logic/mapli_logic.v (``make
 logic``) with the kit's sg13g2 standard-cell Verilog models (zero delay). It prints the failed
 checks and unknown bits of both views added, and the codes checked by the view that checked
 fewer. A missing tool, netlist or bench output, a failed compilation, an unparsed line or a
@@ -199,4 +298,7 @@ Known limits of this cut
   there; every row holds at those corners.
 - A whole-DAC transient can stop in a logic input's edge (design review S10, doc/failures.rst
   36); the 20 pF step at tt is not measured for that reason.
-- No model and no logic flow yet: signoff/pending.
+- The model's large-signal recovery is fitted to the amplifier's own step at each corner, not
+  predicted (Model, above); its loop fit holds the gain margin of amp_ac's loop where a pair
+  alone gives less, and is otherwise up to 3.8 dB more stable than the transistors (tt: 16.7
+  against 12.9 dB).

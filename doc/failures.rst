@@ -25,7 +25,7 @@ Amplifier (mapli_amp)
 7. Local loop gain 0.16 (-16 dB), V4 unregulated. Causes: the clamp (gate at VBNC) conducted
    at V4's operating point, and R4 was only tens of kOhm. Fix: cascoded damping stage (R4 ~
    1 MOhm), clamp gate at VBN with long L.
-8. Local loop dead at vin = 0.45 V (|T| = -125 dB). Cause: M402's fixed part exceeded M401's
+8. Local loop dead at vin = 0.45 V (loop gain -125 dB). Cause: M402's fixed part exceeded M401's
    current there, so V4 sat at the rail with M402b off. Fix: fixed part 3 units, controlled
    part x8 with a 5 uA tail (range 0-40 uA).
 9. dc_gain 76-77 dB at ss_hot and ff_hot, vin = 0.15 V. Cause: M301 at Vds = 0.15 V and
@@ -176,6 +176,7 @@ Layout and extraction (mapli_amp)
     left ~70 mV high and the local loop, weak where M402b carries under 1 uA (code 255),
     takes ~0.5 us to re-centre it; through Cb that leaves a 1-2 mV tail in OUT, so the
     rising step now sets settle_us. ss_hot overshoots 23-41 mV on the rising step.
+
 35. Crossings with the extracted amplifier (make crossings): phase margin 39.8 deg at
     x_ff_hot_lv (ff, 125 C, 1.08 V), 150 pF, vin 0.45, against 45. Operating point there
     (schematic, vin 0.45, where M401 carries least): M401 27.1 uA, the fixed load M402a
@@ -192,6 +193,7 @@ Layout and extraction (mapli_amp)
     failure, that M402a carried more than M401, was wrong: M401 carries 2.5 times as much.
     (Operating points: amp_ac decks of ``signoff sim ... amp_ac --schematic --at vin=0.45``
     with an ``op`` and the devices' ids, vds and vdss printed.)
+
 Offset (mapli_amp, design review S6)
 ------------------------------------
 
@@ -264,6 +266,7 @@ Whole DAC (mapli_dac)
     integration did too). Fix: rshunt = 10 GOhm in [spice] options; against 1 TOhm it moved
     dc_gain by 0.02 dB (ff_hot, vin 0.15). The named node was not the cause, as 33 found:
     ngspice names the first node of its list.
+
 36. S10, continued, with the extracted amplifier and failure 35's fix. dac_settle at
     x_ss_cold_hv, 100 pF (make crossings) stopped with "Timestep too small ... trouble with
     node vrefh" at 1.10046 us, 0.46 ns into the falling LD edge; dac_prbs at ss_cold at

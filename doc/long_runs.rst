@@ -31,7 +31,7 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 +------------+--------------------------------------------------------+-----------------+----------+
 | corner     | result                                                 | codes checked   | time     |
 +============+========================================================+=================+==========+
-| **Schematic amplifier, before the fix** (commit b6f1b98 with this bench)                        |
+| **Schematic amplifier, before the fix** (commit b6f1b98 with this bench)                         |
 +------------+--------------------------------------------------------+-----------------+----------+
 | ff_hot     | stopped: "timestep too small ... trouble with node     | 34 of 73        | 846 s    |
 |            | vrefh" at 102.15 us (LD edge before code 155); worst   |                 |          |
@@ -41,7 +41,7 @@ function_prbs holds the worst error to the function rows' limit, 1 LSB.
 |            | rst_n" at 198.15 us (LD edge before code 15); worst    |                 |          |
 |            | error over the 66 codes sampled 0.336 LSB (code 248)   |                 |          |
 +------------+--------------------------------------------------------+-----------------+----------+
-| **Schematic amplifier, after the fix** (doc/failures.rst 33: reference decoupling and logic     |
+| **Schematic amplifier, after the fix** (doc/failures.rst 33: reference decoupling and logic      |
 | input wire loads)                                                                                |
 +------------+--------------------------------------------------------+-----------------+----------+
 | ff_hot     | whole sequence run; worst settled error 0.706 LSB      | 73 of 73        | 1756 s   |
