@@ -36,6 +36,8 @@ class-AB push-pull output.
 | mapli_switches | cells/mapli_switches.sp | tap and column switches, typed out by scripts/gen_switches.tcl |
 | mapli_decoder, mapli_logic | rtl/*.sv | SystemVerilog; `make logic` synthesises them with Yosys to sg13g2 standard cells (build/logic/mapli_logic.spice, generated); benches/logic_tb.sv checks the RTL and the netlist in Icarus (logic_sim, doc/datasheet.rst) |
 | mapli_dac_core, mapli_dac | cells/mapli_dac.sp | the top levels (hand-written) |
+| model | model/mapli_dac.va | Verilog-A model of the DAC from the registered code bits to OUT (OpenVAF); its parameters are fitted at each corner by the model bench (scripts/model.tcl, benches/model/; doc/datasheet.rst, Model) |
+| logic flow | flow/ | the kit's stock OpenROAD flow on mapli_logic (scripts/logic_flow.tcl; doc/logic_flow.rst) |
 
 ## The two commands
 
@@ -47,8 +49,9 @@ class-AB push-pull output.
                  # project's own tests; exits non-zero on any failure and ends with
                  # "N passed, N failed"
 
-Both need the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with OSDI, Yosys with read_slang,
-KLayout (with `$PYTHON_EXE`, a Python with the klayout module), tclsh with tcllib, and
+Both need the kit in `$PDK_ROOT` (ihp-sg13g2), ngspice 45 with OSDI, OpenVAF, Yosys with
+read_slang, Icarus Verilog, OpenROAD with the ORFS flow in `$FLOW_HOME`, KLayout (with
+`$PYTHON_EXE`, a Python with the klayout module), tclsh with tcllib, gnuplot, and
 **signoff**, the sign-off tool this project needs (it runs Magic and Netgen for LVS and
 extraction). `.ci/run` installs
 the Debian packages it uses and checks that the rest is there.
@@ -62,8 +65,8 @@ the whole DAC, with mapli_amp simulated from its extraction, at the corners of t
 limits (signoff/mapli.limits.toml) and holds each figure to its row. Both limits files are
 unchanged copies of the specification's lock. **Only a last line `SIGNOFF PASS` is signed
 off.** While rows are
-open the run ends `SIGNOFF OPEN`; signoff/pending lists every row, cell and fault not met or not
-built yet, with its reason.
+open the run ends `SIGNOFF OPEN`; signoff/pending lists every row and aim not met, with its
+reason.
 
 Planted faults, each a patch (tests/faults/) that signoff applies to a copy, whose row must fail:
 
@@ -71,6 +74,7 @@ Planted faults, each a patch (tests/faults/) that signoff applies to a copy, who
 |---|---|---|---|
 | pair_finger_swap | signoff/mapli_amp.toml | one input-pair unit's drain on the other side (layout script) | lvs |
 | cb_to_v1 | signoff/mapli.toml | Cb returned to V1 (schematic and layout script, redrawn) | phase_margin |
+| ava_leg_half | signoff/mapli.toml | Ma's current source Mc1 and its replica Mcb1 at half size (schematic and layout script, redrawn); moves the model's fitted GBW and settling | phase_margin |
 | odd_rows_not_reversed | signoff/mapli.toml | the decoder does not reverse odd rows (RTL, synthesised again) | logic_selfcheck; inl through `make fault-logic-inl`, outside CI (doc/long_runs.rst) |
 
 ## Results
