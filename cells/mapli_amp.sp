@@ -1,28 +1,4 @@
-* mapli_amp: three-stage unity-gain buffer with dual-loop parallel compensation (DLPC).
-* Hand-written. Topology after "A Dual-Path Bandwidth Extension Amplifier Topology With
-* Dual-Loop Parallel Compensation" (Lee, Leung, Mok), Fig. 4: folded PMOS input stage (Av1),
-* active capacitive feedback through common-gate Ma and Ca (Ava), non-inverting stage M200
-* (Av2), damping-factor stage M401 with Cb and a local bias loop (Av4), class-AB push-pull
-* output M301/M501 (Av3/Av5).
-* Signs: V1 and V2 move in phase; V1 to OUT inverts; INN sits on the mirror's diode side.
-*
-* Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.9 to 3.8 uA over the corners);
-* VBN = NMOS unit w=2u l=2u, VBP = PMOS unit w=4u l=2u; VBNC / VBPC hold a unit's drain
-* ~0.21 V from its rail through a cascode of w=2u l=1u (NMOS) / w=4u l=1u (PMOS) at IU. Every
-* device on those lines keeps the unit's W/L per uA (units repeated as fingers).
-* Junction areas: as/ad/ps/pd are left 0 so that the kit's model computes them from w and ng.
-* Operating figures in the comments are from an operating point at tt, vin = 0.3 V, load
-* 100 pF || 25 kOhm. The cell is drawn (layout/mapli_amp.py); its figures are in the
-* datasheet, from the extracted layout.
-*
-* Offset budget (R2): input-referred sigma from a +1 mV threshold step on each device times
-* its sigma(Vth) (kit's Pelgrom figures), largest terms: the replica return Mcb2/Mc2, then
-* Mcb1, the folding sinks M104/M105, the mirror, Mc1 and the pair; amp_offset gives the total
-* over 50 mismatch samples. Systematic offset: amp_offset without mismatch at every corner.
-* The largest systematic term is Mc2's: Mc2c's drain is V1, which follows VDD, while Mcb2c's
-* is NG, two NMOS Vgs above VSS; V1 - NG runs from -0.16 V (ss_cold) to +0.31 V (ff_hot), and
-* at L = 8 um this kit's NMOS still moves Vgs by ~2 % of Vds, so C2 - RC = +6.5 mV and the
-* offset +0.67 mV at ff_hot (doc/failures.rst 29-31).
+* mapli_amp: three-stage DLPC buffer
 .subckt mapli_amp VDD VSS INP INN OUT VBP VBPC VBN VBNC
 
 * ---- Av1: folded-cascode PMOS pair ----------------------------------------------------------

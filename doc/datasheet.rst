@@ -169,6 +169,24 @@ assembled model (string, tap, logic and the fitted amplifier) with the whole DAC
 not a prediction of the amplifier's large-signal recovery from its small-signal figures
 (doc/failures.rst 41).
 
+Buffer amplifier (mapli_amp)
+----------------------------
+
+cells/mapli_amp.sp, hand-written, after "A Dual-Path Bandwidth Extension Amplifier Topology With
+Dual-Loop Parallel Compensation" (Lee, Leung, Mok), Fig. 4: a folded PMOS input stage (Av1),
+active capacitive feedback through the common-gate Ma and Ca (Ava), the non-inverting stage
+M200 (Av2), the damping-factor stage M401 with Cb and a local bias loop (Av4), and the class-AB
+push-pull output M301/M501 (Av3/Av5). V1 and V2 move in phase; V1 to OUT inverts; INN sits on
+the mirror's diode side.
+
+Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.9 to 3.8 uA over the corners); VBN is
+an NMOS unit of w = 2 um, l = 2 um and VBP a PMOS unit of w = 4 um, l = 2 um; VBNC and VBPC hold
+a unit's drain ~0.21 V from its rail through a cascode of w = 2 um, l = 1 um (NMOS) or w = 4 um,
+l = 1 um (PMOS) at IU. Every device on those lines keeps the unit's W/L per uA, units repeated
+as fingers. Junction areas (as, ad, ps, pd) are left to the kit's model, which computes them
+from w and ng. The operating figures in the cell's comments are from an operating point at tt,
+vin = 0.3 V, 100 pF || 25 kOhm.
+
 Layout of mapli_amp
 -------------------
 

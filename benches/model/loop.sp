@@ -1,10 +1,10 @@
-model loop: loop gain of mapli_amp in unity gain at 0.3 V, 100 pF || 25 kOhm
-* amp_ac's set-up: DC loop closed through Lbrk (1 GH), AC into INN through Cbrk (1 F)
+model loop: loop gain of mapli_amp at 0.3 V
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 0.3
 Rin INP0 INP 1k
 Xa VDD 0 INP INN OUT VBP VBPC VBN VBNC mapli_amp
+* amp_ac's loop break: DC through Lbrk, AC into INN through Cbrk
 Lbrk OUT INN 1G
 Cbrk INN INX 1
 Vx INX 0 dc 0 ac 1

@@ -1,9 +1,8 @@
-model sine on the model: a 10 kHz full-scale sine of the Verilog-A model
-* The runner writes bits.inc (the code bits D0..D7 as PWL sources, 1 ns edges, each through
-* 50 Ohm), the .param line of the stop time and step, and model.inc (the fitted .model card).
+model sine on the model
 .control
 pre_osdi mapli_dac.osdi
 .endc
+* the fitted .model card and the code bits as PWL sources, written by the runner
 .include model.inc
 .include bits.inc
 Vddd VDDD 0 {vdd}

@@ -1,9 +1,8 @@
-model step on the model: one full-scale step 0 -> 255 of the Verilog-A model
-* The registered code bits rise at 1 us (1 ns edges through 50 Ohm); window 1-6 us,
-* 100 pF || 25 kOhm. The runner writes model.inc (the fitted .model card).
+model step on the model
 .control
 pre_osdi mapli_dac.osdi
 .endc
+* the fitted .model card, written by the runner
 .include model.inc
 Vddd VDDD 0 {vdd}
 Vrh VRH0 0 0.45
@@ -12,6 +11,7 @@ Vrl VRL0 0 0.15
 Rrl VRL0 VREFL 50
 Crh VREFH 0 1p
 Crl VREFL 0 1p
+* code bits: 0 -> 255 at 1 us
 Vd DD0 0 pwl(0 0 1u 0 1.001u {vdd})
 Rd0 DD0 D0 50
 Rd1 DD0 D1 50

@@ -1,6 +1,4 @@
-model step: one full-scale step 0 -> 255 of the whole DAC on transistors
-* dac_settle's set-up with its first step only: code 255 loaded by the CLK edge at 1 us,
-* window 1-6 us, 100 pF || 25 kOhm
+model step: one full-scale step of the whole DAC
 .include cells/mapli_dac.sp
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -12,6 +10,7 @@ Crh VREFH 0 1p
 Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
+* code 255 loaded by the CLK edge at 1 us (dac_settle's first step)
 Vclk CLK0 0 pwl(0 0 1u 0 1.001u {vdd} 1.011u {vdd} 1.012u 0)
 Rclk CLK0 CLK 50
 Vld LD0 0 pwl(0 0 0.95u 0 0.951u {vdd} 1.1u {vdd} 1.101u 0)

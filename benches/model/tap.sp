@@ -1,8 +1,5 @@
-model tap: impedance of the selected tap at the buffer's input
-* The string and switch matrix (mapli_dac_path, as in the DAC) with one row and one column
-* selected by DC levels (the runner sets the .param line), loaded by mapli_amp in unity gain
-* (100 pF || 25 kOhm); references are ideal sources through 50 Ohm. A 1 A AC current into
-* DACVA gives Z = v(DACVA); the operating point gives the string's span and current.
+model tap: tap impedance at the buffer input
+* the selected row and column (the runner sets this line)
 .param row=8 col=0
 .include cells/mapli_dac.sp
 Vdd VDD 0 {vdd}
@@ -52,6 +49,7 @@ Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Xa VDD 0 DACVA OUT OUT VBP VBPC VBN VBNC mapli_amp
 CL OUT 0 100p
 RL OUT 0 25k
+* Z = v(DACVA) for 1 A AC into DACVA
 Iz 0 DACVA dc 0 ac 1
 .control
 set num_threads=1
