@@ -194,3 +194,27 @@ other blocks from their schematics).
        corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst); every transient
        bench of CI. Open: signoff/pending, transient_robustness, and
        mapli:spec:settling_load_ends (the tt, 20 pF run stops).
+   * - S11
+     - The model of the plan (code bits, string, tap RC, slew-limited integrator, complex
+       pair, output resistance, offset) settles the full-scale step in 0.48 us at tt against
+       the transistors' 1.19 us: the damping stage's recovery after its load switch re-closes
+       (S2) leaves a 1.4 mV dip near 0.9 us that no small-signal figure predicts. Its
+       two-point pair fit also let a model with a low gain margin oscillate where the
+       transistors settle (ava_leg_half).
+     - serious
+     - The model gets a recovery bump of input-referred error timed by a hold that the slew
+       sets, fitted to the amplifier's own steps at the same corner, and a zero ahead of the
+       pair fitted to amp_ac's gain margin (doc/failures.rst 41; doc/datasheet.rst, Model).
+       The settling row then checks the assembled model against the transistors; the
+       recovery itself is fitted, not predicted.
+     - model_settling (the model bench, four corners; it prints settle_model_plain_us, the
+       model without the recovery); tests/model_fit.test.
+   * - S12
+     - The plan's model-moving fault, Ma's current source a quarter size, leaves the amplifier
+       without a working point (Mc1 alone: V1 at 0.08 V) or unsettled (with its replica: 2.6
+       deg at 100 pF), so no model can be fitted with it.
+     - moderate
+     - The fault kept is the same slip at half size, Mc1 and its replica Mcb1 (doc/failures.rst
+       42): phase_margin fails, and the model's fitted GBW and settling move.
+     - signoff/mapli.toml's fault ava_leg_half (phase_margin, redrawn and extracted); the
+       model bench on the patched copy (doc/datasheet.rst, Model).

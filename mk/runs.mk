@@ -76,3 +76,24 @@ fault-logic-inl: layout
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } | tee build/fault_logic.txt; \
 	grep -q '^row inl, missed' $(FAULT_LOGIC_DIR)/sim.log || \
 	  { echo "fault-logic-inl: the inl row was not missed: the fault was not caught" >&2; exit 1; }
+
+# The model bench at the four corners on a copy with the fault ava_leg_half (Mc1 and Mcb1 at
+# half size), its layout redrawn: the model's fitted GBW and settling with the fault.
+# build/fault_model.txt keeps each corner's figures and the wall time.
+FAULT_MODEL_DIR   ?= build/fault_model
+FAULT_MODEL_PATCH ?= tests/faults/ava_leg_half.patch
+.PHONY: fault-model
+fault-model: logic
+	rm -rf $(FAULT_MODEL_DIR) build/fault_model.txt
+	mkdir -p $(FAULT_MODEL_DIR)/build/logic
+	git ls-files -co --exclude-standard -z | tar -cf - --null -T - | tar -xf - -C $(FAULT_MODEL_DIR)
+	cp build/logic/* $(FAULT_MODEL_DIR)/build/logic/
+	cd $(FAULT_MODEL_DIR) && patch -p1 < $(FAULT_MODEL_PATCH)
+	$(MAKE) --no-print-directory -C $(FAULT_MODEL_DIR) layout
+	@start=$$(date +%s); \
+	( cd $(FAULT_MODEL_DIR) && $(SIGNOFF) sim runs/fault_model.toml model \
+	    --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out build/model ) > $(FAULT_MODEL_DIR)/sim.log 2>&1; \
+	st=$$?; cat $(FAULT_MODEL_DIR)/sim.log; \
+	{ grep -E '^model |^row ' $(FAULT_MODEL_DIR)/sim.log; \
+	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/fault_model.txt; \
+	exit $$st
