@@ -169,6 +169,16 @@ assembled model (string, tap, logic and the fitted amplifier) with the whole DAC
 not a prediction of the amplifier's large-signal recovery from its small-signal figures
 (doc/failures.rst 41).
 
+With the planted fault ava_leg_half (Ma's current source Mc1 and its replica Mcb1 at half
+size; ``make fault-model`` on commit d2545a8, 2026-12-25: the model bench at the four corners
+on a patched copy with its layout redrawn, extracted), tt / ss_cold / ss_hot / ff_hot: fitted
+GBW 2.03 / 1.82 / 1.85 / 2.83 MHz (without the fault 1.98 / 1.77 / 1.76 / 2.55), phase margin
+87.8 / 90.0 / 94.4 / 70.1 deg (77.2 / 79.6 / 79.2 / 66.5), pair damping 0.21 / 0.19 / 0.23 /
+0.76 (0.61 / 0.54 / 0.51 / 0.86) with a zero at 41.5 / 23.7 / 9.6 / 52.7 MHz for gain margins
+of 7.4 / 7.9 / 10.0 / 18.6 dB; the model's full-scale settling 1.203 / 0.909 / 1.178 /
+0.880 us (1.189 / 0.897 / 1.259 / 1.014) against the transistors' 1.201 / 0.909 / 1.184 /
+0.874 us (settle_error_pct 0.16 / 0.07 / 0.52 / 0.75 %). In CI the fault fails phase_margin.
+
 Buffer amplifier (mapli_amp)
 ----------------------------
 

@@ -159,3 +159,33 @@ tt          30.97        16.04        inl missed (at most 0.5 LSB): the fault is
 On the odd rows the fault selects tap 16 r + 15 - j for code 16 r + j, up to 15 LSB away; code
 255 then reads tap 240, so the endpoint line itself tilts and the worst code sits about 31 LSB
 from it. Without the patch the INL at tt is 0.12 LSB (README.md's run, doc/datasheet.rst).
+
+The model with the fault ava_leg_half (make fault-model)
+--------------------------------------------------------
+
+``make fault-model`` copies the sources that git knows to ``build/fault_model/`` with this
+tree's synthesised logic, applies ``tests/faults/ava_leg_half.patch`` there (Ma's current source
+Mc1 and its replica Mcb1 at half size, in the schematic and the layout script), redraws the
+copy's layout (``make layout``) and runs ``signoff sim runs/fault_model.toml model --corner
+tt,ss_cold,ss_hot,ff_hot -j 4`` in it: the model bench on the extracted, faulted amplifier.
+build/fault_model.txt keeps the figures and the wall time. In CI the same patch is
+signoff/mapli.toml's fault ava_leg_half, held to phase_margin.
+
+Run of 2026-12-25 on commit d2545a8, 136 s (the figures of the clean tree are the CI run's,
+README.md):
+
+==========  ===========  ===========  ============  ============  ===============
+corner      fitted GBW   pair zeta    model         transistors   settle_error
+            (MHz)                     settling (us) settling (us) (%)
+==========  ===========  ===========  ============  ============  ===============
+tt          2.034        0.207        1.203         1.201         0.16
+ss_cold     1.819        0.195        0.909         0.909         0.07
+ss_hot      1.851        0.225        1.178         1.184         0.52
+ff_hot      2.831        0.765        0.880         0.874         0.75
+==========  ===========  ===========  ============  ============  ===============
+
+Without the fault (model bench, CI run): GBW 1.977 / 1.771 / 1.757 / 2.554 MHz and model
+settling 1.189 / 0.897 / 1.259 / 1.014 us. The fault raises the fitted GBW by 3-11 % and lowers
+the pair's damping to about a third at the three slower corners; the model needs a zero ahead
+of the pair (23.7-52.7 MHz, 9.6 MHz at ss_hot) to hold the faulted loop's gain margin of
+7.4-18.6 dB.
