@@ -174,15 +174,15 @@ signoff/mapli.toml's fault ava_leg_half, held to phase_margin.
 Run of 2026-12-25 on commit d2545a8, 136 s (the figures of the clean tree are the CI run's,
 README.md):
 
-==========  ===========  ===========  ============  ============  ===============
-corner      fitted GBW   pair zeta    model         transistors   settle_error
-            (MHz)                     settling (us) settling (us) (%)
-==========  ===========  ===========  ============  ============  ===============
-tt          2.034        0.207        1.203         1.201         0.16
-ss_cold     1.819        0.195        0.909         0.909         0.07
-ss_hot      1.851        0.225        1.178         1.184         0.52
-ff_hot      2.831        0.765        0.880         0.874         0.75
-==========  ===========  ===========  ============  ============  ===============
+==========  ==========  ==========  =============  =============  ============
+corner      fitted GBW  pair zeta   model          transistors    settle_error
+            (MHz)                   settling (us)  settling (us)  (%)
+==========  ==========  ==========  =============  =============  ============
+tt          2.034       0.207       1.203          1.201          0.16
+ss_cold     1.819       0.195       0.909          0.909          0.07
+ss_hot      1.851       0.225       1.178          1.184          0.52
+ff_hot      2.831       0.765       0.880          0.874          0.75
+==========  ==========  ==========  =============  =============  ============
 
 Without the fault (model bench, CI run): GBW 1.977 / 1.771 / 1.757 / 2.554 MHz and model
 settling 1.189 / 0.897 / 1.259 / 1.014 us. The fault raises the fitted GBW by 3-11 % and lowers
