@@ -255,4 +255,28 @@ test fall-3 {an offset of 1/2 or more fails} -body {
     mapli::fit::bump_k_fall 0.3 0.5
 } -returnCodes error -match glob -result {*DH*}
 
+# the bench itself, with what signoff would give it missing
+proc run_bench {env_add} {
+    set saved [array get ::env]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    array set ::env $env_add
+    set st [catch {exec [info nameofexecutable] [file join $::root scripts model.tcl] 2>@1} out]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    array set ::env $saved
+    list $st [string range $out 0 200]
+}
+
+test bench-1 {without a run folder the bench fails and prints no figure} -body {
+    lassign [run_bench {}] st out
+    list $st [string match "*SIGNOFF_DIR is not set*" $out] [string match "*settle_error_pct =*" $out]
+} -result {1 1 0}
+
+test bench-2 {without the netlist the bench fails and prints no figure} -body {
+    set d [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] mapli_model_test_[pid]]
+    file mkdir $d
+    lassign [run_bench [list SIGNOFF_DIR $d SIGNOFF_VDD 1.2 SIGNOFF_HEADER [file join $d none.spice]]] st out
+    file delete -force $d
+    list $st [string match "*SIGNOFF_NETLIST is not set*" $out] [string match "*settle_error_pct =*" $out]
+} -result {1 1 0}
+
 cleanupTests
