@@ -1,13 +1,11 @@
-amp_ac: loop gain of mapli_amp in unity gain, loop broken for AC by a 1 GH / 1 F pair
-* The buffer's DC loop is closed through Lbrk (1 GH) at {vin}; AC enters INN through Cbrk
-* (1 F), so T = -v(OUT)/v(INN) is the loop gain (positive real at low frequency).
-* Bias from mapli_bias; input through 1 kOhm; load {cload} || 25 kOhm to ground.
+amp_ac: loop gain of mapli_amp in unity gain
 .param vin=0.3 cload=100p
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 {vin}
 Rin INP0 INP 1k
 Xa VDD 0 INP INN OUT VBP VBPC VBN VBNC mapli_amp
+* DC loop closed through 1 GH, AC into INN through 1 F: T = -v(OUT)/v(INN)
 Lbrk OUT INN 1G
 Cbrk INN INX 1
 Vx INX 0 dc 0 ac 1

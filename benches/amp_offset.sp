@@ -1,7 +1,4 @@
-amp_offset: input offset of mapli_amp in unity gain at vin = 0.3 V (operating point)
-* mapli_amp biased by mapli_bias, INN tied to OUT, INP at 0.3 V through 1 kOhm (no DC drop),
-* load 100 pF || 25 kOhm. offset_mv = OUT - INP. With a row's samples = N, signoff turns the
-* kit's mismatch on and runs N seeds; without, this is the systematic offset of the corner.
+amp_offset: input offset of mapli_amp in unity gain
 .param vin=0.3
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias

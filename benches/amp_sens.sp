@@ -1,6 +1,5 @@
-amp_sens: input offset of mapli_amp per +1 mV threshold step of each device (R2)
+amp_sens: offset of mapli_amp per +1 mV of each device's Vth (R2)
 * Typed out by scripts/gen_amp_sens.tcl from cells/mapli_amp.sp; do not edit.
-* Unity gain, vin = 0.3 V through 1 kOhm, load 100 pF || 25 kOhm, bias from mapli_bias.
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 0.3

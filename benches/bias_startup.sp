@@ -1,11 +1,4 @@
-* bias_startup: start-up of mapli_bias loaded by mapli_amp's bias inputs.
-* 1. Reference: operating point at full supply, seeded in the live state (.nodeset);
-*    Iref = supply current of the bias cell (through VIB). Checked against the design value.
-* 2. Ramp: the supply ramps from 0 to {vdd} in {tramp}, every node from 0 (uic), and runs
-*    tsettle longer with a fixed maximum step; the same current against time is written out.
-* 3. scripts/post_startup.tcl turns the files into start_us and iref_ua.
-* Files written in the run folder: startup_ref.txt (Iref, A), startup.txt (time, current),
-* startup_ramp.txt (ramp end time, s).
+bias_startup: start-up of mapli_bias loaded by mapli_amp
 
 .param tramp=1u
 * run on after the ramp: 30 us, three times the 10 us limit

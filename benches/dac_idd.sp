@@ -1,11 +1,4 @@
-dac_idd: supply current of the whole DAC at mid-scale (code 128), from a transient
-* mapli_dac on transistors (logic as standard cells), load 100 pF || 25 kOhm.
-* RST_N is low at the operating point (code 0) and rises at 50 ns; one CLK edge at 0.2 us loads
-* code 128 (D set up 100 ns and LD 50 ns before). The clock stays low afterwards. idd.txt holds
-* i(Vdd), i(Vddd) and v(OUT); scripts/post_idd.tcl averages -(I(VDD) + I(VDDD)) - V(OUT)/25k over
-* 2 .. 7 us (R4). The references' current is not in it (their own sources). The deck stops
-* with an error unless OUT at 7 us is within 2 LSB of code 128's level, so that a register that
-* did not load (still code 0) cannot pass (R4).
+dac_idd: supply current of the whole DAC at code 128
 .include cells/mapli_dac.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
 * ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
@@ -52,6 +45,7 @@ wrdata idd.txt i(Vdd) i(Vddd) v(OUT)
 meas tran vo128 find v(OUT) at=7u
 meas tran vh find v(VREFH) at=7u
 meas tran vl find v(VREFL) at=7u
+* a register that did not load (still code 0) must not pass (R4): OUT within 2 LSB of code 128
 let err = abs(vo128 - (vl + 128/256*(vh - vl)))
 if err gt 2.34e-3
   echo "dac_idd: error: OUT = $&vo128 V at 7 us is not code 128's level"

@@ -1,12 +1,4 @@
-dac_settle: full-scale steps 0 -> 255 -> 0 of the whole DAC, settling from the clock edge
-* mapli_dac on transistors (logic as standard cells), load {cload} || 25 kOhm.
-* RST_N is low at the operating point, so the register starts at code 0 with the buffer
-* settled; RST_N rises at 50 ns. Code 255 is loaded by the CLK edge at 1 us and code 0 by the
-* edge at 6 us (D set up 100 ns and LD 50 ns before each edge). The clock toggles only there.
-* Windows: 1-6 us and 6-11 us; tolerance 0.59 mV (half an LSB). overshoot_mv / undershoot_mv:
-* OUT beyond its final value after the rising / falling step. v4_out_us: last time V4 is
-* outside its window after an edge; the window, 0.324 .. 0.694 VDD (0.35 .. 0.75 V at 1.08 V,
-* R3: M401, M402 and their cascodes saturated), is written to v4_window.txt from {vdd}.
+dac_settle: full-scale steps 0 -> 255 -> 0 of the whole DAC
 .param cload=100p
 .include cells/mapli_dac.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
@@ -45,6 +37,7 @@ save v(OUT) v(VDD) v(xdut.xcore.xamp.v4)
 tran 1n 11u 0 2n
 wrdata settle.txt v(OUT)
 wrdata v4.txt v(xdut.xcore.xamp.v4)
+* V4's window, 0.35 .. 0.75 V at 1.08 V: M401, M402 and their cascodes saturated (R3)
 let v4lo = 0.324*v(VDD)[0]
 let v4hi = 0.694*v(VDD)[0]
 echo "window $&v4lo $&v4hi" > v4_window.txt

@@ -1,11 +1,4 @@
-local_loop: loop gain of the damping stage's local bias loop, main loop closed (R3, S4)
-* mapli_amp in unity gain (INN = OUT) at vin = 0.15 V and 0.45 V through 1 kOhm, biased by
-* mapli_bias, load 100 pF || 25 kOhm. The local loop is broken at the amplifier's rppd Rlb,
-* between the loop's diode (VB4A, return side) and M402b's gate (VB4, forward side), by
-* Middlebrook's double injection: Ipair drives 1 A out of VB4A and into VB4 (across Rlb: a
-* series voltage), then Iinj drives 1 A into VB4 alone. post_middlebrook.tcl solves the two
-* runs for Rlb and the loop gain T. loop_lo.txt (vin 0.15) and loop_hi.txt (vin 0.45) hold
-* re and im of v(VB4A) and v(VB4) in both runs.
+local_loop: loop gain of the damping stage's local bias loop
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 dc 0.15
@@ -13,6 +6,8 @@ Rin INP0 INP 1k
 Xa VDD 0 INP OUT OUT VBP VBPC VBN VBNC mapli_amp
 CL OUT 0 100p
 RL OUT 0 25k
+* Middlebrook's double injection at the rppd Rlb, between the loop's diode (VB4A, return side)
+* and M402b's gate (VB4, forward side): 1 A out of VB4A and into VB4, then 1 A into VB4 alone
 Ipair xa.vb4a xa.vb4 dc 0 ac 0
 Iinj 0 xa.vb4 dc 0 ac 0
 .control

@@ -1,14 +1,4 @@
-logic_smoke: the synthesised decoder and code register on transistors
-* Netlist: build/logic/mapli_logic.spice (make logic), standard cells from the kit.
-* Part 1, decoder alone: D as DC levels, one operating point a code; every ROW
-* and COL line is compared with the serpentine mapping (ROW one-hot of D[7:4];
-* COL one-hot of D[3:0] on even rows, of 15 - D[3:0] on odd rows).
-* Part 2, register and decoder: reset, load 30 (row 1, odd: column line 1),
-* hold it while D = 255 and CLK runs with LD = 0, load 195 (row 12, column
-* line 3), then RST_N low clears it to code 0 while CLK runs.
-* Inputs through 50 Ohm with 1 ns edges; each output loaded with 20 fF.
-* Prints: smoke_dc_failures, smoke_tran_failures (lines at the wrong level,
-* below 0.2 vdd or above 0.8 vdd counts as a level; anything between fails).
+logic_smoke: the synthesised logic on transistors
 
 .param dcode=0 vh=0.5
 .param b0={floor(dcode/1)-2*floor(dcode/2)}

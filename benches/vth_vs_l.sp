@@ -1,23 +1,4 @@
-vth_vs_l: sg13_lv_nmos Vth against L, tap-switch on-resistance and off leakage
-* Chooses the length of the tap and column switches (cells/mapli_switches.sp).
-* Run through signoff at ss_cold (least overdrive) and ff_hot (most leakage):
-*   signoff sim signoff/mapli.toml vth_vs_l --corner ss_cold
-* Figures (L in the name: l0p13 = 0.13 um):
-*   vth_lX        constant-current Vth (V): Vgs at Id = 100 nA x W/L, W = 1 um,
-*                 Vds = 50 mV, source at vtap = 0.45 V (Vsb = 0.45 V, the top tap)
-*   ron_lX_kohm   tap switch + column switch in series, W = wsw, gates at vdd,
-*                 tap side at vtap, 1 mV across (small-signal on-resistance)
-*   ioff0_lX_na   one off switch, W = wsw: gate and source 0 V, drain 0.3 V
-*   ioff_lX_na    one off switch as it sits in the matrix at the bottom of the
-*                 range: gate 0 V, source 0.15 V (Vgs = -0.15 V), drain 0.45 V
-*   r_string_kohm the string cell between its pins; sw_err_lsb, the largest
-*                 |V(DACV) - V(selected tap)| over eleven codes with the string
-*                 and switch cells and DC row/column levels (leakage and
-*                 junction currents through the on switches), in LSB of 0.3 V/256;
-*                 line_err_lsb, the largest |V(DACV) - (V(VREFL pin) + code LSB)|
-*                 over the same codes (leakage into the string and its own
-*                 nonlinearity; not the endpoint fit, which dac_inl makes)
-*   ron_kohm, ioff_na  the same for the size in the switch cell (wsw, lsw)
+vth_vs_l: Vth against L of the switch NMOS, on-resistance and leakage
 
 .param wsw=2u lsw=0.5u vtap=0.45 rsel=0 csel=0
 

@@ -1,40 +1,10 @@
-* mapli_bias: constant-gm (beta-multiplier) bias reference with start-up and cascode bias legs.
-* Hand-written. IHP SG13G2, sg13_lv devices, VDD 1.08 to 1.32 V, -40 to 125 C.
-*
-* Ports: VDD VSS VBP VBPC VBN VBNC
-*   VBN  : gate of a diode-connected NMOS unit (w=2u l=2u) carrying IU, source VSS.
-*   VBP  : gate of a diode-connected PMOS unit (w=4u l=2u) carrying IU, source VDD.
-*   VBNC : gate for an NMOS cascode (w=2u l=1u) over an NMOS unit; holds the unit's drain
-*          0.21 V above VSS at tt (ss_cold 0.21, ss_hot 0.29, ff_hot 0.26 V).
-*   VBPC : gate for a PMOS cascode (w=4u l=1u) over a PMOS unit; holds the unit's drain
-*          0.21 V below VDD at tt (ss_cold 0.18, ss_hot 0.29, ff_hot 0.28 V).
-*   Simulated at each corner's own supply: VBN 0.34 V at tt (0.30 to 0.39 V), VDD - VBP
-*   0.51 V (0.47 to 0.55 V), VBNC 0.53 V (0.51 to 0.64 V), VDD - VBPC 0.70 V (0.70 to 0.81 V).
-*
-* Unit current IU = 2.5 uA at tt. Near weak inversion a beta multiplier gives
-* IU ~ n*VT*ln(K)/R, close to PTAT, so gm = IU/(n*VT) stays roughly flat; rppd's TC1 of
-* +170 ppm/K adds little. Simulated IU (current of the VBN diode): tt 2.51 uA, ss_cold
-* 1.86 uA (0.74x), ss_hot 3.17 uA (1.26x), ff_hot 3.82 uA (1.52x); tt at -40 C 1.98 uA,
-* at 125 C 3.47 uA. From 1.08 to 1.32 V it moves 0.5 % (ss_cold) to 1.3 % (ff_hot).
-* An NMOS unit held at 0.21 V by the cascode carries 6 % less than the diode at tt (10 % at
-* ss_cold): the kit's L = 2u NMOS has gds/Id of about 0.4 /V; the PMOS unit 1 to 4 % less.
-* Supply current: four IU branches (core 2, cascode legs 2) plus the start-up detector,
-* 10.6 uA at tt (budget 15 uA); ss_cold 7.8, ss_hot 12.7, ff_hot 16.0 uA.
-*
-* Junction areas: as/ad/ps/pd are left at 0, which makes the kit's sg13_lv_nmos and
-* sg13_lv_pmos subcircuits compute them from w and ng (as = ad = w*0.34u for ng = 1).
-*
-* Start-up: MS1 (always on, 0.14 to 0.42 uA over the corners) pulls NS high while the loop
-* sits at zero, so MS3 draws current from VBP into VBN and both diodes turn on. Once the
-* loop runs, MS2 (a unit copy on VBN) pulls NS to under 10 mV, and MS3 sits at Vgs = -VBN:
-* off (under 20 pA at every corner), no current into the loop. MS4 pulls VBPC down while
-* NS is high, so the PMOS cascodes (and the amplifier's large cascode gates) follow at once. The VBNC leg takes its
-* current from a plain unit copy of VBP (no cascode), so it lights up as soon as VBP moves,
-* and no state with all cascodes off can hold the core at zero.
+* mapli_bias: constant-gm bias with start-up
 
 .subckt mapli_bias VDD VSS VBP VBPC VBN VBNC
 
 * ---- core: beta multiplier, K = 4 ---------------------------------------------------
+* Near weak inversion IU ~ n VT ln(K) / R1, close to PTAT, so gm = IU / (n VT) stays roughly
+* flat; rppd's TC1 of +170 ppm/K adds little.
 * M1: the VBN unit itself (diode, w=2u l=2u as the contract says); L=2u for matching
 *     and output resistance.
 XM1   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=2u ng=1
@@ -64,7 +34,7 @@ XM5   VBNC VBP  VDD  VDD  sg13_lv_pmos w=4u l=2u ng=1
 XM6   VBNC VBNC N6   VSS  sg13_lv_nmos w=2u l=1u ng=1
 * M7: minimum-width short device in triode, gate at VBNC, sets N6 = 0.2 V. Short L
 *     chosen because its Vth (halo) tracks the corners: long-L versions put N6 at
-*     0.14 V ss_cold and 0.37 V ff_hot, this one at 0.21 and 0.26 V.
+*     0.14 V ss_cold and 0.37 V ff_hot, this one at 0.19 and 0.23 V.
 XM7   N6   VBNC VSS  VSS  sg13_lv_nmos w=0.15u l=0.55u ng=1
 
 * ---- VBPC leg: IU out of a copy of the PMOS cascode over a short triode device --------
@@ -77,10 +47,12 @@ XM8C  VBPC VBNC N8   VSS  sg13_lv_nmos w=2u l=1u ng=1
 * M9: diode copy of the amplifier's PMOS cascode (w=4u l=1u) at IU.
 XM9   VBPC VBPC N9   VDD  sg13_lv_pmos w=4u l=1u ng=1
 * M10: minimum-width short PMOS in triode, gate at VBPC, sets N9 = VDD - 0.21 V
-*      (0.18 to 0.28 V over the corners).
+*      (0.18 to 0.29 V over the corners).
 XM10  N9   VBPC VDD  VDD  sg13_lv_pmos w=0.15u l=0.3u ng=1
 
 * ---- start-up -------------------------------------------------------------------------
+* While the loop sits at zero MS1 pulls NS high and MS3 draws current from VBP into VBN; once
+* it runs MS2 pulls NS under 10 mV and MS3 is off (under 20 pA at every corner).
 * MS1: always-on weak pull-up (gate at VSS), minimum width and long L: a few hundred nA,
 *      well below what MS2 sinks once the loop runs at any corner.
 XMS1  NS   VSS  VDD  VDD  sg13_lv_pmos w=0.15u l=20u ng=1

@@ -1,24 +1,6 @@
-* mapli_dac: top level of Mapli, hand-written. Levels above the leaf cells (mapli_bias,
-* mapli_amp, mapli_rstring, mapli_switches, and the synthesised mapli_logic / mapli_decoder);
-* benches .include this file.
-*
-* mapli_dac_path: string and switch matrix: ROW/COL select one tap onto DACV, which runs to
-*   the buffer's input as DACVA. Kept as its own level so that dac_inl can drive it from the
-*   synthesised decoder alone (the register left out).
-* mapli_dac_core: mapli_dac_path, and mapli_amp buffering DACVA in unity gain (INN = OUT at
-*   the amplifier), biased by mapli_bias.
-* mapli_dac: the synthesised register and decoder (on VDDD) driving mapli_dac_core.
-* Estimated wire loads on the long nets outside the leaf cells (the leaf cells carry their own
-* on the column lines, DACV inside the matrix, the select lines and the taps):
-*   DACV from the matrix edge to the buffer input: ~300 um of Metal2, 20 Ohm and 40 fF.
-*   OUT from the buffer to its pin: ~200 um of wide Metal, 5 Ohm and 60 fF; the buffer's
-*   feedback (INN) is taken at the amplifier, before that wire.
-*   Bias lines: ~150 um each, 15 fF.
-*   Logic inputs CLK, RST_N, LD, D0..D7 from the microcontroller's bus edge: ~200 um of
-*   Metal2 each, 25 fF.
-* Every port node carries capacitance of its own: a node held only by a resistor to its
-* source and by device charges (gates, the string's end) has no charge to hold it when a
-* logic edge cuts the time step, and stopped the transient (doc/failures.rst 33).
+* mapli_dac: top level of Mapli
+
+* string and switch matrix: its own level so that dac_inl can drive it from the decoder alone
 .subckt mapli_dac_path VSS VREFH VREFL
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
@@ -61,7 +43,7 @@ Xsw VSS
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
 + DACV mapli_switches
-* DACV wire to the buffer input (estimated)
+* DACV wire to the buffer input (estimated: ~300 um of Metal2)
 RWdacv DACV DACVA 20
 CWdacv DACVA VSS 40f
 * Reference decoupling at the string's ends, MIM, 2.0 pF each (37 x 37 um, 1.5 fF/um2): holds
@@ -71,6 +53,7 @@ XCrh VREFH VSS cap_cmim w=36.5u l=36.5u
 XCrl VREFL VSS cap_cmim w=36.5u l=36.5u
 .ends mapli_dac_path
 
+* the path and its buffer, mapli_amp in unity gain (INN = OUT at the amplifier), and the bias
 .subckt mapli_dac_core VDD VSS VREFH VREFL
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
@@ -80,22 +63,26 @@ Xpath VSS VREFH VREFL
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
 + DACVA mapli_dac_path
 Xbias VDD VSS VBP VBPC VBN VBNC mapli_bias
+* bias lines (estimated: ~150 um each)
 CWvbp VBP VSS 15f
 CWvbpc VBPC VSS 15f
 CWvbn VBN VSS 15f
 CWvbnc VBNC VSS 15f
 Xamp VDD VSS DACVA OUTA OUTA VBP VBPC VBN VBNC mapli_amp
-* OUT wire to the pin (estimated)
+* OUT wire to the pin (estimated: ~200 um of wide Metal); the feedback is taken before it
 RWout OUTA OUT 5
 CWout OUT VSS 60f
 .ends mapli_dac_core
 
+* the synthesised register and decoder (on VDDD) driving the core
 .subckt mapli_dac VDD VDDD VSS VREFH VREFL CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7 OUT
 Xlogic VDDD VSS CLK RST_N LD D0 D1 D2 D3 D4 D5 D6 D7
 + ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 COL8 COL9 COL10 COL11 COL12 COL13 COL14 COL15
 + mapli_logic
-* logic input lines (estimated)
+* logic input lines from the bus edge (estimated: ~200 um of Metal2 each). Every port node
+* carries capacitance of its own: a node held only by a resistor and device charges stopped the
+* transient when a logic edge cut the time step (doc/failures.rst 33).
 CWclk CLK VSS 25f
 CWrst RST_N VSS 25f
 CWld LD VSS 25f

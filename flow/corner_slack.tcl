@@ -1,4 +1,5 @@
 # Worst slack of mapli_logic at each corner
+
 # report_worst_slack takes no corner in OpenROAD 26Q2: each path group's worst, a scene at a time.
 set rpt [file join $::env(REPORTS_DIR) 6_corner_slack.rpt]
 set fh [open $rpt w]

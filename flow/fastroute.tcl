@@ -1,4 +1,5 @@
 # Global routing set-up of mapli_logic
+
 # A 0.3 capacity adjustment leaves the detailed router room on the new tracks.
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

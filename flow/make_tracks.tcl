@@ -1,4 +1,5 @@
 # Routing tracks of mapli_logic
+
 # Metal1-5 on the standard cells' grid: 0.48 um sites, 0.42 um (a ninth of a row) in y.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42

@@ -1,9 +1,5 @@
 # mapli_amp layout
-#
-# Two PMOS rows above a channel of Metal4 tracks (one a net), three NMOS rows below it, the MIM
-# capacitors beside. Each device is a SG13_dev PCell; Metal2 bars join its sources and drains,
-# a poly strap its gates. Each terminal drops straight to its net's track: Metal3 from above,
-# Metal5 from below, so the two never meet. make layout runs it.
+
 import os
 import sys
 import traceback

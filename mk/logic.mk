@@ -1,10 +1,4 @@
-# mk/logic.mk: the logic netlist, the typed-out string and switch cells, and
-# the switch-length bench. Included by the top Makefile; run from the project root.
-#
-#   make logic   synthesise rtl/ to sg13g2 cells: build/logic/mapli_logic.spice
-#   make cells   type out the string and switch cells into build/cells/ and fail
-#                if they differ from the committed cells/ (make cells-update writes them)
-#   make vth     the Vth-against-L bench at ss_cold and ff_hot (doc/switch_length.rst)
+# Logic netlist, typed-out cells and the switch-length bench
 
 TCLSH      ?= tclsh
 YOSYS      ?= yosys
@@ -17,6 +11,7 @@ TYPED_CELLS := mapli_rstring mapli_switches
 
 .PHONY: logic cells cells-update vth
 
+# synthesises rtl/ to sg13g2 cells: build/logic/mapli_logic.spice
 logic: build/logic/mapli_logic.spice
 
 build/logic/mapli_logic.blif: $(LOGIC_RTL) synth/synth.tcl
@@ -34,6 +29,7 @@ build/cells/mapli_switches.sp: scripts/gen_switches.tcl FORCE
 	$(TCLSH) $< $@
 FORCE:
 
+# types out the string and switch cells into build/cells/; fails if they differ from cells/
 cells: $(TYPED_CELLS:%=build/cells/%.sp)
 	@status=0; for c in $(TYPED_CELLS); do \
 	  if cmp -s build/cells/$$c.sp cells/$$c.sp; then \
@@ -44,9 +40,11 @@ cells: $(TYPED_CELLS:%=build/cells/%.sp)
 	  fi; \
 	done; exit $$status
 
+# writes the typed-out cells into cells/
 cells-update: $(TYPED_CELLS:%=build/cells/%.sp)
 	for c in $(TYPED_CELLS); do cp build/cells/$$c.sp cells/$$c.sp; done
 
+# the Vth-against-L bench at ss_cold and ff_hot (doc/switch_length.rst)
 vth:
 	$(SIGNOFF) sim $(VTH_CONFIG) vth_vs_l --corner ss_cold
 	$(SIGNOFF) sim $(VTH_CONFIG) vth_vs_l --corner ff_hot

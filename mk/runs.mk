@@ -1,24 +1,4 @@
-# mk/runs.mk: the long runs outside CI, each with its configuration in runs/ (CI runs only
-# signoff/). Included by the top Makefile; run from the project root. Results: doc/long_runs.rst
-# and doc/crossings.rst.
-#
-#   make -j 2 prbs   the pseudo-random code sequence (benches/dac_prbs.sp, typed out by
-#                    scripts/gen_prbs.tcl) through the whole DAC at the four locked corners, one
-#                    thread each (over 40 minutes a corner with the extracted amplifier);
-#                    build/prbs/CORNER/run.txt holds each corner's figures (post.log) and wall
-#                    time, build/prbs/summary.txt all of them; a failed corner leaves
-#                    build/prbs/CORNER.txt
-#   make crossings   each block's shortest bench at the crossing corners of runs/crossings.toml,
-#                    two at a time; build/crossings/spec/table.md is the table of doc/crossings.rst
-#   make mismatch-inl  the string's endpoint INL from the kit's rhigh mismatch (R8), drawn by
-#                    scripts/mismatch_inl.tcl with a fixed seed on the string equation (no
-#                    simulation, seconds); build/mismatch_inl/result.txt
-
-#   make fault-logic-inl  the logic fault (tests/faults/odd_rows_not_reversed.patch) through
-#                    dac_inl at tt: a file copy of the sources in build/fault_logic/ with this
-#                    tree's layout, patched, its logic synthesised, then runs/fault_logic.toml;
-#                    build/fault_logic.txt keeps the figures and wall time; fails unless the
-#                    inl row is missed
+# Long runs outside CI, each with its configuration in runs/
 
 SIGNOFF      ?= signoff
 TCLSH        ?= tclsh
@@ -30,6 +10,7 @@ FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
 
 .PHONY: prbs crossings mismatch-inl fault-logic-inl
 
+# benches/dac_prbs.sp at the four locked corners (make -j 2 prbs); build/prbs/summary.txt
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
 	@for c in $(PRBS_CORNERS); do echo "== $$c"; cat build/prbs/$$c/run.txt; done \
 	  | tee build/prbs/summary.txt
@@ -47,9 +28,11 @@ build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes ru
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/prbs/$*.txt; \
 	if [ $$st -eq 0 ]; then mv build/prbs/$*.txt $@; else exit $$st; fi
 
+# each block's shortest bench at the crossing corners of runs/crossings.toml
 crossings: logic layout
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
 
+# the string's INL from the kit's rhigh mismatch (R8), on the string equation, no simulation;
 # seed and sample count of the recorded run (doc/long_runs.rst)
 MISMATCH_SAMPLES ?= 1000
 MISMATCH_SEED    ?= 20261225
@@ -58,6 +41,7 @@ mismatch-inl:
 	$(TCLSH) scripts/mismatch_inl.tcl -samples $(MISMATCH_SAMPLES) -seed $(MISMATCH_SEED) \
 	    -out build/mismatch_inl/result.txt
 
+# the logic fault through dac_inl at tt on a patched copy; fails unless the inl row is missed.
 # The copy holds the files git knows (tracked, or new and not ignored), so nothing built here
 # comes along but the layout, which the patch does not touch.
 fault-logic-inl: layout
@@ -77,9 +61,7 @@ fault-logic-inl: layout
 	grep -q '^row inl, missed' $(FAULT_LOGIC_DIR)/sim.log || \
 	  { echo "fault-logic-inl: the inl row was not missed: the fault was not caught" >&2; exit 1; }
 
-# The model bench at the four corners on a copy with the fault ava_leg_half (Mc1 and Mcb1 at
-# half size), its layout redrawn: the model's fitted GBW and settling with the fault.
-# build/fault_model.txt keeps each corner's figures and the wall time.
+# the model bench at the four corners on a patched copy with the fault ava_leg_half
 FAULT_MODEL_DIR   ?= build/fault_model
 FAULT_MODEL_PATCH ?= tests/faults/ava_leg_half.patch
 .PHONY: fault-model

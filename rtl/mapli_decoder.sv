@@ -1,9 +1,4 @@
-// mapli_decoder: row and column select of the 16 x 16 tap-switch matrix.
-//
-// Tap k = 16 r + j lies in row r = D[7:4]. The string runs as a serpentine, so
-// on even rows tap j sits under column line j and on odd rows under column
-// line 15 - j; codes 16r+15 and 16(r+1) then share a column line.
-// Purely combinational: exactly one ROW and one COL line is high for every code.
+// mapli_decoder: row and column select of the tap-switch matrix
 module mapli_decoder (
     input  logic [7:0]  D,
     output logic [15:0] ROW,

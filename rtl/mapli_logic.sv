@@ -1,9 +1,4 @@
-// mapli_logic: code register and row/column decoder of the Mapli DAC.
-//
-// The 8-bit code register loads D at the rising edge of CLK while LD = 1 and
-// holds otherwise; RST_N low clears it to code 0 at once (asynchronous). The
-// register drives one mapli_decoder, which stays a module of its own in the
-// netlist so that benches can drive the decoder alone.
+// mapli_logic: code register and row/column decoder
 module mapli_logic (
     input  logic        CLK,
     input  logic        RST_N,

@@ -1,19 +1,5 @@
 #!/usr/bin/env tclsh
-# logic_spice.tcl: turn the synthesised logic (BLIF with named connections,
-# written by synth/synth.tcl) into a self-contained ngspice netlist.
-#
-#   tclsh scripts/logic_spice.tcl BLIF KIT_SPICE OUT
-#
-# - Bus bits become plain names: D[3] -> D3, ROW[12] -> ROW12.
-# - The two subcircuits get the project's port orders:
-#     mapli_decoder D0..D7 ROW0..ROW15 COL0..COL15 VDDD VSS
-#     mapli_logic   VDDD VSS CLK RST_N LD D0..D7 ROW0..ROW15 COL0..COL15
-# - Standard-cell pins follow the kit's SPICE subcircuit order; the cells'
-#   VDD and VSS go to VDDD and VSS.
-# - The kit's subcircuits of the cells used are copied to the end of OUT.
-# Anything it does not understand (a .names, .latch or .conn line, an unknown
-# cell, an unconnected input pin, a port set that differs) stops it with an
-# error and no output file.
+# logic_spice.tcl: the synthesised logic as an ngspice netlist
 
 proc fail {msg} {
     puts stderr "logic_spice: $msg"

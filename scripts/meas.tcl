@@ -1,14 +1,4 @@
-# meas.tcl - Mapli measurement procedures (namespace mapli::meas).
-#
-# Each post script (scripts/post_*.tcl) is a thin wrapper around one proc here; tests/meas.test
-# calls the procs directly. Every proc either returns its figures or raises an error: a missing
-# file, an empty file, an unparsed line, a non-finite number or a figure that cannot be decided is
-# an error, never a default value.
-#
-# Data files are ngspice wrdata output: whitespace-separated columns, no header (do not set
-# wr_vecnames), and with several vectors the scale is repeated before each one
-# ("x y1 x y2 ..."). Blank lines are skipped; any other line must hold exactly the expected
-# number of finite numbers.
+# meas.tcl: measurement procedures (namespace mapli::meas)
 
 package require Tcl 8.6
 package provide mapli::meas 1.0

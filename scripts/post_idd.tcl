@@ -1,14 +1,4 @@
-# post_idd.tcl - supply current less the load, averaged over a time window.
-#
-# Usage (from the project root, SIGNOFF_DIR set): tclsh scripts/post_idd.tcl RLOAD T0 T1
-# (ohms and seconds as plain numbers: 25e3 2e-6 7e-6, no SPICE suffixes).
-# Reads $SIGNOFF_DIR/idd.txt: "wrdata idd.txt i(VDD) i(VDDD) v(OUT)", columns
-# "time i(VDD) time i(VDDD) time v(OUT)". Prints
-#   idd_ua  time mean (trapezoidal) over [T0, T1] of -(I(VDD) + I(VDDD)) - V(OUT)/RLOAD, in uA
-# ngspice gives a delivering source a negative current, so the result must be positive; a result
-# <= 0 means a sign is wrong and is an error (stderr, exit 1), as is a missing, empty or garbled
-# file or a window outside the data.
-# Definitions: mapli::meas::idd_ua in scripts/meas.tcl.
+# post_idd.tcl: supply current less the load, averaged over a window
 
 source [file join [file dirname [info script]] meas.tcl]
 

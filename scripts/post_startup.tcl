@@ -1,12 +1,4 @@
-# post_startup.tcl: start-up time of mapli_bias from the files that benches/bias_startup.sp
-# writes in its run folder ($SIGNOFF_DIR):
-#   startup_ref.txt   Iref, the bias cell's supply current at its live operating point (A)
-#   startup.txt       lines "time current" of the same current during the supply ramp
-#   startup_ramp.txt  the time at which the supply ramp ends (s)
-# Prints "start_us = N" (last time at which the current is more than 2 % away from Iref,
-# less the ramp end, floored at 0) and "iref_ua = N". Any missing, empty or garbled file, or
-# a current that is not within 2 % of Iref at the end of the run, exits 1 and prints no figure.
-# Run from the project root: tclsh scripts/post_startup.tcl. Tests: tests/startup.test.
+# post_startup.tcl: start-up time of mapli_bias
 
 namespace eval ::startup {}
 

@@ -1,25 +1,4 @@
 # Latch-up and wide-metal rules
-#
-# Usage: $PYTHON_EXE scripts/rules.py GDS [TOPCELL]   (TOPCELL may be left out if there is one)
-# Measures two IHP SG13G2 rules on the flattened top cell and prints "name = number" lines and a
-# verdict. Exit 0: both rules hold; 1: a violation; 2: cannot run (missing or unreadable GDS,
-# missing or ambiguous top cell, no shape on any layer read here).
-#
-# LU.b: every part of every N+ area in p-well within 20 um (Euclidean) of a substrate tie. Areas
-# as the kit's deck derives them: N+ = Activ 1/0 not pSD 14/0 nor nSD block 7/21; p-well = the
-# layout's extent not NWell 31/0 nor PWell block 46/21; tie = Activ and pSD in p-well. Unlike the
-# deck, which passes an N+ region if any part of it is near a tie, every point is measured: the
-# ties are grown by 20 um (a 512-gon disc, short of a circle by 2 nm at 100 um) and any N+ left
-# outside is a violation. lub_worst_um, the farthest any N+ point lies from its nearest tie, is
-# found by bisection to 1 nm.
-# Wide-metal spacing (M1.e/M1.f, Mn.e/Mn.f, TM2.bR) as the deck measures it: the wide part of a
-# layer is what survives shrinking and regrowing by half the width limit; a space below the limit
-# between any shape and a wide part, facing each other over a parallel run above the run limit
-# (Euclidean, shielded), is a violation. min_space_um is the smallest such space up to twice the
-# limit ("none" if there is none).
-# Not measured: every other rule (the kit's DRC is signoff's), the digital-substrate gap and the
-# inductor exemption of TM2.bR (both count here as p-well and as metal), fill layers, and 45-degree
-# lines beyond what the checks above do with them.
 
 import math
 import os
@@ -28,7 +7,7 @@ import sys
 import klayout.db as db
 
 LUB_LIMIT_UM = 20.0
-DISC_POINTS = 512
+DISC_POINTS = 512                     # short of a circle by 2 nm at 100 um
 
 # (name, layer, datatype, width above um, run above um, space um)
 METAL_RULES = [
@@ -108,6 +87,9 @@ def beyond(nplus, ties, r):
     return nplus - grown(ties, r)
 
 
+# LU.b with the deck's areas: N+ = Activ not pSD nor nSD block, p-well = the extent not NWell
+# nor PWell block, tie = Activ and pSD in p-well. Every N+ point is measured (the deck passes an
+# N+ region if any part of it is near a tie); the worst distance is found by bisection to 1 nm.
 def lub(layout, top, dbu, extent):
     L = {k: region(layout, top, v) for k, v in BASE_LAYERS.items()}
     pwell = db.Region(extent) - L["nwell"] - L["pwell_block"]
@@ -145,6 +127,9 @@ def lub(layout, top, dbu, extent):
     return fig, fig["lub_violating_areas"] == 0
 
 
+# wide-metal spacing as the deck measures it: the wide part of a layer survives shrinking and
+# regrowing by half the width limit; a space below the limit to it over a parallel run above the
+# run limit (Euclidean, shielded) is a violation
 def metal(layout, top, dbu):
     fig, failed = {}, []
     for name, ln, dt, width, run, space in METAL_RULES:

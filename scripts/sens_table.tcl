@@ -1,14 +1,4 @@
-# sens_table.tcl - the offset budget per device (R2) as an RST table, from an amp_sens run.
-#
-# Usage: tclsh scripts/sens_table.tcl RUNLOG
-#   RUNLOG  run.log of amp_sens (signoff sim signoff/mapli.toml amp_sens --corner tt), whose
-#           lines "sens_<device> = <mV per mV>" give the input offset per +1 mV of threshold.
-# sigma(Vth) of one device = A_VT / sqrt(W L), with A_VT = 3.9 mV um (NMOS) and 2.2 mV um
-# (PMOS): the kit's statistical models draw each device's delvto with this sigma
-# (sg13g2_moslv_mismatch.lib, sg13g2_moslv_mod_mismatch.lib), so a pair's difference has
-# sqrt(2) times it. The contribution is |sens| x sigma(Vth). Prints the devices whose
-# contribution is above 0.01 mV, largest first, and the root sum of squares. The amp_offset
-# mismatch run is the measured total.
+# sens_table.tcl: the offset budget per device (R2) from an amp_sens run
 
 if {[llength $argv] != 1} { error "usage: sens_table.tcl RUNLOG" }
 set fh [open [lindex $argv 0] r]; set log [read $fh]; close $fh
@@ -19,6 +9,8 @@ foreach {- dev s} [regexp -all -inline -line {^sens_(\w+) = (\S+)$} $log] {
             $net - type w l]} {
         error "device $dev not found in cells/mapli_amp.sp"
     }
+    # A_VT in mV um, one device's sigma(Vth) = A_VT / sqrt(W L): the kit's statistical models
+    # draw each delvto with it (sg13g2_moslv_mismatch.lib, sg13g2_moslv_mod_mismatch.lib)
     set avt [expr {$type eq "n" ? 3.9 : 2.2}]
     set sig [expr {$avt / sqrt($w * $l)}]
     lappend rows [list [expr {abs($s) * $sig}] $dev $type $w $l $s $sig]

@@ -1,6 +1,4 @@
-# thd.tcl - sine code sequence and harmonic distortion
-# codes M N -> N codes; read_wave PATH -> {t v}; thd_dbc / harmonics_dbc T V T0 F0 M ?H? ?K?
-# -> THD / {h dBc ...}; spectrum_dbc T V T0 F0 M ?K? -> bins 0..K/2 in dBc (bin k at k F0/M).
+# thd.tcl: sine code sequence and harmonic distortion
 
 package require Tcl 8.6
 package provide mapli::thd 1.0

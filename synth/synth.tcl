@@ -1,12 +1,4 @@
-# Synthesis of the Mapli logic (code register + row/column decoder) to the
-# kit's sg13g2 standard cells, typical library (1.20 V, 25 C).
-#
-#   yosys -c synth/synth.tcl        (from the project root; make logic does this)
-#
-# The hierarchy is kept: mapli_decoder stays a module of its own, so benches can
-# use the decoder alone. Output: build/logic/mapli_logic.blif (named
-# connections), which scripts/logic_spice.tcl turns into the SPICE netlist
-# build/logic/mapli_logic.spice, and build/logic/mapli_logic.v for reading.
+# Synthesis of mapli_logic to sg13g2 standard cells
 
 # Yosys commands are called through "yosys CMD" where a name clashes with
 # Tcl (rename); the rest are imported.
@@ -16,6 +8,7 @@ if {![info exists ::env(PDK_ROOT)]} {
     error "PDK_ROOT is not set"
 }
 set libdir  "$::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+# the typical library (1.20 V, 25 C)
 set liberty "$libdir/sg13g2_stdcell_typ_1p20V_25C.lib"
 if {![file readable $liberty]} {
     error "standard-cell Liberty not found: $liberty"
@@ -64,6 +57,7 @@ if {$decoder ne "mapli_decoder"} {
     chtype -map $decoder mapli_decoder
     yosys rename $decoder mapli_decoder
 }
+# the decoder stays a module of its own, so that benches can drive it alone
 setattr -mod -set keep_hierarchy 1 mapli_decoder
 
 synth -top mapli_logic

@@ -1,10 +1,4 @@
-# all.tcl - runs every tests/*.test file, each in its own tclsh, and sums the tcltest totals.
-#
-# Usage: tclsh tests/all.tcl
-# Prints one line a file and, last, exactly "N passed, N failed". A file counts as one failure
-# more when it prints no tcltest total line, or exits non-zero with no failure counted. Skipped
-# tests count as failed: a check that cannot run fails. Exits 1 if anything failed or no test
-# file was found.
+# Runs every tests/*.test and sums the tcltest totals
 
 set dir [file dirname [file normalize [info script]]]
 set files [lsort [glob -nocomplain -directory $dir *.test]]

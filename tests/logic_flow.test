@@ -1,11 +1,10 @@
-# Tests of scripts/logic_flow.tcl (the flow's report reading)
-# Run: tclsh tests/logic_flow.test (or tclsh tests/all.tcl). The report excerpts are typed out in
-# tests/cases/logic_flow/; whole run folders are put together from them in a temporary folder.
+# Tests of scripts/logic_flow.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+# report excerpts; whole run folders are put together from them in a temporary folder
 set cases [file join $root tests cases logic_flow]
 source [file join $root scripts logic_flow.tcl]
 

@@ -1,8 +1,4 @@
-# meas.test - tests of scripts/meas.tcl and the post scripts built on it.
-#
-# Run: tclsh tests/meas.test (or tclsh tests/all.tcl). Every signal here is synthetic with a
-# known answer, computed in this file from closed forms (not through the code under test); the
-# data files are written to a temporary folder that is removed at the end.
+# Tests of scripts/meas.tcl and the post scripts
 
 package require tcltest 2.5
 namespace import ::tcltest::*

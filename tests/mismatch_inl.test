@@ -1,8 +1,4 @@
-# mismatch_inl.test - tests of scripts/mismatch_inl.tcl
-#
-# Run: tclsh tests/mismatch_inl.test (or tclsh tests/all.tcl). Needs PDK_ROOT for the tests that
-# read the kit (they fail without it). tests/cases/mismatch_kit is a made-up rhigh model with
-# sheet mismatch alone, whose unit sigma is smm_rsh / sqrt(W L) exactly.
+# Tests of scripts/mismatch_inl.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -16,6 +12,7 @@ file delete -force $tmp
 file mkdir $tmp
 
 set cell [file join $root cells mapli_rstring.sp]
+# a made-up rhigh model with sheet mismatch alone: a unit's sigma is smm_rsh / sqrt(W L) exactly
 set fake [file join $root tests cases mismatch_kit]
 set kitdir [expr {[info exists env(PDK_ROOT)] ?
     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models] : [file join $tmp nokit]}]

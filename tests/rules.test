@@ -1,13 +1,11 @@
-# Tests of scripts/rules.py (LU.b and wide-metal spacing).
-# Run: tclsh tests/rules.test   (needs PYTHON_EXE, a Python with the klayout module)
-# tests/cases/rule_cases.py writes the layouts into build/rule_cases/; each rule has a case that
-# breaks it (exit 1) and one that keeps it (exit 0), with the expected figures below.
+# Tests of scripts/rules.py
 
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts rules.py]
+# layouts written by tests/cases/rule_cases.py: for each rule one that breaks it, one that keeps it
 set cases [file join $root build rule_cases]
 set py [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : ""}]
 

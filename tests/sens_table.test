@@ -1,8 +1,4 @@
-# sens_table.test - tests of scripts/sens_table.tcl (the offset budget table per device).
-#
-# Run: tclsh tests/sens_table.test (or tclsh tests/all.tcl). The script reads device sizes
-# from cells/mapli_amp.sp, so it runs from the project's root; the known answers below are
-# computed here from the sizes that the test reads from the same file.
+# Tests of scripts/sens_table.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,5 +1,4 @@
-# Tests of scripts/post_startup.tcl (start-up time of the bias cell).
-# Run: tclsh tests/startup.test
+# Tests of scripts/post_startup.tcl
 
 package require tcltest 2
 namespace import ::tcltest::*

@@ -1,8 +1,4 @@
-# thd.test - tests of scripts/thd.tcl
-#
-# Run: tclsh tests/thd.test (or tclsh tests/all.tcl). The waveforms are sums of sines with known
-# harmonic levels, sampled at irregular times as a simulator's steps are; the expected figures
-# come from the closed forms here, not from the code under test.
+# Tests of scripts/thd.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,0 +1,137 @@
+Cells
+=====
+
+One block a file: ``cells/*.sp`` (hand-written, or typed out by a script where the file says so),
+the logic in rtl/. The reasons for the sizes stand beside the devices. Every MOS leaves as, ad,
+ps and pd at 0, so that the kit's sg13_lv_nmos and sg13_lv_pmos subcircuits compute them from w
+and ng (as = ad = w x 0.34 um for ng = 1). The pins of the whole DAC are in doc/datasheet.rst.
+
+Ports
+-----
+
++-----------------+--------------------------+-----------------------------------------------------+
+| cell            | ports                    | what it is                                          |
++=================+==========================+=====================================================+
+| mapli_bias      | VDD VSS VBP VBPC VBN     | Constant-gm (beta-multiplier) bias with start-up    |
+|                 | VBNC                     | and cascode bias legs, unit current IU = 2.5 uA at  |
+|                 |                          | tt. VBN: gate of a diode-connected NMOS unit (w=2u  |
+|                 |                          | l=2u) carrying IU, source VSS. VBP: gate of a       |
+|                 |                          | diode-connected PMOS unit (w=4u l=2u) carrying IU,  |
+|                 |                          | source VDD. VBNC: gate for an NMOS cascode (w=2u    |
+|                 |                          | l=1u) over an NMOS unit. VBPC: gate for a PMOS      |
+|                 |                          | cascode (w=4u l=1u) over a PMOS unit.               |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_amp       | VDD VSS INP INN OUT VBP  | The three-stage buffer, used in unity gain (INN =   |
+|                 | VBPC VBN VBNC            | OUT), biased from mapli_bias.                       |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_rstring   | VREFH VREFL VSS T0..T255 | Typed out by scripts/gen_rstring.tcl: 256 equal     |
+|                 |                          | rhigh units, w=10u l=1.3u, from VREFL (tap T0,      |
+|                 |                          | through a 2 Ohm strap) to VREFH; bodies to VSS; 2   |
+|                 |                          | fF of strap on each tap.                            |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_switches  | VSS T0..T255 ROW0..ROW15 | Typed out by scripts/gen_switches.tcl: tap k = 16 r |
+|                 | COL0..COL15 DACV         | + j in row r, under column line j on even rows and  |
+|                 |                          | 15 - j on odd rows (the serpentine: taps 16 r + 15  |
+|                 |                          | and 16 (r + 1) share a column line). Tap switch     |
+|                 |                          | S(r,c) from column line CL<c> to its tap, gate      |
+|                 |                          | ROW<r>; column switch K(c) from CL<c> to DACV, gate |
+|                 |                          | COL<c>; sg13_lv_nmos w=2u l=0.5u, bulks to VSS;     |
+|                 |                          | estimated wire loads of 30 fF a column line, 30 fF  |
+|                 |                          | on DACV, 15 fF a ROW and a COL line.                |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_decoder   | D[7:0] ROW[15:0]         | Combinational: ROW the one-hot of D[7:4]; COL the   |
+|                 | COL[15:0]; netlist       | one-hot of D[3:0] on even rows and of 15 - D[3:0]   |
+|                 | D0..D7 ROW0..ROW15       | on odd rows; exactly one ROW and one COL line high  |
+|                 | COL0..COL15 VDDD VSS     | for every code.                                     |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_logic     | CLK RST_N LD D[7:0]      | The 8-bit code register loads D at the rising edge  |
+|                 | ROW[15:0] COL[15:0];     | of CLK while LD = 1 and holds otherwise; RST_N low  |
+|                 | netlist VDDD VSS CLK     | clears it to code 0 at once (asynchronous). It      |
+|                 | RST_N LD D0..D7          | drives one mapli_decoder, which stays a module of   |
+|                 | ROW0..ROW15 COL0..COL15  | its own in the netlist.                             |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_dac_path  | VSS VREFH VREFL          | String and switch matrix: ROW and COL select one    |
+|                 | ROW0..ROW15 COL0..COL15  | tap onto DACV, which runs to the buffer's input as  |
+|                 | DACVA                    | DACVA; 2.0 pF of MIM at each reference pin. A level |
+|                 |                          | of its own so that dac_inl drives it from the       |
+|                 |                          | synthesised decoder alone (the register left out).  |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_dac_core  | VDD VSS VREFH VREFL      | mapli_dac_path, and mapli_amp buffering DACVA in    |
+|                 | ROW0..ROW15 COL0..COL15  | unity gain (INN = OUT at the amplifier), biased by  |
+|                 | OUT                      | mapli_bias.                                         |
++-----------------+--------------------------+-----------------------------------------------------+
+| mapli_dac       | VDD VDDD VSS VREFH VREFL | The top level: the synthesised register and         |
+|                 | CLK RST_N LD D0..D7 OUT  | decoder, on VDDD, driving mapli_dac_core. Benches   |
+|                 |                          | .include cells/mapli_dac.sp.                        |
++-----------------+--------------------------+-----------------------------------------------------+
+
+mapli_dac.sp carries estimated wire loads on the long nets outside the leaf cells (the leaf
+cells carry their own on the column lines, DACV inside the matrix, the select lines and the
+taps), and capacitance on every port node (doc/failures.rst 33):
+
++------------------------------------------------+--------------------------+----------------------+
+| net                                            | length                   | load                 |
++================================================+==========================+======================+
+| DACV, matrix edge to buffer input              | ~300 um of Metal2        | 20 Ohm, 40 fF        |
++------------------------------------------------+--------------------------+----------------------+
+| OUT, buffer to pin (the feedback, INN, is      | ~200 um of wide Metal    | 5 Ohm, 60 fF         |
+| taken at the amplifier, before it)             |                          |                      |
++------------------------------------------------+--------------------------+----------------------+
+| VBP, VBPC, VBN, VBNC                           | ~150 um each             | 15 fF each           |
++------------------------------------------------+--------------------------+----------------------+
+| CLK, RST_N, LD, D0..D7 from the bus edge       | ~200 um of Metal2 each   | 25 fF each           |
++------------------------------------------------+--------------------------+----------------------+
+
+mapli_bias operating points
+---------------------------
+
+Schematic. Run: ``signoff sim signoff/mapli.toml bias_startup --schematic --at tramp=1u``
+(2026-12-25, the devices of commit 1106088, ngspice 45), whose run decks (mapli_bias loaded
+by mapli_amp's bias inputs, both schematics, the configuration's options with rshunt 10 GOhm,
+each corner's supply and temperature) were run again by ngspice with their control section
+replaced by operating points: at the corner's supply, at 1.08 V and 1.32 V, and at tt also at
+-40 C and 125 C. Currents are the devices' drain currents (``@n.xbias.xm1.nsg13_lv_nmos[ids]``
+and the like); start_us and the supply current are the bench's own figures (start_us after a
+1 us ramp).
+
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| figure                                         | tt        | ss_cold   | ss_hot    | ff_hot    |
++================================================+===========+===========+===========+===========+
+| VBN (V)                                        | 0.340     | 0.390     | 0.366     | 0.301     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| VDD - VBP (V)                                  | 0.512     | 0.550     | 0.550     | 0.471     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| VBNC (V)                                       | 0.528     | 0.596     | 0.636     | 0.511     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| VDD - VBPC (V)                                 | 0.704     | 0.716     | 0.814     | 0.720     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| N6, where an NMOS unit's drain sits under its  | 0.186     | 0.189     | 0.272     | 0.227     |
+| cascode at VBNC (V)                            |           |           |           |           |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| VDD - N9, the same for a PMOS unit at VBPC (V) | 0.214     | 0.184     | 0.289     | 0.275     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| IU, M1's current (uA)                          | 2.506     | 1.861     | 3.169     | 3.819     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| IU against tt                                  | 1         | 0.74      | 1.26      | 1.52      |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| IU from 1.08 V to 1.32 V                       | +0.63 %   | +0.53 %   | +0.84 %   | +1.25 %   |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| an NMOS unit under its cascode (M8) against    | -7.1 %    | -11.3 %   | -6.3 %    | -2.7 %    |
+| the diode M1                                   |           |           |           |           |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| a PMOS unit (M3) against the diode M4          | -3.4 %    | -4.5 %    | -2.2 %    | -2.1 %    |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| NS once running (mV)                           | 8.1       | 6.8       | 4.3       | 8.5       |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| MS3, the start-up injector, once running       | 0.9 fA    | < 0.01 fA | 0.06 pA   | 10 pA     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| supply current of the cell (uA)                | 10.33     | 7.63      | 12.74     | 15.73     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| start_us (us)                                  | 0.99      | 1.92      | 1.53      | 0.91      |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+
+At tt, IU is 1.98 uA at -40 C and 3.47 uA at 125 C: close to PTAT, as a beta multiplier near
+weak inversion gives. An NMOS unit under its cascode carries less than the diode because the
+kit's L = 2 um NMOS has a gds/Id of about 0.4 /V and its drain sits lower than the diode's. The
+supply current is four IU branches (the core's two and the cascode legs' two) and the start-up
+detector.

@@ -39,6 +39,9 @@ class-AB push-pull output.
 | model | model/mapli_dac.va | Verilog-A model of the DAC from the registered code bits to OUT (OpenVAF); its parameters are fitted at each corner by the model bench (scripts/model.tcl, benches/model/; doc/datasheet.rst, Model) |
 | logic flow | flow/ | the kit's stock OpenROAD flow on mapli_logic (scripts/logic_flow.tcl; doc/logic_flow.rst) |
 
+Each cell's ports, and the bias cell's operating points, are in doc/cells.rst; the benches, their
+set-up and what each prints in doc/benches.rst.
+
 ## The two commands
 
     make run     # (~2 min) the whole DAC at the typical corner: a full-scale step (dac_settle) and a
@@ -55,6 +58,7 @@ read_slang, Icarus Verilog, OpenROAD with the ORFS flow in `$FLOW_HOME`, KLayout
 **signoff**, the sign-off tool this project needs (it runs Magic and Netgen for LVS and
 extraction). `.ci/run` installs
 the Debian packages it uses and checks that the rest is there.
+The other make targets, the scripts and the tests are listed in doc/scripts.rst.
 
 ## Sign-off
 
