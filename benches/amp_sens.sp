@@ -172,6 +172,11 @@ op
 let s = 1000*(v(OUT) - v(INP) - $o0v)
 echo "sens_m402b = $&s"
 alter @n.xa.xm402b.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xm413.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_m413 = $&s"
+alter @n.xa.xm413.nsg13_lv_pmos[delvto]=0
 alter @n.xa.xm402c.nsg13_lv_pmos[delvto]=1e-3
 op
 let s = 1000*(v(OUT) - v(INP) - $o0v)
@@ -197,6 +202,16 @@ op
 let s = 1000*(v(OUT) - v(INP) - $o0v)
 echo "sens_m404 = $&s"
 alter @n.xa.xm404.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xm409.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_m409 = $&s"
+alter @n.xa.xm409.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xm410.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_m410 = $&s"
+alter @n.xa.xm410.nsg13_lv_pmos[delvto]=0
 alter @n.xa.xm408.nsg13_lv_nmos[delvto]=1e-3
 op
 let s = 1000*(v(OUT) - v(INP) - $o0v)

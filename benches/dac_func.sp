@@ -13,7 +13,7 @@ Crh VREFH 0 1p
 Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
-* CLK, LD and D below typed out by a short script from the codes 0 255 127 128 31 32
+* CLK, LD and D below typed out by scripts/gen_func.tcl (codes 0 255 127 128 31 32)
 Vclk CLK0 0 pwl(0 0 0.2u 0 0.201u {vdd} 0.211u {vdd} 0.212u 0 4.2u 0 4.201u {vdd} 4.211u {vdd} 4.212u 0 8.2u 0 8.201u {vdd} 8.211u {vdd} 8.212u 0 12.2u 0 12.201u {vdd} 12.211u {vdd} 12.212u 0 16.2u 0 16.201u {vdd} 16.211u {vdd} 16.212u 0 20.2u 0 20.201u {vdd} 20.211u {vdd} 20.212u 0)
 Rclk CLK0 CLK 50
 Vld LD0 0 pwl(0 0 0.15u 0 0.151u {vdd} 0.3u {vdd} 0.301u 0 4.15u 0 4.151u {vdd} 4.3u {vdd} 4.301u 0 8.15u 0 8.151u {vdd} 8.3u {vdd} 8.301u 0 12.15u 0 12.151u {vdd} 12.3u {vdd} 12.301u 0 16.15u 0 16.151u {vdd} 16.3u {vdd} 16.301u 0 20.15u 0 20.151u {vdd} 20.3u {vdd} 20.301u 0)

@@ -38,10 +38,10 @@ Two set-ups recur:
 | amp_sens     | Typed out by scripts/gen_amp_sens.tcl from             | sens_<device>: the       |
 |              | cells/mapli_amp.sp; amp_offset's set-up. For each MOS  | change of OUT - INP in   |
 |              | in the deck in turn, delvto = +1 mV and an operating   | mV per mV;               |
-|              | point. The script takes every MOS of the cell; the     | scripts/sens_table.tcl   |
-|              | committed deck was typed out before M409, M410 and     | turns the run's log into |
-|              | M413 were added. Run: ``signoff sim signoff/mapli.toml | the offset budget per    |
-|              | amp_sens --corner tt``.                                | device                   |
+|              | point. The script takes every MOS of the cell. Run:    | scripts/sens_table.tcl   |
+|              | ``signoff sim signoff/mapli.toml amp_sens --corner tt  | turns the run's log into |
+|              | --schematic``.                                         | the offset budget per    |
+|              |                                                        | device                   |
 +--------------+--------------------------------------------------------+--------------------------+
 | bias_startup | mapli_bias loaded by mapli_amp's bias inputs           | the Iref line;           |
 |              | (amplifier in unity gain, INP at 0.3 V). An operating  | startup_ref.txt (Iref,   |
@@ -68,8 +68,9 @@ Two set-ups recur:
 | dac_func     | DAC. Codes 0, 255, 127, 128, 31 and 32 are clocked in  | func.txt ("code vout     |
 |              | by CLK edges at 0.2, 4.2, ... 20.2 us and each is held | vrefh vrefl") for        |
 |              | 4 us; OUT and the reference pins are sampled 3.9 us    | post_func.tcl:           |
-|              | after each edge. The CLK, LD and D lines were typed    | worst_error_lsb          |
-|              | out by a short script from this code list.             |                          |
+|              | after each edge. The CLK, LD and D lines are typed out | worst_error_lsb          |
+|              | by scripts/gen_func.tcl from this code list            |                          |
+|              | (tests/gen_func.test checks the deck against it).      |                          |
 +--------------+--------------------------------------------------------+--------------------------+
 | dac_idd      | DAC. One CLK edge at 0.2 us loads code 128; the clock  | idd.txt (i(Vdd),         |
 |              | stays low afterwards. The deck stops with an error     | i(Vddd), v(OUT)) for     |

@@ -191,7 +191,7 @@ the mirror's diode side.
 
 Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.9 to 3.8 uA over the corners); VBN is
 an NMOS unit of w = 2 um, l = 2 um and VBP a PMOS unit of w = 4 um, l = 2 um; VBNC and VBPC hold
-a unit's drain ~0.21 V from its rail through a cascode of w = 2 um, l = 1 um (NMOS) or w = 4 um,
+a unit's drain 0.19 V and 0.21 V from its rail at tt through a cascode of w = 2 um, l = 1 um (NMOS) or w = 4 um,
 l = 1 um (PMOS) at IU. Every device on those lines keeps the unit's W/L per uA, units repeated
 as fingers. Junction areas (as, ad, ps, pd) are left to the kit's model, which computes them
 from w and ng. The operating figures in the cell's comments are from an operating point at tt,
@@ -225,33 +225,32 @@ Offset budget (R2)
 ------------------
 
 Input offset per +1 mV of threshold on each device of mapli_amp (``signoff sim
-signoff/mapli.toml amp_sens --corner tt --schematic``; the bench is typed out by
-scripts/gen_amp_sens.tcl) times the device's sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um
-NMOS and 2.2 mV um PMOS: the sigma with which the kit's statistical models draw each device's
-threshold (a pair's difference has sqrt(2) times it). Table by ``tclsh scripts/sens_table.tcl``
-on that run's log, schematic, tt. Its root sum of squares is 1.31 mV; the 50-sample mismatch
-run of the locked row (offset_sigma: ``signoff sim signoff/mapli.toml amp_offset --corner tt
---schematic``) gives 1.26 mV, and the same run with seeds 2, 3 and 4 (``--seed``) gives 1.13,
-1.32 and 1.50 mV: 50 samples carry about 10 % of error, so the table's 1.31 mV is the better
-estimate. The plan's budget is 1.4 mV, the limit 2.0 mV.
+signoff/mapli.toml amp_sens --corner tt --schematic``, 2026-12-25, on the deck that
+scripts/gen_amp_sens.tcl types out from the cell as it is; schematic, tt) times the device's
+sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um NMOS and 2.2 mV um PMOS: the sigma with which the
+kit's statistical models draw each device's threshold (a pair's difference has sqrt(2) times
+it). Table by ``tclsh scripts/sens_table.tcl`` on that run's log; the devices below 0.01 mV are
+left out. Its root sum of squares is 1.41 mV, at the plan's budget of 1.4 mV and within the
+2.0 mV limit; the 50-sample mismatch run of the locked row (offset_sigma, CI run, extracted)
+gives 1.26 mV, and 50 samples carry about 10 % of error.
 
 ======== ==== ======== ======== ============ ============ ==============
 device   type W (um)   L (um)   mV per mV    sigma Vth    contribution
                                               (mV)         (mV)
 ======== ==== ======== ======== ============ ============ ==============
-MCB2     n    32       8        3.197        0.244        0.779
-MC2      n    64       8        -3.172       0.172        0.547
-MCB1     p    96       4        -3.685       0.112        0.414
-M105     n    32       8        -1.458       0.244        0.355
-M104     n    32       8        1.456        0.244        0.355
-M109     p    8        2        0.553        0.550        0.304
-M108     p    8        2        -0.552       0.550        0.304
-MC1      p    192      4        3.687        0.079        0.293
-M102     p    40       2        -1.005       0.246        0.247
+MCB2     n    32       8        3.542        0.244        0.863
+MC2      n    64       8        -3.517       0.172        0.606
+MCB1     p    96       4        -4.046       0.112        0.454
+M105     n    32       8        -1.467       0.244        0.358
+M104     n    32       8        1.465        0.244        0.357
+MC1      p    192      4        4.048        0.079        0.321
+M109     p    8        2        0.559        0.550        0.307
+M108     p    8        2        -0.558       0.550        0.307
 M103     p    40       2        1.005        0.246        0.247
-M107     n    16       4        -0.036       0.487        0.017
-M106     n    16       4        0.036        0.487        0.017
-MCB2C    n    64       8        0.063        0.172        0.011
+M102     p    40       2        -1.005       0.246        0.247
+M107     n    16       4        -0.035       0.487        0.017
+M106     n    16       4        0.035        0.487        0.017
+MCB2C    n    64       8        0.070        0.172        0.012
 ======== ==== ======== ======== ============ ============ ==============
 
 Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset

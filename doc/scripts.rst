@@ -209,6 +209,10 @@ Other scripts
 |                          | scripts/gen_amp_sens.tcl     | the MOS devices of cells/mapli_amp.sp  |
 |                          | ?OUT?                        |                                        |
 +--------------------------+------------------------------+----------------------------------------+
+| scripts/gen_func.tcl     | tclsh scripts/gen_func.tcl   | stdout: dac_func's CLK, LD and D0..D7  |
+|                          |                              | lines for the codes 0 255 127 128 31   |
+|                          |                              | 32 (in benches/dac_func.sp)            |
++--------------------------+------------------------------+----------------------------------------+
 | scripts/logic_spice.tcl  | tclsh                        | OUT, an ngspice netlist of the BLIF    |
 |                          | scripts/logic_spice.tcl BLIF | (named connections) with the kit's     |
 |                          | KIT_SPICE OUT (make logic)   | subcircuits of the cells used at its   |
@@ -242,6 +246,24 @@ Other scripts
 | scripts/mismatch_inl.tcl | make mismatch-inl            | doc/measurements.rst                   |
 +--------------------------+------------------------------+----------------------------------------+
 | scripts/thd.tcl          | sourced                      | doc/measurements.rst                   |
++--------------------------+------------------------------+----------------------------------------+
+| scripts/model.tcl        | signoff's model bench (reads | in its run folder: model.inc (the      |
+|                          | $SIGNOFF_DIR, _HEADER,       | fitted .model card) and one folder a   |
+|                          | _NETLIST, _VDD)              | simulation; prints settle_error_pct,   |
+|                          |                              | thd_dbc, settle_model_us,              |
+|                          |                              | settle_transistor_us,                  |
+|                          |                              | settle_model_plain_us and the fitted   |
+|                          |                              | parameters fit_* (doc/datasheet.rst,   |
+|                          |                              | Model); exit 1 with no figure on any   |
+|                          |                              | failed simulation, fit or read         |
++--------------------------+------------------------------+----------------------------------------+
+| scripts/model_fit.tcl    | sourced                      | mapli::fit: the loop's phase           |
+|                          |                              | crossover, the pair and zero fit       |
+|                          |                              | (pair_fit, loop_fit), slew rates, the  |
+|                          |                              | closed-loop output resistance and      |
+|                          |                              | offset, the tap's R and C, the late    |
+|                          |                              | error peak and the recovery bump's     |
+|                          |                              | exponent                               |
 +--------------------------+------------------------------+----------------------------------------+
 | scripts/logic_flow.tcl   | signoff's logic_flow bench   | doc/logic_flow.rst                     |
 +--------------------------+------------------------------+----------------------------------------+
@@ -333,5 +355,14 @@ failed; it exits 1 if anything failed or no test file was found. Each file also 
 |                   | its runs with stand-in iverilog and vvp           |                          |
 |                   | (tests/cases/logic_sim_bin/)                      |                          |
 +-------------------+---------------------------------------------------+--------------------------+
-| model_fit.test    | scripts/model_fit.tcl                             |                          |
+| model_fit.test    | scripts/model_fit.tcl, on loops and waveforms     |                          |
+|                   | written out in the file; scripts/model.tcl        |                          |
+|                   | without its run folder or netlist                 |                          |
++-------------------+---------------------------------------------------+--------------------------+
+| gen_func.test     | scripts/gen_func.tcl against benches/dac_func.sp, |                          |
+|                   | and the codes its D lines carry                   |                          |
++-------------------+---------------------------------------------------+--------------------------+
+| plots.test        | scripts/plot_data.tcl (DNL from INL, the offset   | gnuplot for the tests    |
+|                   | histogram, the figures read back) and             | that draw (they fail     |
+|                   | scripts/plots.tcl on a synthetic run tree         | without it)              |
 +-------------------+---------------------------------------------------+--------------------------+
