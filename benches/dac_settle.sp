@@ -32,7 +32,8 @@ CL OUT 0 {cload}
 RL OUT 0 25k
 .control
 set num_threads=1
-option reltol=1e-4 klu
+* gear: with trapezoidal integration the tt, 20 pF run stopped in an LD edge (doc/failures.rst 43)
+option reltol=1e-4 klu method=gear
 save v(OUT) v(VDD) v(xdut.xcore.xamp.v4)
 tran 1n 11u 0 2n
 wrdata settle.txt v(OUT)

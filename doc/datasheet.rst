@@ -58,8 +58,8 @@ string INL from rhigh mismatch                    0.175     0.455     LSB     ma
                                                                               3 sigma 0.339 LSB; no sample over 0.5 LSB
 worst settled error, clocked codes                0.103     0.760     LSB     dac_func, CI run (extracted); max at ff_hot
 full-scale settling to 0.59 mV          0.98      1.19      1.26      us      dac_settle, both steps, CI run (extracted)
-settling, 20 pF and 150 pF              0.51                1.23      us      dac_settle, CI run (extracted); 7 of 8 runs (tt, 20 pF
-                                                                              stops: design review S10)
+settling, 20 pF and 150 pF              0.51      0.78 /    1.23      us      dac_settle, CI run (extracted); typ at 20 / 150 pF
+                                                  1.13
 slew rate, up / down                    1.14 /    1.74 /    2.99 /    V/us    model bench's amplifier step (amp.sp), CI run
                                         1.55      2.02      2.39              (extracted)
 overshoot after a full-scale step                 3.1       26.1      mV      dac_settle, CI run (extracted); 150 pF: 42.8 mV
@@ -323,8 +323,9 @@ Known limits of this cut
 - The damping stage's cascode M402c works below its Vdsat at the hot corners with 1.08 V
   (ss_hot, and the fast, hot crossings; doc/failures.rst 35), so V4's resistance is lower
   there; every row holds at those corners.
-- A whole-DAC transient can stop in a logic input's edge (design review S10, doc/failures.rst
-  36); the 20 pF step at tt is not measured for that reason.
+- A whole-DAC transient with trapezoidal integration can stop in a logic input's edge (design
+  review S10, doc/failures.rst 36, 43); dac_settle integrates with gear, with which every run
+  ends.
 - The model's large-signal recovery is fitted to the amplifier's own step at each corner, not
   predicted (Model, above); its loop fit holds the gain margin of amp_ac's loop where a pair
   alone gives less, and is otherwise up to 3.8 dB more stable than the transistors (tt: 16.7

@@ -114,7 +114,7 @@ other blocks from their schematics).
        source stays on VDD (attempt 1's second path through the break, 22); M402a at two units
        (35). Extracted amplifier (README.md's CI run): settling 1.26 us worst (ss_hot,
        100 pF; was 2.27 us), aim met; v4_out_us 0.55 us worst (ss_hot, 150 pF) against the
-       0.5 us aim; the tt, 20 pF run stops (S10).
+       0.5 us aim; at 20 pF V4 stays in its window (tt, 20 pF: 0.78 us, with gear, 43).
      - dac_settle and settling_load_ends print overshoot_mv, undershoot_mv and v4_out_us
        (V4's window scaled with VDD: 0.324-0.694 x VDD); local_loop; dc_gain. Open:
        signoff/pending, recovery_aims (v4_out_us).
@@ -189,11 +189,12 @@ other blocks from their schematics).
        in cells/mapli_dac.sp), and the extraction's capacitance-only nets (34: rshunt
        10 GOhm). Still open (36): in a logic input's edge a Newton iterate can run away, the
        kit's PSP103 model then returns NaN (JUNCAP2's SRH term) and ngspice does not recover;
-       gear integration only moved the stop.
+       gear integration for the whole configuration only moved the stop; in dac_settle alone
+       it lets every run end (43).
      - make prbs (a fixed-seed sequence through every row and column transition, four
        corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst); every transient
-       bench of CI. Open: signoff/pending, transient_robustness, and
-       mapli:spec:settling_load_ends (the tt, 20 pF run stops).
+       bench of CI; settling_load_ends (all 8 runs). Open: signoff/pending,
+       transient_robustness.
    * - S11
      - The model of the plan (code bits, string, tap RC, slew-limited integrator, complex
        pair, output resistance, offset) settles the full-scale step in 0.48 us at tt against

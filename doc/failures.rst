@@ -338,6 +338,21 @@ Logic bench (logic_sim)
     folder with the project's SPICE cells in it. Fix: the test sets its own temporary folder
     under $TMPDIR (configure -tmpdir) and gives its files names of their own.
 
+Whole DAC (mapli_dac), continued
+--------------------------------
+
+43. settling_load_ends had no figure: the tt, 20 pF run of dac_settle stopped with "Timestep
+    too small ... trouble with node vrefh" at 6.10038 us, in the falling LD edge (S10; 36).
+    Gear integration for the whole configuration had moved the stop to dac_func (36), and
+    rshunt 1 TOhm likewise (37). Fix: method=gear in dac_settle's own control block only.
+    ``signoff sim signoff/mapli.toml dac_settle --corner tt,ss_cold,ss_hot,ff_hot --at
+    cload=20p,100p,150p`` (extracted amplifier, 2026-12-25, tree of 78b8d30 with the option):
+    all 12 runs reach their end; the tt, 20 pF run settles in 0.78 us; the other 11 give
+    what the trapezoidal runs of the CI run of 78b8d30 gave within 0.5 ns (worst 1.2609 us
+    against 1.2608 us, ss_hot 100 pF). S10 itself stays open: the same stop can still come in
+    any whole-DAC transient with trapezoidal integration (make prbs at ss_cold, 36; the
+    crossing x_ss_cold_hv).
+
 Model (model/mapli_dac.va, bench model)
 ---------------------------------------
 
