@@ -11,7 +11,7 @@ Every figure below names the run that made it and what that run simulated: **ext
 buffer amplifier mapli_amp from its drawn layout, Magic, capacitance only, with the other blocks
 as schematics: hand-written SPICE, the logic as synthesised standard-cell transistors),
 **schematic**, or **model** (model/mapli_dac.va). "CI run" is ``make test`` (.ci/run) on a
-clean clone of commit @CICOMMIT@, @CIDATE@, whose ``signoff run signoff/mapli.toml`` simulated
+clean clone of commit 93e790c, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated
 the extracted amplifier at the four corners of the specification (tt: 1.2 V, 27 C; ss_cold:
 1.08 V, -40 C; ss_hot: 1.08 V, 125 C; ff_hot: 1.32 V, 125 C). Limits are the specification's
 (signoff/mapli.limits.toml); README.md's table holds every row at every corner.
@@ -58,7 +58,7 @@ string INL from rhigh mismatch                    0.175     0.455     LSB     ma
                                                                               3 sigma 0.339 LSB; no sample over 0.5 LSB
 worst settled error, clocked codes                0.103     0.760     LSB     dac_func, CI run (extracted); max at ff_hot
 full-scale settling to 0.59 mV          0.98      1.19      1.26      us      dac_settle, both steps, CI run (extracted)
-settling, 20 pF and 150 pF              0.51      0.78 /    1.23      us      dac_settle, CI run (extracted); typ at 20 / 150 pF
+settling, 20 pF and 150 pF              0.51      0.78 /    1.24      us      dac_settle, CI run (extracted); typ at 20 / 150 pF
                                                   1.13
 slew rate, up / down                    1.14 /    1.74 /    2.99 /    V/us    model bench's amplifier step (amp.sp), CI run
                                         1.55      2.02      2.39              (extracted)

@@ -83,13 +83,16 @@ Planted faults, each a patch (tests/faults/) that signoff applies to a copy, who
 
 ## Results
 
-From `make test` (`.ci/run`) on a clean clone of commit 96adddf with an empty HOME, 2026-12-25,
+From `make test` (`.ci/run`) on a clean clone of commit 93e790c with an empty HOME, 2026-12-25,
 on this machine (8 cores), ngspice 45 with the kit's models, at the four corners of the locked
 limits. Every DAC bench simulates mapli_amp from its **extracted layout** (Magic, capacitance
 only); the bias cell, string, switches and logic are **schematics** (hand-written SPICE, the
-logic as synthesised standard-cell transistors); no figure is from a model, which does not exist
-yet. signoff words each status "on the schematic" because not every cell has a layout. The table
-is signoff's spec/table.md of that run (Worst = the worst corner and condition):
+logic as synthesised standard-cell transistors); model_settling compares the **model**
+(model/mapli_dac.va, fitted by the model bench at each corner) with the whole DAC on
+transistors, and thd_model is the model's. The logic rows come from Icarus (RTL and
+synthesised netlist) and the kit's stock OpenROAD flow. signoff words each status "on the
+schematic" because not every cell has a layout. The table is signoff's spec/table.md of that
+run (Worst = the worst corner and condition):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,46 +102,46 @@ is signoff's spec/table.md of that run (Worst = the worst corner and condition):
 | phase margin in unity gain for any load from 20 to 150 pF (with 25 kOhm), on transistors | at least 45 | 55.866 | deg | ff_hot cload=150p vin=0.15 | 55.866 | 92.08 | met on the schematic |
 | phase margin of the damping-factor stage's local bias feedback loop, broken at one point, on transistors | at least 45 | 77.31 | deg | ff_hot | 77.31 | 82.306 | met on the schematic |
 | buffer input offset, one sigma over a fixed-seed mismatch run, untrimmed | at most 2 | 1.2626 | mV | tt, sigma of 50 samples | 1.2626 | 1.2626 | met on the schematic |
-| a full-scale step (both directions) settles to within 0.59 mV of its final value, from the clock edge, whole DAC on transistors, 100 pF \|\| 25 kOhm | at most 3 | 1.2608 | us | ss_hot | 0.97833 | 1.2608 | met on the schematic |
+| a full-scale step (both directions) settles to within 0.59 mV of its final value, from the clock edge, whole DAC on transistors, 100 pF \|\| 25 kOhm | at most 3 | 1.2609 | us | ss_hot | 0.97835 | 1.2609 | met on the schematic |
 | endpoint INL over all 256 codes, from DC operating points, whole DAC on transistors | at most 0.5 | 0.20142 | LSB | ss_cold | 0.11538 | 0.20142 | met on the schematic |
 | supply current at mid-scale (code 128), all supplies, less the references and the load, taken from a transient | at most 300 | 181.11 | uA | tt | 181.11 | 181.11 | met on the schematic |
 | a clocked code sequence through register, decoder, switches, string and buffer: worst settled output error against the ideal level of each code | at most 1 | 0.10261 | LSB | tt | 0.10261 | 0.10261 | met on the schematic |
 | the same clocked code sequence at every corner | at most 1 | 0.76036 | LSB | ff_hot | 0.10261 | 0.76036 | met on the schematic |
 | the self-biased bias cell reaches 98 % of its settled current within this time after the supply ramp ends, for fast and slow ramps | at most 10 | 2.2122 | us | ss_cold tramp=1u | 0 | 2.2122 | met on the schematic |
-| the model's full-scale settling time against the transistors' at the same corner, as \|model - transistors\| / transistors | at most 15 |  | % |  |  |  | not measured |
-| stretch: THD of a 10 kHz full-scale sine, on the model | at most -60 |  | dBc |  |  |  | not measured (stretch) |
-| failed checks of the self-checking bench around the logic | at most 0 |  |  |  |  |  | not measured |
-| codes whose row and column selects the self-checking bench compared | at least 256 |  |  |  |  |  | not measured |
-| outputs unknown (x or z) after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed logic over the slow and fast libraries, with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic over the slow and fast libraries, with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| the clock period at which the slack rows are timed (50 MHz or faster) | at most 20 |  | ns |  |  |  | not measured |
-| the on-chip-variation derate applied to cells and nets in the slack rows | at least 5 |  | % |  |  |  | not measured |
-| large-signal stability at the ends of the load range (R3): the full-scale steps of the settling row with 20 pF and 150 pF \|\| 25 kOhm | at most 3 |  | us |  |  |  | not measured |
+| the model's full-scale settling time against the transistors' at the same corner, as \|model - transistors\| / transistors | at most 15 | 0.22862 | % | ss_cold | 0.0091945 | 0.22862 | met on the schematic |
+| stretch: THD of a 10 kHz full-scale sine, on the model | at most -60 | -67.01 | dBc | ss_cold | -74.414 | -67.01 | met on the schematic (stretch) |
+| failed checks of the self-checking bench around the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| codes whose row and column selects the self-checking bench compared | at least 256 | 256 |  | tt | 256 | 256 | met |
+| outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations left after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic over the slow and fast libraries, with a 5 % derate | at least 0 | 7.8012 | ns | tt | 7.8012 | 7.8012 | met |
+| worst hold slack of the routed logic over the slow and fast libraries, with a 5 % derate | at least 0 | 0.1491 | ns | tt | 0.1491 | 0.1491 | met |
+| the clock period at which the slack rows are timed (50 MHz or faster) | at most 20 | 20 | ns | tt | 20 | 20 | met |
+| the on-chip-variation derate applied to cells and nets in the slack rows | at least 5 | 5 | % | tt | 5 | 5 | met |
+| large-signal stability at the ends of the load range (R3): the full-scale steps of the settling row with 20 pF and 150 pF \|\| 25 kOhm | at most 3 | 1.235 | us | ss_hot cload=150p | 0.51176 | 1.235 | met on the schematic |
 | gain margin of the unity-gain loop over every -180 deg crossing above the unity-gain frequency, for any load from 20 to 150 pF (with 25 kOhm), at the ends and middle of the output range (S3); on the schematic with estimated wire loads, then extracted | at least 10 | 12.07 | dB | tt cload=150p vin=0.45 | 12.07 | 20.258 | met on the schematic |
 
-Rows not measured or not met are listed, with their reasons, in signoff/pending:
-settling_load_ends has no figure because the 20 pF run at tt stops in a logic edge (design
-review S10, doc/failures.rst 36); its other seven runs give 0.51-1.23 us (worst ss_hot, 150 pF).
-The INL figures are pessimistic: the 10 GOhm from every node to ground that the configuration
-adds (rshunt, doc/failures.rst 34) draws current from the string; with 1 TOhm dac_inl gives
-0.026 LSB at tt and 0.027 LSB at ss_cold, but dac_func then stops in a logic edge at ss_cold and
-ff_hot (doc/failures.rst 37). signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS
-match, extraction passed, its fault (pair_finger_swap) caught by LVS, area 26,638 um2, ugbw 1.69
-MHz worst (ss_hot) on the extraction (the row itself is held to the schematic by signoff, see
-signoff/pending). signoff/mapli.toml's fault cb_to_v1 (Cb returned to V1, patched into the
-schematic and the layout script and redrawn) was caught: phase_margin 17.9 deg at ss_cold, 150
-pF, on its extraction. More figures (systematic offset per corner, offset budget per device,
-plots, the layout rule figures) are in doc/datasheet.rst; the design review's findings and how
-each is covered are in doc/design_review.rst, the failures met on the way in doc/failures.rst,
-the runs outside CI in doc/crossings.rst and doc/long_runs.rst.
+signoff/mapli_amp.toml, on the drawn amplifier: DRC 0 errors, LVS match, extraction passed,
+its fault pair_finger_swap caught by LVS, area 26,638 um2, ugbw 1.69 MHz worst (ss_hot) on the
+extraction; its last line is `SIGNOFF OPEN mapli_amp`, because signoff holds the ugbw row to the schematic
+while mapli_bias has no layout (the `tool:` row of signoff/pending). signoff/mapli.toml's last
+line is `SIGNOFF PASS mapli`. Its planted faults were each caught on the patched copy: cb_to_v1
+(phase_margin 17.9 deg, ss_cold, 150 pF, redrawn and extracted), ava_leg_half (phase_margin
+40.3 deg, ss_hot, 150 pF, redrawn and extracted) and odd_rows_not_reversed (logic_selfcheck:
+1038 failed checks); the last also through dac_inl outside CI (`make fault-logic-inl`: INL 31.0
+LSB at tt, doc/long_runs.rst). The INL figures are pessimistic: the 10 GOhm from every node to
+ground that the configuration adds (rshunt, doc/failures.rst 34) draws current from the string;
+with 1 TOhm dac_inl gives 0.026 LSB at tt and 0.027 LSB at ss_cold (doc/failures.rst 37). The
+string's own mismatch INL (`make mismatch-inl`, 1000 fixed-seed samples on the model's string
+equation with the kit's rhigh mismatch): worst code 0.455 LSB over all samples, mean + 3 sigma
+of the per-sample worst 0.339 LSB, none over 0.5 LSB. signoff/pending holds the project's open
+aims (drawn area, S2's V4 recovery time, S6's systematic offset at ff_hot, S10's transient
+robustness), each with its best figure. More figures, the plots and the model are in
+doc/datasheet.rst; the design review's findings and how each is covered in
+doc/design_review.rst, the failures met on the way in doc/failures.rst, the runs outside CI in
+doc/crossings.rst and doc/long_runs.rst, benches, scripts and cells in doc/benches.rst,
+doc/scripts.rst and doc/cells.rst.
 
-CI wall time: 1155 s (19 min 15 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
-check took 1109 s. Bench run times in that run (one run, one ngspice thread, from its run
-folders): amp_ac 2-4 s (60 runs), amp_offset about 1 s a sample (50), local_loop 3-5 s,
-bias_startup 5-17 s, dac_settle 68-97 s (12 runs), dac_func 119-122 s, dac_idd 22 s, dac_inl 90
-s (ff_hot) to 1080 s (ss_cold, the run's long pole). The sign-off's last lines in that run:
-`SIGNOFF OPEN mapli_amp` and `SIGNOFF OPEN mapli` (every failing item is on the pending list);
-the project's own tests: 147 passed, 0 failed. CI runs of c6981e1 and 5951f86, whose netlists
-are the same, gave the same table in 1227 s and 1266 s.
+CI wall time: 1503 s (25 min 3 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
+check took 1394 s; its long pole is dac_inl at ss_cold (1357 s on one thread,
+where ngspice falls back to gmin stepping at many codes). The project's own tests: 326 passed, 0 failed.
