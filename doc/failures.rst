@@ -353,6 +353,15 @@ Whole DAC (mapli_dac), continued
     any whole-DAC transient with trapezoidal integration (make prbs at ss_cold, 36; the
     crossing x_ss_cold_hv).
 
+44. A CI run of 345e614 ended SIGNOFF FAIL: the fault ava_leg_half's build (make -B layout in
+    its copy) stopped with "FileNotFoundError: /tmp/bondpad_code_pre.py" in the kit's KLayout
+    PCell library, so no layout was drawn. Cause: the library preprocesses a module into
+    tempfile.gettempdir() under a fixed name, reads it and removes it; cb_to_v1's and
+    ava_leg_half's redraws ran at once with TMPDIR = /tmp, and one removed the file the other
+    was reading. Fix: the Makefile gives each KLayout run a temporary folder of its own
+    (TMPDIR from mktemp -d). The CI run of 93e790c had passed with the same faults: the race
+    depends on timing.
+
 Model (model/mapli_dac.va, bench model)
 ---------------------------------------
 
