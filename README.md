@@ -83,7 +83,7 @@ Planted faults, each a patch (tests/faults/) that signoff applies to a copy, who
 
 ## Results
 
-From `make test` (`.ci/run`) on a clean clone of commit 93e790c with an empty HOME, 2026-12-25,
+From `make test` (`.ci/run`) on a clean clone of commit 8cac5ad with an empty HOME, 2026-12-25,
 on this machine (8 cores), ngspice 45 with the kit's models, at the four corners of the locked
 limits. Every DAC bench simulates mapli_amp from its **extracted layout** (Magic, capacitance
 only); the bias cell, string, switches and logic are **schematics** (hand-written SPICE, the
@@ -142,6 +142,9 @@ doc/design_review.rst, the failures met on the way in doc/failures.rst, the runs
 doc/crossings.rst and doc/long_runs.rst, benches, scripts and cells in doc/benches.rst,
 doc/scripts.rst and doc/cells.rst.
 
-CI wall time: 1503 s (25 min 3 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
-check took 1394 s; its long pole is dac_inl at ss_cold (1357 s on one thread,
+CI wall time: 1652 s (27 min 32 s) on 8 cores, of which signoff run signoff/mapli.toml's spec
+check took 1518 s; its long pole is dac_inl at ss_cold (1479 s on one thread,
 where ngspice falls back to gmin stepping at many codes). The project's own tests: 326 passed, 0 failed.
+The CI run of 93e790c (the same netlists and benches; its runs made the datasheet's figures and
+plots) gave the same table in 1503 s; one of 345e614 stopped in the fault ava_leg_half's
+redraw (doc/failures.rst 44), which 8cac5ad mends.
