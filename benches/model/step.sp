@@ -10,7 +10,7 @@ Crh VREFH 0 1p
 Crl VREFL 0 1p
 Vrst RST0 0 pwl(0 0 50n 0 51n {vdd})
 Rrst RST0 RST_N 50
-* code 255 loaded by the CLK edge at 1 us (dac_settle's first step)
+* code 255 loaded by the CLK edge at 1 us (dac_settle's first edge and stimulus)
 Vclk CLK0 0 pwl(0 0 1u 0 1.001u {vdd} 1.011u {vdd} 1.012u 0)
 Rclk CLK0 CLK 50
 Vld LD0 0 pwl(0 0 0.95u 0 0.951u {vdd} 1.1u {vdd} 1.101u 0)
@@ -29,6 +29,8 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
+* trapezoidal; dac_settle integrates with gear (doc/failures.rst 43), 1.18995 against 1.1895 us
+* here at tt, 100 pF (CI run of 8cac5ad)
 option reltol=1e-4 klu
 save v(OUT)
 tran 1n 6u 0 2n
