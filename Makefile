@@ -12,23 +12,24 @@ include mk/plots.mk
 
 .PHONY: run test signoff owntests layout layout-png rules
 
-# draws mapli_amp into build/layout/mapli_amp.gds
-layout: build/layout/mapli_amp.gds
+# the drawn blocks, each by its script in layout/ into build/layout/CELL.gds
+DRAWN ?= mapli_amp
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # KLayout's batch mode loads the kit's PCell library (SG13_dev) from KLAYOUT_PATH. Each run gets
 # a temporary folder of its own: the library writes a fixed file name there, and two runs at
 # once (the faults' redraws) read each other's (doc/failures.rst 44).
-build/layout/mapli_amp.gds: layout/mapli_amp.py
+build/layout/%.gds: layout/%.py layout/prims.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout
 	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp $(KLAYOUT) -zz -rd out=$@ \
-	    -r layout/mapli_amp.py; st=$$?; rm -rf $$tmp; exit $$st
+	    -r $<; st=$$?; rm -rf $$tmp; exit $$st
 
-# a picture of the drawn layout for the datasheet (doc/img/layout.png, committed)
-layout-png: build/layout/mapli_amp.gds
+# a picture of each drawn block for the datasheet (doc/img/layout_CELL.png, committed)
+layout-png: $(DRAWN:%=doc/img/layout_%.png)
+doc/img/layout_%.png: build/layout/%.gds
 	tmp=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$tmp $(KLAYOUT) -zz \
-	    -rd out=build/layout/mapli_amp.gds -rd png=doc/img/layout.png -r layout/mapli_amp.py; \
-	    st=$$?; rm -rf $$tmp; exit $$st
+	    -rd out=$< -rd png=$@ -r layout/$*.py; st=$$?; rm -rf $$tmp; exit $$st
 
 # the whole DAC at tt: dac_settle and dac_func
 run: logic layout

@@ -200,7 +200,7 @@ vin = 0.3 V, 100 pF || 25 kOhm.
 Layout of mapli_amp
 -------------------
 
-.. image:: img/layout.png
+.. image:: img/layout_mapli_amp.png
 
 Drawn by ``make layout`` (layout/mapli_amp.py, KLayout with the kit's SG13_dev PCells): the
 input pair (ABBA, its own n-well on S1 with S1 dummies), the mirrors and the other PMOS devices,

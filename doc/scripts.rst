@@ -23,10 +23,10 @@ Make targets
 | make cells-update  | types them out and copies them into       | cells/mapli_rstring.sp,         |
 |                    | cells/ (then commit them)                 | cells/mapli_switches.sp         |
 +--------------------+-------------------------------------------+---------------------------------+
-| make layout        | layout/mapli_amp.py in KLayout's batch    | build/layout/mapli_amp.gds      |
+| make layout        | each drawn block's layout/CELL.py in     | build/layout/CELL.gds           |
 |                    | mode with the kit's SG13_dev PCells       |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
-| make layout-png    | the same, with a picture                  | doc/img/layout.png              |
+| make layout-png    | the same, with a picture                  | doc/img/layout_CELL.png         |
 +--------------------+-------------------------------------------+---------------------------------+
 | make rules         | scripts/rules.py on GDS (default          | the rules' figures              |
 |                    | build/layout/mapli_amp.gds) and its top   |                                 |
