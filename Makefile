@@ -13,7 +13,7 @@ include mk/plots.mk
 .PHONY: run test signoff owntests layout layout-png rules
 
 # the drawn blocks, each by its script in layout/ into build/layout/CELL.gds
-DRAWN ?= mapli_amp
+DRAWN ?= mapli_amp mapli_bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # KLayout's batch mode loads the kit's PCell library (SG13_dev) from KLAYOUT_PATH. Each run gets

@@ -11,9 +11,16 @@ XM1   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=2u ng=1
 * M2: K = 4 copies of M1 in one device (w=8u, same L) with R1 in its source: the
 *     Vgs difference between M1 and M2 across R1 sets IU.
 XM2   N2   VBN  NR   VSS  sg13_lv_nmos w=8u l=2u ng=1
-* R1: rppd, 1u x 130u (about 34 kOhm) gives IU = 2.5 uA at tt; 1 um wide so that
-*     width tolerance stays small against the length (drawn folded).
-XR1   NR   VSS  VSS  rppd w=1u l=130u
+* R1: rppd, 1 um wide so that width tolerance stays small against the length; about
+*     34 kOhm gives IU = 2.5 uA at tt. Six equal segments in series, as drawn (folded,
+*     joined head to head by Metal1): 6 x 21.44 um with six pairs of heads (35 Ohm a head
+*     in the kit's model) is the resistance of one 130 um body with one pair.
+XR1A  NR   NR1  VSS  rppd w=1u l=21.44u
+XR1B  NR1  NR2  VSS  rppd w=1u l=21.44u
+XR1C  NR2  NR3  VSS  rppd w=1u l=21.44u
+XR1D  NR3  NR4  VSS  rppd w=1u l=21.44u
+XR1E  NR4  NR5  VSS  rppd w=1u l=21.44u
+XR1F  NR5  VSS  VSS  rppd w=1u l=21.44u
 * M2C: cascode on M2 so that M2's drain does not follow VDD. Same W/L as the amplifier's
 *      NMOS cascode (M2's drain near 0.2 V) but L = 2u for its own output resistance:
 *      with L = 1u IU moved 1.2 % from 1.08 to 1.32 V at tt, with 2u 0.6 %.
