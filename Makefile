@@ -35,9 +35,10 @@ doc/img/layout_%.png: build/layout/%.gds
 run: logic layout
 	$(SIGNOFF) sim signoff/mapli.toml dac_settle dac_func --corner tt -j $(JOBS)
 
-# the sign-off alone: signoff run on both configurations
+# the sign-off alone: signoff run on each configuration
 signoff: logic layout
 	$(SIGNOFF) run signoff/mapli_amp.toml
+	$(SIGNOFF) run signoff/mapli_bias.toml
 	$(SIGNOFF) run signoff/mapli.toml
 
 # the project's own tests
@@ -57,7 +58,9 @@ test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory rules GDS=build/layout/mapli_bias.gds TOP=mapli_bias || status=1; \
 	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
+	$(SIGNOFF) run signoff/mapli_bias.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status

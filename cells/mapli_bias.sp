@@ -8,23 +8,29 @@
 * M1: the VBN unit itself (diode, w=2u l=2u as the contract says); L=2u for matching
 *     and output resistance.
 XM1   VBN  VBN  VSS  VSS  sg13_lv_nmos w=2u l=2u ng=1
-* M2: K = 4 copies of M1 in one device (w=8u, same L) with R1 in its source: the
-*     Vgs difference between M1 and M2 across R1 sets IU.
-XM2   N2   VBN  NR   VSS  sg13_lv_nmos w=8u l=2u ng=1
-* R1: rppd, 1 um wide so that width tolerance stays small against the length; about
-*     34 kOhm gives IU = 2.5 uA at tt. Six equal segments in series, as drawn (folded,
-*     joined head to head by Metal1): 6 x 21.44 um with six pairs of heads (35 Ohm a head
-*     in the kit's model) is the resistance of one 130 um body with one pair.
-XR1A  NR   NR1  VSS  rppd w=1u l=21.44u
-XR1B  NR1  NR2  VSS  rppd w=1u l=21.44u
-XR1C  NR2  NR3  VSS  rppd w=1u l=21.44u
-XR1D  NR3  NR4  VSS  rppd w=1u l=21.44u
-XR1E  NR4  NR5  VSS  rppd w=1u l=21.44u
-XR1F  NR5  VSS  VSS  rppd w=1u l=21.44u
+* M2: K = 4 copies of M1 with R1 in their source: the Vgs difference between M1 and M2
+*     across R1 sets IU. Four units of M1's own size, as drawn round M1 (common centroid):
+*     one w=8u device has a lower Vth than the w=2u M1 (narrow-width effect), which added
+*     about 30 mV to the Vgs difference and set IU, not K.
+XM2U1 N2   VBN  NR   VSS  sg13_lv_nmos w=2u l=2u ng=1
+XM2U2 N2   VBN  NR   VSS  sg13_lv_nmos w=2u l=2u ng=1
+XM2U3 N2   VBN  NR   VSS  sg13_lv_nmos w=2u l=2u ng=1
+XM2U4 N2   VBN  NR   VSS  sg13_lv_nmos w=2u l=2u ng=1
+* R1: rppd, 1 um wide so that width tolerance stays small against the length. Six equal
+*     segments in series, as drawn (folded, joined head to head by Metal1), each with its
+*     two heads (35 Ohm a head in the kit's model): 6 x 16.2 um, about 25.6 kOhm, gives
+*     IU = 2.51 uA at tt with M2 as four units (16.0 um gave 2.55, 18 um 2.14 uA).
+XR1A  NR   NR1  VSS  rppd w=1u l=16.2u
+XR1B  NR1  NR2  VSS  rppd w=1u l=16.2u
+XR1C  NR2  NR3  VSS  rppd w=1u l=16.2u
+XR1D  NR3  NR4  VSS  rppd w=1u l=16.2u
+XR1E  NR4  NR5  VSS  rppd w=1u l=16.2u
+XR1F  NR5  VSS  VSS  rppd w=1u l=16.2u
 * M2C: cascode on M2 so that M2's drain does not follow VDD. Same W/L as the amplifier's
 *      NMOS cascode (M2's drain near 0.2 V) but L = 2u for its own output resistance:
 *      with L = 1u IU moved 1.2 % from 1.08 to 1.32 V at tt, with 2u 0.6 %.
-XM2C  VBP  VBNC N2   VSS  sg13_lv_nmos w=4u l=2u ng=1
+*      Two 2 um fingers, as tall as the units in its row.
+XM2C  VBP  VBNC N2   VSS  sg13_lv_nmos w=4u l=2u ng=2
 * M4: the VBP unit itself (diode, w=4u l=2u as the contract says).
 XM4   VBP  VBP  VDD  VDD  sg13_lv_pmos w=4u l=2u ng=1
 * M3: 1:1 copy of M4 feeding M1.

@@ -13,7 +13,7 @@ from prims import NM, cv, um, box, pcell, via, mos, port, start, save, run  # no
 # track by a stub: Metal5 up from below the channel, Metal3 down from above it.
 GAP = 700             # each side of a device
 PITCH = 620           # between stubs of one side
-RSEG, RPITCH = 21.44, 1680   # R1's segment length (um) and the segments' pitch (nm)
+RSEG, RPITCH = 16.2, 1680   # R1's segment length (um) and the segments' pitch (nm)
 
 # a MOS: (name, w, l, ng, d, g, s); "dum" units have every terminal on VSS and LVS drops them.
 # NMOS row: M1 and M2's four units in common centroid between dummies, M2C beside M2, then the
@@ -27,10 +27,11 @@ N_ROW = [DUM, U2, U2, ("M1", 2, 2, 1, "VBN", "VBN", "VSS"), U2, U2, DUM,
          ("MS2", 2, 2, 1, "NS", "VBN", "VSS"), ("MS3", 1, 0.5, 1, "VBP", "NS", "VBN"),
          ("MS4", 0.5, 1, 1, "VBPC", "NS", "VSS")]
 # PMOS row: M3C, M3 beside M4, M5 (the VBNC leg's source), the VBPC leg's PMOS (M9, M10) and
-# the start-up's pull-up MS1. The 4 um devices as two 2 um fingers, as tall as the NMOS units.
-P_ROW = [("M3C", 4, 1, 2, "VBN", "VBPC", "N3"), ("M3", 4, 2, 2, "N3", "VBP", "VDD"),
-         ("M4", 4, 2, 2, "VBP", "VBP", "VDD"), ("M5", 4, 2, 2, "VBNC", "VBP", "VDD"),
-         ("M9", 4, 1, 2, "VBPC", "VBPC", "N9"), ("M10", 0.15, 0.3, 1, "N9", "VBPC", "VDD"),
+# the start-up's pull-up MS1. One finger each, as in the schematic: M4 is the amplifier's
+# VBP unit, and a finger's width moves its threshold.
+P_ROW = [("M3C", 4, 1, 1, "VBN", "VBPC", "N3"), ("M3", 4, 2, 1, "N3", "VBP", "VDD"),
+         ("M4", 4, 2, 1, "VBP", "VBP", "VDD"), ("M5", 4, 2, 1, "VBNC", "VBP", "VDD"),
+         ("M9", 4, 1, 1, "VBPC", "VBPC", "N9"), ("M10", 0.15, 0.3, 1, "N9", "VBPC", "VDD"),
          ("MS1", 0.15, 20, 1, "NS", "VSS", "VDD")]
 # the channel's tracks from the top down; nets in one tuple share a height
 TRACKS = [("VDD",), ("N3", "N9"), ("VBP",), ("VBPC",), ("NS",), ("VBN",), ("VBNC",), ("VSS",),
@@ -73,14 +74,17 @@ def place_row(kind, x, y0, items, side):
 
 
 def ring(kind, x1, y1, x2, y2, t, net, side):
-    """A tap ring of four strips (t nm wide) abutting at the corners, the side strips' Metal1
-    run on into the end strips' so that the corners join, and one terminal on the strip that
-    faces the channel."""
-    for (a, b, c, d) in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1 + t, x1 + t, y2 - t),
-                         (x2 - t, y1 + t, x2, y2 - t)):
+    """A tap ring of four strips (t nm wide), the side strips 0.3 um short of the end strips
+    (abutting, the PCells' contacts came 0.16 um apart: Cnt.b), their Metal1 run on into the
+    end strips' so that the corners join; one terminal on the strip that faces the channel."""
+    g = 300
+    for (a, b, c, d) in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2),
+                         (x1, y1 + t + g, x1 + t, y2 - t - g), (x2 - t, y1 + t + g, x2, y2 - t - g)):
         m1 = pcell(kind, a, b, w="%gu" % ((c - a) / NM), l="%gu" % ((d - b) / NM)).bbox(cv.L["m1"])
         if c - a == t:
             box("m1", a + m1.left, y1 + t // 2, a + m1.right, y2 - t // 2)
+            if kind == "ptap1":                 # one pSD across the gaps (pSD.b)
+                box("psd", a - 30, y1, c + 30, y2)
     yf = y2 - t // 2 if side == "bot" else y1 + t // 2
     terms.append((net, x1 + 400, x2 - 400, yf, 1, side))
 
@@ -180,10 +184,11 @@ def main():
     ych0 = yn0 + 2000 + 580 + 600 + 780 + 300
     yp = ych0 + channel_height() + 300
     yp0 = yp + 1000 + 600
+    hp = 4000 + 580                       # the PMOS row's height: 4 um fingers and the strap
     xp = place_row("pmos", xl + 1000, yp0, P_ROW, "top")
     xright = max(xn, xp) + 1000
     ring("ptap1", xl, 0, xright, yn0 + 2580 + 600 + 780, 780, "VSS", "bot")
-    ytop = yp0 + 2580 + 600 + 1000
+    ytop = yp0 + hp + 600 + 1000
     ring("ntap1", xl, yp, xright, ytop, 1000, "VDD", "top")
     box("nwell", xl - 240, yp - 240, xright + 240, ytop + 240)
     # R1's VSS end and the right dummy join the ptap ring's lower strip
