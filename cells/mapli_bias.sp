@@ -19,7 +19,7 @@ XM2U4 N2   VBN  NR   VSS  sg13_lv_nmos w=2u l=2u ng=1
 * R1: rppd, 1 um wide so that width tolerance stays small against the length. Six equal
 *     segments in series, as drawn (folded, joined head to head by Metal1), each with its
 *     two heads (35 Ohm a head in the kit's model): 6 x 16.2 um, about 25.6 kOhm, gives
-*     IU = 2.51 uA at tt with M2 as four units (16.0 um gave 2.55, 18 um 2.14 uA).
+*     IU = 2.49 uA at tt with M2 as four units (18 um segments gave 2.14 uA).
 XR1A  NR   NR1  VSS  rppd w=1u l=16.2u
 XR1B  NR1  NR2  VSS  rppd w=1u l=16.2u
 XR1C  NR2  NR3  VSS  rppd w=1u l=16.2u

@@ -85,6 +85,11 @@ taps), and capacitance on every port node (doc/failures.rst 33):
 mapli_bias operating points
 ---------------------------
 
+These figures are those of the first schematic (M2 one w=8u device, R1 130 um), before the cell
+was drawn; the drawn cell and its schematic now have M2 as four units and R1 as 6 x 16.2 um
+(doc/failures.rst 45a), and their IU is in "Layout of mapli_bias" below. The table has not been
+run again for them.
+
 Schematic. Run: ``signoff sim signoff/mapli.toml bias_startup --schematic --at tramp=1u``
 (2026-12-25, the devices of commit 1106088, ngspice 45), whose run decks (mapli_bias loaded
 by mapli_amp's bias inputs, both schematics, the configuration's options with rshunt 10 GOhm,
@@ -135,3 +140,75 @@ weak inversion gives. An NMOS unit under its cascode carries less than the diode
 kit's L = 2 um NMOS has a gds/Id of about 0.4 /V and its drain sits lower than the diode's. The
 supply current is four IU branches (the core's two and the cascode legs' two) and the start-up
 detector.
+
+Layout of mapli_bias
+--------------------
+
+.. image:: img/layout_mapli_bias.png
+
+Drawn by ``make layout`` (layout/mapli_bias.py, KLayout with the kit's SG13_dev PCells and the
+primitives of layout/prims.py). Floor plan, left to right and bottom to top:
+
+- R1's column on the left: six rppd segments, w = 1 um, l = 16.2 um, at a 1.68 um pitch, joined
+  head to head by Metal1 (NR at the second segment's foot, VSS at the seventh's), between two
+  dummy segments shorted along their length and tied to VSS; one salicide block, EXTBlock and
+  pSD over the column.
+- The NMOS row in a ptap ring: a dummy, M2 M2 M1 M2 M2 (2/2 um units, common centroid: M1 at
+  the centre, M2's four units symmetric about it), a dummy (gate, source and drain on VSS, which
+  LVS drops), M2C beside M2, the VBNC leg (M6, M7), the VBPC leg's M8 and M8C, and the
+  start-up's MS2, MS3, MS4.
+- A channel of Metal4 tracks, one a net (N3 and N9, and N2, N6 and N8, share a height); each
+  terminal reaches its track by a stub, Metal5 up from the NMOS row and Metal3 down from the
+  PMOS row. The six ports are labelled on their tracks at the left end.
+- The PMOS row in an ntap ring and one n-well: M3C, M3 beside M4, M5, M9, M10 and the start-up's
+  pull-up MS1 (l = 20 um), each one finger as in the schematic.
+
+The tap rings' side strips stand 0.3 um short of the end strips (DRC Cnt.b), so each ring is
+continuous in Metal1 (and in pSD for the ptap ring) but has a 0.3 um break in its diffusion at
+each corner. Matching: M1 and M2's units are of one size in one row between dummies, so K = 4 is
+set by count, not by the width dependence of the threshold (doc/failures.rst 45a); M3, M4 and M5
+are alike and side by side; R1's segments are equal and between dummies. Not done: M3/M4/M5 are
+not interleaved, and no mismatch run was made.
+
+Figures from ``signoff run signoff/mapli_bias.toml -j 1`` (2026-12-25, SIGNOFF PASS, 104 s;
+mapli_bias and mapli_amp both from their extracted layouts, Magic, capacitance only) and
+``make rules GDS=build/layout/mapli_bias.gds TOP=mapli_bias``:
+
+================================  ===================  ======================================
+item                              figure               note
+================================  ===================  ======================================
+area (mapli_bias.area_um2)        1,694 um2            78.5 x 21.6 um; plan 3,000 um2
+kit DRC (KLayout deck)            0 errors             antenna and density rules not run
+LVS (Magic, netgen)               match                M2's units, R1's segments as listed
+extracted wiring capacitance      126 fF               mapli_bias.wiring_fF, all nets
+LU.b, worst N+ point to a tie     1.9 um               limit 20 um; 15 N+ areas, one tie
+wide-metal spacing, M1..M5, TM2   0 violations         M4 0.43 um least found
+================================  ===================  ======================================
+
+IU (M1's drain current) and the cell's supply current at the reference operating point of
+bias_startup (each corner's supply and temperature, mapli_amp loaded), and start_us after a
+1 us ramp (0 after a 100 us ramp at every corner). Extracted: the run's decks
+(build/signoff/mapli_bias/spec) run again by ngspice with an operating point in place of their
+control section; schematic: ``signoff sim signoff/mapli_bias.toml bias_startup --schematic``
+(both cells from their schematics, 34 s), the same way.
+
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| figure                                         | tt        | ss_cold   | ss_hot    | ff_hot    |
++================================================+===========+===========+===========+===========+
+| IU, extracted (uA)                             | 2.488     | 1.510     | 3.453     | 4.576     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| IU, schematic (uA)                             | 2.487     | 1.509     | 3.452     | 4.575     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| supply current of the cell, extracted (uA)     | 10.26     | 6.23      | 13.83     | 18.76     |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| start_us, extracted (us; the startup row)      | 1.19      | 2.29      | 1.75      | 1.10      |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+| start_us, schematic (us)                       | 1.13      | 2.18      | 1.81      | 1.04      |
++------------------------------------------------+-----------+-----------+-----------+-----------+
+
+With M2 as four units IU spreads wider over the corners than with the first schematic (0.61 to
+1.84 times tt, against 0.74 to 1.52), whose Vgs difference across R1 held, besides the K term,
+about 30 mV of threshold difference between a w=8u and a w=2u device at tt. With this bias
+(schematic) and the extracted amplifier, ``signoff sim signoff/mapli_amp.toml amp_ac -j 1``
+(38 s) gave ugbw 1.51 MHz at worst (ss_cold, vin 0.45; at least 1) and phase margins of 61.6 to
+87.0 deg at 100 pF; the DAC's other rows have not been run again with it.

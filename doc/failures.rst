@@ -69,6 +69,28 @@ Bias (mapli_bias)
     cascode gates. Fix: MS4 pulls VBPC down while the cell starts.
 16. With each cascode leg fed from the other leg's bias, both legs could hold each other off.
     Fix: only the VBPC leg is cascoded (from VBNC).
+45a. The first drawn cell passed DRC, LVS and the startup row, but its extraction ran at
+    IU = 1.65 uA against the schematic's 2.51 uA at tt (supply current 6.9 against 10.3 uA;
+    bias_startup's Iref ratio 0.67 at tt, 0.53 at ss_cold, inside its 0.5x-2x window). Cause:
+    the schematic's M2 was one w=8u device; drawn as four w=2u units it has M1's threshold,
+    while the w=8u device's is lower (the kit's narrow-width dependence), which had added about
+    30 mV to the Vgs difference across R1 (87 mV against 57 mV): IU was set by that width
+    term, not by K. Fix: the schematic's M2 is the four units drawn, and R1 is six 16.2 um
+    segments (97.2 um, about 25.6 kOhm; 6 x 21.44 um had kept the 130 um body's resistance)
+    for IU = 2.49 uA at tt; the PMOS units are drawn with one 4 um finger as in the schematic
+    (the first cut drew two 2 um fingers, which moves their threshold the same way). IU now
+    spans 1.51 to 4.58 uA over the corners (before 1.86 to 3.82).
+45b. The first layout's LVS found NS joined to VSS: the narrow MS4's gate strap, reaching
+    1.1 um past the device, ran into the ptap ring's side strip. Fix: the rings stand 1 um past
+    the last device's end. Before that, a narrow device's three terminals (M10: 0.74 um between
+    source and drain) left no room for its gate's stub: narrow devices stand 0.6 um further
+    from their neighbours, their gate strap reaching past both contact strips.
+45c. DRC of the first drawn cell: rppd segments as separate PCells at 1.68 um broke Sal.b,
+    EXTB.b and EXTB.c (fix: one salicide block, EXTBlock and pSD over R1's column, as the PCell
+    draws over a bent resistor); narrow devices' contact strips were under M1.d (fix: a
+    0.32 x 0.3 um Metal1 pad on each); tap-ring strips abutting at the corners put the PCells'
+    contacts 0.16 um apart (Cnt.b; fix: side strips 0.3 um short of the end strips, with pSD
+    across the gap for pSD.b, and their Metal1 run on to join).
 
 Benches and tools
 -----------------
