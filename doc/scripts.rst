@@ -290,7 +290,11 @@ scripts/rules.py measures two rules on the flattened top cell. LU.b: every point
 area in p-well within 20 um (Euclidean) of a substrate tie, the areas as the kit's deck derives
 them (N+ = Activ 1/0 not pSD 14/0 nor nSD block 7/21; p-well = the layout's extent not NWell
 31/0 nor PWell block 46/21; tie = Activ and pSD in p-well). Wide-metal spacing (M1.e/M1.f,
-Mn.e/Mn.f, TM2.bR) as the deck measures it. Not measured: every other rule (the kit's DRC is
+Mn.e/Mn.f, TM2.bR): the space from a wide part to any shape, the neighbour wide or not. Two
+checks make it: the wide part against the whole layer (a separation check), and the wide part
+against itself (a space check), because in the first a neighbour that is itself wide shields the
+space with its own edge and two wide lines side by side pass it (as they pass the kit's deck,
+design review S14). Not measured: every other rule (the kit's DRC is
 signoff's), the digital-substrate gap and the inductor exemption of TM2.bR (both count here as
 p-well and as metal), fill layers, and 45-degree lines beyond what these checks do with them.
 
@@ -308,8 +312,10 @@ p-well and as metal), fill layers, and 45-degree lines beyond what these checks 
 | RULE_limit_um, RULE_wide_areas   | for m1_e, m1_f, m2_e ... m5_f and tm2_br: the space limit and |
 |                                  | the wide parts found                                          |
 +----------------------------------+---------------------------------------------------------------+
-| RULE_violations                  | spaces below the limit between a shape and a wide part,       |
+| RULE_violations                  | spaces below the limit between a wide part and any shape,     |
 |                                  | facing each other over a parallel run above the run limit     |
++----------------------------------+---------------------------------------------------------------+
+| RULE_wide_wide_violations        | of those, the spaces between two wide parts                   |
 +----------------------------------+---------------------------------------------------------------+
 | RULE_min_space_um                | the smallest such space up to twice the limit ("none" if      |
 |                                  | none)                                                         |

@@ -127,9 +127,11 @@ def lub(layout, top, dbu, extent):
     return fig, fig["lub_violating_areas"] == 0
 
 
-# wide-metal spacing as the deck measures it: the wide part of a layer survives shrinking and
-# regrowing by half the width limit; a space below the limit to it over a parallel run above the
-# run limit (Euclidean, shielded) is a violation
+# wide-metal spacing: the wide part of a layer survives shrinking and regrowing by half the width
+# limit; a space below the limit between the wide part and any shape over a parallel run above
+# the run limit (Euclidean) is a violation. Two checks: wide part against the whole layer
+# (separation), which misses a shape that is itself wide (its own edge, lying on the wide
+# part's, shields the space), and the wide part against itself (space), which catches those
 def metal(layout, top, dbu):
     fig, failed = {}, []
     for name, ln, dt, width, run, space in METAL_RULES:
@@ -138,14 +140,18 @@ def metal(layout, top, dbu):
         wide = m.sized(-half).sized(half)
         min_proj = round(run / dbu) + 1
         sp = round(space / dbu)
-        viol = m.separation_check(wide, sp, False, db.Region.Euclidian, None, min_proj, None)
-        near = m.separation_check(wide, 2 * sp, False, db.Region.Euclidian, None, min_proj, None)
-        dists = [ep.distance() for ep in near.each()]
+
+        def pairs(d):
+            return (m.separation_check(wide, d, False, db.Region.Euclidian, None, min_proj, None),
+                    wide.space_check(d, False, db.Region.Euclidian, None, min_proj, None))
+        beside, between = pairs(sp)
+        dists = [ep.distance() for e in pairs(2 * sp) for ep in e.each()]
         fig[name + "_limit_um"] = "%g" % space
         fig[name + "_wide_areas"] = wide.count()
-        fig[name + "_violations"] = viol.count()
+        fig[name + "_violations"] = beside.count() + between.count()
+        fig[name + "_wide_wide_violations"] = between.count()
         fig[name + "_min_space_um"] = "%.3f" % (min(dists) * dbu) if dists else "none"
-        if viol.count():
+        if beside.count() or between.count():
             failed.append(name)
     return fig, failed
 

@@ -57,7 +57,7 @@ test cases-written "the generator writes the test layouts" -body {
     file delete -force $cases
     exec $py [file join $root tests cases rule_cases.py] $cases
     llength [glob -nocomplain -directory $cases *.gds]
-} -result 46
+} -result 68
 
 # LU.b: worst distance of any N+ point from its nearest tie, and N+ areas with a part beyond 20 um
 set lub {
@@ -110,6 +110,27 @@ foreach n {2 3 4 5} {
     lappend metal m${n}_f_0p61 0 "Metal$n 0.61 um beside a 12 um line" \
         [list m${n}_f_violations 0 m${n}_f_min_space_um 0.610 verdict pass]
 }
+# both lines wide: the space between two wide lines, each near its limit
+lappend metal m1_e_both_0p21 1 "0.21 um between two 0.5 um lines" \
+    {m1_e_violations 1 m1_e_wide_wide_violations 1 m1_e_min_space_um 0.210 verdict {FAIL m1_e}}
+lappend metal m1_e_both_0p23 0 "0.23 um between two 0.5 um lines" \
+    {m1_e_violations 0 m1_e_wide_areas 2 m1_e_min_space_um 0.230 verdict pass}
+foreach n {2 3 4 5} {
+    lappend metal m${n}_e_both_0p23 1 "Metal$n 0.23 um between two 0.5 um lines" \
+        [list m${n}_e_violations 1 m${n}_e_wide_wide_violations 1 m${n}_e_min_space_um 0.230 verdict "FAIL m${n}_e"]
+    lappend metal m${n}_e_both_0p25 0 "Metal$n 0.25 um between two 0.5 um lines" \
+        [list m${n}_e_violations 0 m${n}_e_wide_areas 2 m${n}_e_min_space_um 0.250 verdict pass]
+}
+foreach n {1 2 3 4 5} {
+    lappend metal m${n}_f_both_0p59 1 "Metal$n 0.59 um between two 12 um lines" \
+        [list m${n}_f_violations 1 m${n}_f_wide_wide_violations 1 m${n}_f_min_space_um 0.590 m${n}_e_violations 0 verdict "FAIL m${n}_f"]
+    lappend metal m${n}_f_both_0p61 0 "Metal$n 0.61 um between two 12 um lines" \
+        [list m${n}_f_violations 0 m${n}_f_wide_areas 2 m${n}_f_min_space_um 0.610 verdict pass]
+}
+lappend metal tm2_both_4p9 1 "TopMetal2 4.9 um between two 6 um lines" \
+    {tm2_br_violations 1 tm2_br_wide_wide_violations 1 tm2_br_min_space_um 4.900 verdict {FAIL tm2_br}}
+lappend metal tm2_both_5p1 0 "TopMetal2 5.1 um between two 6 um lines" \
+    {tm2_br_violations 0 tm2_br_wide_areas 2 tm2_br_min_space_um 5.100 verdict pass}
 foreach {name rc what expect} $metal {
     test $name "wide metal: $what" -body [list case $name $rc $expect] -result ok
 }

@@ -148,6 +148,17 @@ def cases():
     yield "tm2_4p9", wide_pair(TM2, 6, 60, 4.9, 2, 60)
     yield "tm2_5p1", wide_pair(TM2, 6, 60, 5.1, 2, 60)
     yield "tm2_run50", wide_pair(TM2, 6, 60, 4.9, 2, 50)
+    # both lines wide, each near its limit
+    yield "m1_e_both_0p21", wide_pair(m1, 0.5, 5, 0.21, 0.5, 5)
+    yield "m1_e_both_0p23", wide_pair(m1, 0.5, 5, 0.23, 0.5, 5)
+    for n in (2, 3, 4, 5):
+        yield "m%d_e_both_0p23" % n, wide_pair(METAL[n], 0.5, 5, 0.23, 0.5, 5)
+        yield "m%d_e_both_0p25" % n, wide_pair(METAL[n], 0.5, 5, 0.25, 0.5, 5)
+    for n in (1, 2, 3, 4, 5):
+        yield "m%d_f_both_0p59" % n, wide_pair(METAL[n], 12, 20, 0.59, 12, 20)
+        yield "m%d_f_both_0p61" % n, wide_pair(METAL[n], 12, 20, 0.61, 12, 20)
+    yield "tm2_both_4p9", wide_pair(TM2, 6, 60, 4.9, 6, 60)
+    yield "tm2_both_5p1", wide_pair(TM2, 6, 60, 5.1, 6, 60)
     yield "empty", Case()
 
 
