@@ -1,5 +1,8 @@
 amp_ac: loop gain of mapli_amp in unity gain
 .param vin=0.3 cload=100p
+* the bias cell's schematic, for a configuration that does not list it (an analog configuration
+* lists drawn cells only); where it is listed, signoff drops this copy
+.include cells/mapli_bias.sp
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 {vin}
