@@ -170,7 +170,7 @@ set by count, not by the width dependence of the threshold (doc/failures.rst 45a
 are alike and side by side; R1's segments are equal and between dummies. Not done: M3/M4/M5 are
 not interleaved, and no mismatch run was made.
 
-Figures from ``signoff run signoff/mapli_bias.toml -j 1`` (2026-12-25, SIGNOFF PASS, 104 s;
+Figures from ``signoff run signoff/mapli_bias.toml -j 1`` (2026-12-25, SIGNOFF PASS, 109 s;
 mapli_bias and mapli_amp both from their extracted layouts, Magic, capacitance only) and
 ``make rules GDS=build/layout/mapli_bias.gds TOP=mapli_bias``:
 

@@ -34,7 +34,8 @@ Make targets
 |                    | violation                                 |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make signoff       | signoff run on signoff/mapli_amp.toml,    | build/signoff/NAME/             |
-|                    | then on signoff/mapli.toml                |                                 |
+|                    | signoff/mapli_bias.toml, then on          |                                 |
+|                    | signoff/mapli.toml                        |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make owntests      | tclsh tests/all.tcl                       | "N passed, N failed" last       |
 +--------------------+-------------------------------------------+---------------------------------+
@@ -284,6 +285,9 @@ Other scripts
 |                          | layout/mapli_amp.py with     |                                        |
 |                          | KLAYOUT_PATH at the kit's    |                                        |
 |                          | klayout folder               |                                        |
++--------------------------+------------------------------+----------------------------------------+
+| layout/mapli_bias.py     | the same, -r                 | GDS with the top cell mapli_bias, and  |
+|                          | layout/mapli_bias.py         | PNG if given; its size on stdout       |
 +--------------------------+------------------------------+----------------------------------------+
 
 scripts/rules.py measures two rules on the flattened top cell. LU.b: every point of every N+
