@@ -76,53 +76,19 @@ XB5 hh 0 lb5 0 sg13_lv_nmos w={wsw} l=2u ng=1
 XB6 hh 0 lb6 0 sg13_lv_nmos w={wsw} l=4u ng=1
 XB7 hh 0 lb7 0 sg13_lv_nmos w={wsw} l={lsw} ng=1
 
-* ---- String and switch cells, one code selected by DC levels ----------------
+* ---- The tap array, one code selected by DC levels --------------------------
 * References through 50 Ohm, as in the DAC benches; DACV open (the buffer
 * input draws no DC current).
 VREFH refh_src 0 0.45
 RREFH refh_src refh 50
 VREFL refl_src 0 0.15
 RREFL refl_src refl 50
-XSTR refh refl 0
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79
-+ t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95
-+ t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
-+ t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126 t127
-+ t128 t129 t130 t131 t132 t133 t134 t135 t136 t137 t138 t139 t140 t141 t142 t143
-+ t144 t145 t146 t147 t148 t149 t150 t151 t152 t153 t154 t155 t156 t157 t158 t159
-+ t160 t161 t162 t163 t164 t165 t166 t167 t168 t169 t170 t171 t172 t173 t174 t175
-+ t176 t177 t178 t179 t180 t181 t182 t183 t184 t185 t186 t187 t188 t189 t190 t191
-+ t192 t193 t194 t195 t196 t197 t198 t199 t200 t201 t202 t203 t204 t205 t206 t207
-+ t208 t209 t210 t211 t212 t213 t214 t215 t216 t217 t218 t219 t220 t221 t222 t223
-+ t224 t225 t226 t227 t228 t229 t230 t231 t232 t233 t234 t235 t236 t237 t238 t239
-+ t240 t241 t242 t243 t244 t245 t246 t247 t248 t249 t250 t251 t252 t253 t254 t255
-+ mapli_rstring
-XSW 0
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47
-+ t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63
-+ t64 t65 t66 t67 t68 t69 t70 t71 t72 t73 t74 t75 t76 t77 t78 t79
-+ t80 t81 t82 t83 t84 t85 t86 t87 t88 t89 t90 t91 t92 t93 t94 t95
-+ t96 t97 t98 t99 t100 t101 t102 t103 t104 t105 t106 t107 t108 t109 t110 t111
-+ t112 t113 t114 t115 t116 t117 t118 t119 t120 t121 t122 t123 t124 t125 t126 t127
-+ t128 t129 t130 t131 t132 t133 t134 t135 t136 t137 t138 t139 t140 t141 t142 t143
-+ t144 t145 t146 t147 t148 t149 t150 t151 t152 t153 t154 t155 t156 t157 t158 t159
-+ t160 t161 t162 t163 t164 t165 t166 t167 t168 t169 t170 t171 t172 t173 t174 t175
-+ t176 t177 t178 t179 t180 t181 t182 t183 t184 t185 t186 t187 t188 t189 t190 t191
-+ t192 t193 t194 t195 t196 t197 t198 t199 t200 t201 t202 t203 t204 t205 t206 t207
-+ t208 t209 t210 t211 t212 t213 t214 t215 t216 t217 t218 t219 t220 t221 t222 t223
-+ t224 t225 t226 t227 t228 t229 t230 t231 t232 t233 t234 t235 t236 t237 t238 t239
-+ t240 t241 t242 t243 t244 t245 t246 t247 t248 t249 t250 t251 t252 t253 t254 t255
+XTAPS 0 refh refl
 + row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11 row12 row13 row14 row15
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ dacv mapli_switches
++ dacv mapli_taps
 * Row and column levels for row rsel, column line csel (the bench's own
-* serpentine mapping below picks csel; the switch cell holds the other copy).
+* serpentine mapping below picks csel; the tap array holds the other copy).
 VR0 row0 0 {(rsel==0) ? vdd : 0}
 VR1 row1 0 {(rsel==1) ? vdd : 0}
 VR2 row2 0 {(rsel==2) ? vdd : 0}
@@ -248,7 +214,12 @@ foreach code 0 1 15 16 17 64 127 128 191 240 255
   reset
   op
   let lsb = (v(refh) - v(refl)) / 256
-  let e = abs(v(dacv) - v(t$code)) / lsb
+  * tap 0 is the string's VREFL end itself; the others are the array's inner nets
+  let vt = v(refl)
+  if $code gt 0
+    let vt = v(xtaps.t$code)
+  end
+  let e = abs(v(dacv) - vt) / lsb
   let lerr = abs(v(dacv) - v(refl) - $code * lsb) / lsb
   echo "code $code: row $rr column line $cc, |V(DACV) - V(T$code)| = $&e LSB, |V(DACV) - line| = $&lerr LSB"
   if e gt $worst

@@ -7,7 +7,7 @@ VTH_CONFIG ?= signoff/mapli.toml
 
 LOGIC_RTL   := rtl/mapli_decoder.sv rtl/mapli_logic.sv
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-TYPED_CELLS := mapli_rstring mapli_switches
+TYPED_CELLS := mapli_taps
 
 .PHONY: logic cells cells-update vth
 
@@ -23,13 +23,11 @@ build/logic/mapli_logic.spice: build/logic/mapli_logic.blif scripts/logic_spice.
 	$(TCLSH) scripts/logic_spice.tcl $< $(STDCELL_SPICE) $@
 
 # Always typed out afresh, so that the comparison never meets a stale copy.
-build/cells/mapli_rstring.sp: scripts/gen_rstring.tcl FORCE
-	$(TCLSH) $< $@
-build/cells/mapli_switches.sp: scripts/gen_switches.tcl FORCE
+build/cells/mapli_taps.sp: scripts/gen_taps.tcl FORCE
 	$(TCLSH) $< $@
 FORCE:
 
-# types out the string and switch cells into build/cells/; fails if they differ from cells/
+# types out the tap array's cell into build/cells/; fails if it differs from cells/
 cells: $(TYPED_CELLS:%=build/cells/%.sp)
 	@status=0; for c in $(TYPED_CELLS); do \
 	  if cmp -s build/cells/$$c.sp cells/$$c.sp; then \
@@ -40,7 +38,7 @@ cells: $(TYPED_CELLS:%=build/cells/%.sp)
 	  fi; \
 	done; exit $$status
 
-# writes the typed-out cells into cells/
+# writes the typed-out cell into cells/
 cells-update: $(TYPED_CELLS:%=build/cells/%.sp)
 	for c in $(TYPED_CELLS); do cp build/cells/$$c.sp cells/$$c.sp; done
 

@@ -276,7 +276,7 @@ proc mapli::mminl::main {argv} {
     variable root
     set opts [dict create -samples 1000 -seed 20261225 \
                   -out [file join build mismatch_inl result.txt] \
-                  -cell [file join $root cells mapli_rstring.sp]]
+                  -cell [file join $root cells mapli_taps.sp]]
     if {[llength $argv] % 2} { error "usage: mismatch_inl.tcl ?-samples S? ?-seed N? ?-out PATH? ?-cell PATH?" }
     foreach {k v} $argv {
         if {![dict exists $opts $k]} { error "unknown option $k" }

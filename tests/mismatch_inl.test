@@ -11,7 +11,7 @@ set tmp [file join $tmpbase mapli_mminl_test_[pid]]
 file delete -force $tmp
 file mkdir $tmp
 
-set cell [file join $root cells mapli_rstring.sp]
+set cell [file join $root cells mapli_taps.sp]
 # a made-up rhigh model with sheet mismatch alone: a unit's sigma is smm_rsh / sqrt(W L) exactly
 set fake [file join $root tests cases mismatch_kit]
 set kitdir [expr {[info exists env(PDK_ROOT)] ?
