@@ -13,7 +13,7 @@ include mk/plots.mk
 .PHONY: run test signoff owntests layout layout-png rules
 
 # the drawn blocks, each by its script in layout/ into build/layout/CELL.gds
-DRAWN ?= mapli_amp
+DRAWN ?= mapli_amp mapli_taps
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # KLayout's batch mode loads the kit's PCell library (SG13_dev) from KLAYOUT_PATH. Each run gets
@@ -35,9 +35,10 @@ doc/img/layout_%.png: build/layout/%.gds
 run: logic layout
 	$(SIGNOFF) sim signoff/mapli.toml dac_settle dac_func --corner tt -j $(JOBS)
 
-# the sign-off alone: signoff run on both configurations
+# the sign-off alone: signoff run on every configuration
 signoff: logic layout
 	$(SIGNOFF) run signoff/mapli_amp.toml
+	$(SIGNOFF) run signoff/mapli_taps.toml
 	$(SIGNOFF) run signoff/mapli.toml
 
 # the project's own tests
@@ -58,6 +59,7 @@ test: logic layout
 	$(MAKE) --no-print-directory cells || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
 	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
+	$(SIGNOFF) run signoff/mapli_taps.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli.toml || status=1; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status
