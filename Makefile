@@ -58,6 +58,7 @@ test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
+	$(MAKE) --no-print-directory rules GDS=build/layout/mapli_taps.gds TOP=mapli_taps || status=1; \
 	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli_taps.toml || status=1; \
 	$(SIGNOFF) run signoff/mapli.toml || status=1; \

@@ -122,6 +122,19 @@ Two set-ups recur:
 |              | code 0 while CLK runs. A line below 0.2 vdd or above   |                          |
 |              | 0.8 vdd is a level; anything between fails.            |                          |
 +--------------+--------------------------------------------------------+--------------------------+
+| taps_inl     | signoff/mapli_taps.toml: the tap array alone           | taps_inl.txt (V(DACV)    |
+|              | (mapli_taps, its extraction), references as in the DAC | per code) for            |
+|              | set-up but with no pad capacitance (DC only). A code   | post_taps_inl.tcl:       |
+|              | voltage CODE selects one ROW and one COL line through  | inl_lsb, dnl_lsb;        |
+|              | behavioural sources at vdd or 0 V, each through 1 kOhm | r_string_kohm and        |
+|              | (the serpentine: row floor(code/16), column line j on  | i_other_na (out of the   |
+|              | even rows and 15 - j on odd rows). DACV drives only    | VREFL pin less in at the |
+|              | the gate of a copy of the buffer's input transistor    | VREFH pin) at code 128   |
+|              | M103 (source and n-well at 0.9 V, drain at 0.25 V).    |                          |
+|              | One DC sweep of CODE from 0 to 255 in steps of 1; the  |                          |
+|              | deck stops with an error if it gives other than 256    |                          |
+|              | points.                                                |                          |
++--------------+--------------------------------------------------------+--------------------------+
 | vth_vs_l     | Chooses the length of the tap and column switches:     | vth_lX, ron_lX_kohm,     |
 |              | make vth runs it at ss_cold (least overdrive) and      | ioff0_lX_na and          |
 |              | ff_hot (most leakage). The set-up of each figure is in | ioff_lX_na for L from    |
@@ -130,7 +143,7 @@ Two set-ups recur:
 |              |                                                        | sw_err_lsb,              |
 |              |                                                        | line_err_lsb; ron_kohm   |
 |              |                                                        | and ioff_na of the       |
-|              |                                                        | switch cell's size       |
+|              |                                                        | switches' size           |
 +--------------+--------------------------------------------------------+--------------------------+
 
 The logic's Icarus bench, benches/logic_tb.sv, is described in doc/datasheet.rst (logic_sim).

@@ -24,20 +24,18 @@ Ports
 | mapli_amp       | VDD VSS INP INN OUT VBP  | The three-stage buffer, used in unity gain (INN =   |
 |                 | VBPC VBN VBNC            | OUT), biased from mapli_bias.                       |
 +-----------------+--------------------------+-----------------------------------------------------+
-| mapli_rstring   | VREFH VREFL VSS T0..T255 | Typed out by scripts/gen_rstring.tcl: 256 equal     |
-|                 |                          | rhigh units, w=10u l=1.3u, from VREFL (tap T0,      |
-|                 |                          | through a 2 Ohm strap) to VREFH; bodies to VSS; 2   |
-|                 |                          | fF of strap on each tap.                            |
-+-----------------+--------------------------+-----------------------------------------------------+
-| mapli_switches  | VSS T0..T255 ROW0..ROW15 | Typed out by scripts/gen_switches.tcl: tap k = 16 r |
-|                 | COL0..COL15 DACV         | + j in row r, under column line j on even rows and  |
-|                 |                          | 15 - j on odd rows (the serpentine: taps 16 r + 15  |
-|                 |                          | and 16 (r + 1) share a column line). Tap switch     |
-|                 |                          | S(r,c) from column line CL<c> to its tap, gate      |
-|                 |                          | ROW<r>; column switch K(c) from CL<c> to DACV, gate |
-|                 |                          | COL<c>; sg13_lv_nmos w=2u l=0.5u, bulks to VSS;     |
-|                 |                          | estimated wire loads of 30 fF a column line, 30 fF  |
-|                 |                          | on DACV, 15 fF a ROW and a COL line.                |
+| mapli_taps      | VSS VREFH VREFL          | Typed out by scripts/gen_taps.tcl; drawn by         |
+|                 | ROW0..ROW15 COL0..COL15  | layout/mapli_taps.py (below). 256 equal rhigh       |
+|                 | DACV                     | units, w=10u l=1.3u, from VREFL (tap 0) to VREFH,   |
+|                 |                          | bodies to VSS; tap k = 16 r + j in row r, under     |
+|                 |                          | column line j on even rows and 15 - j on odd rows   |
+|                 |                          | (the serpentine: taps 16 r + 15 and 16 (r + 1)      |
+|                 |                          | share a column line). Tap switch S(r,c) from column |
+|                 |                          | line CL<c> to its tap, gate ROW<r>; column switch   |
+|                 |                          | K(c) from CL<c> to DACV, gate COL<c>; sg13_lv_nmos  |
+|                 |                          | w=2u l=0.5u, bulks to VSS. 2.0 pF of MIM            |
+|                 |                          | (36.5 x 36.5 um) from each reference to VSS. Kit    |
+|                 |                          | devices only: its wiring comes from its extraction. |
 +-----------------+--------------------------+-----------------------------------------------------+
 | mapli_decoder   | D[7:0] ROW[15:0]         | Combinational: ROW the one-hot of D[7:4]; COL the   |
 |                 | COL[15:0]; netlist       | one-hot of D[3:0] on even rows and of 15 - D[3:0]   |
@@ -50,10 +48,9 @@ Ports
 |                 | RST_N LD D0..D7          | drives one mapli_decoder, which stays a module of   |
 |                 | ROW0..ROW15 COL0..COL15  | its own in the netlist.                             |
 +-----------------+--------------------------+-----------------------------------------------------+
-| mapli_dac_path  | VSS VREFH VREFL          | String and switch matrix: ROW and COL select one    |
-|                 | ROW0..ROW15 COL0..COL15  | tap onto DACV, which runs to the buffer's input as  |
-|                 | DACVA                    | DACVA; 2.0 pF of MIM at each reference pin. A level |
-|                 |                          | of its own so that dac_inl drives it from the       |
+| mapli_dac_path  | VSS VREFH VREFL          | The tap array: ROW and COL select one tap onto      |
+|                 | ROW0..ROW15 COL0..COL15  | DACV, which runs to the buffer's input as DACVA. A  |
+|                 | DACVA                    | level of its own so that dac_inl drives it from the |
 |                 |                          | synthesised decoder alone (the register left out).  |
 +-----------------+--------------------------+-----------------------------------------------------+
 | mapli_dac_core  | VDD VSS VREFH VREFL      | mapli_dac_path, and mapli_amp buffering DACVA in    |
@@ -65,9 +62,11 @@ Ports
 |                 |                          | .include cells/mapli_dac.sp.                        |
 +-----------------+--------------------------+-----------------------------------------------------+
 
-mapli_dac.sp carries estimated wire loads on the long nets outside the leaf cells (the leaf
-cells carry their own on the column lines, DACV inside the matrix, the select lines and the
-taps), and capacitance on every port node (doc/failures.rst 33):
+mapli_dac.sp carries estimated wire loads on the long nets outside the leaf cells, and
+capacitance on every port node (doc/failures.rst 33). The drawn tap array carries none of its
+own: its taps, column lines, DACV inside the array and select lines get their capacitance from
+the extraction wherever a configuration gives mapli_taps its layout (signoff/mapli_taps.toml);
+a configuration that lists it without one simulates those nets without wire loads.
 
 +------------------------------------------------+--------------------------+----------------------+
 | net                                            | length                   | load                 |
@@ -135,3 +134,88 @@ weak inversion gives. An NMOS unit under its cascode carries less than the diode
 kit's L = 2 um NMOS has a gds/Id of about 0.4 /V and its drain sits lower than the diode's. The
 supply current is four IU branches (the core's two and the cascode legs' two) and the start-up
 detector.
+
+mapli_taps, the tap array (drawn)
+---------------------------------
+
+``layout/mapli_taps.py`` (``make layout``) draws it from the kit's PCells (rhigh, nmos, ptap1,
+cmim) with the primitives of ``layout/prims.py``; ``doc/img/layout_mapli_taps.png`` is its
+picture (``make layout-png``).
+
+.. image:: img/layout_mapli_taps.png
+
+The picture: ``make layout-png`` at commit 5084bad, the drawn GDS itself (no simulation).
+
++--------------------+---------------------------------------------------------------------------+
+| port (metal)       | what it is                                                                |
++====================+===========================================================================+
+| VSS (Metal1)       | substrate: every ptap strip, the units' bodies, the MIMs' Metal5 plates,  |
+|                    | the switches' bulks; bars at both sides of the array                      |
++--------------------+---------------------------------------------------------------------------+
+| VREFL (Metal3)     | the string's low end, tap 0 (row 0, column 0), and the top plate of the   |
+|                    | lower MIM                                                                 |
++--------------------+---------------------------------------------------------------------------+
+| VREFH (Metal3)     | the string's high end, unit 256's far bar (row 15, column 0), and the     |
+|                    | top plate of the upper MIM                                                |
++--------------------+---------------------------------------------------------------------------+
+| ROW0..ROW15        | the tap switches' gates of row r, one line across the row, labelled at    |
+| (Metal4)           | the right edge                                                            |
++--------------------+---------------------------------------------------------------------------+
+| COL0..COL15        | the column switches' gates, labelled at the foot under column c           |
+| (Metal4)           |                                                                           |
++--------------------+---------------------------------------------------------------------------+
+| DACV (Metal3)      | the column switches' sources, one line along the foot, labelled at the    |
+|                    | right edge                                                                |
++--------------------+---------------------------------------------------------------------------+
+
+Floor plan. One tile, 12.4 x 4.62 um: a ptap strip (0.78 um of Activ) at its foot, the tap
+switch at its left, the rhigh unit (10 x 1.3 um) at its right. The unit's lower end (its tap)
+runs out on Metal1 under the switch and up on Metal2 to the source bar; its upper end runs out
+into the next tile's switch source, so neighbours in a row join through the switch between
+them. The drain rises on Metal3 to the column line, which runs over the middle of the units;
+the gate strap rises to the ROW line on Metal4. The tile is stepped 16 x 16, odd rows mirrored
+about the tile's middle so that the string runs right to left there and the column lines stay
+straight; at a row's end a Metal2 strap takes the last unit's far bar up to the tap bar above.
+A ring of dummy tiles (every terminal on VSS, LVS drops them) surrounds the array; where a
+row's last unit runs out into the ring, the dummy there has no switch, so those 16 units (one
+a row) miss the switch beside their far end that the others have. Column switches stand at the
+foot under their lines, with a strip under them; the two MIMs stand at the left, beside the
+string's ends (VREFL at the bottom, VREFH at the top). Every N+ area lies within 1.9 um of a
+strip (scripts/rules.py: lub_worst_um 1.920).
+
+Run: ``signoff run signoff/mapli_taps.toml -j 2`` (2026-12-25, commit 5084bad, signoff 1.6c,
+ngspice 45): SIGNOFF PASS, DRC no violation, LVS "530 devices and 36 ports match", C-only
+extraction. Each figure below is that run's, on the **extracted layout** except the schematic
+column (``signoff sim signoff/mapli_taps.toml taps_inl --schematic --corner C``, same day).
+
++---------------------------------+-----------+-----------+-----------+-----------+
+| figure                          | tt        | ss_cold   | ss_hot    | ff_hot    |
++=================================+===========+===========+===========+===========+
+| tap_inl, extracted (LSB)        | 0.0210    | 0.0070    | 0.0181    | 0.1686    |
++---------------------------------+-----------+-----------+-----------+-----------+
+| tap_inl, schematic (LSB)        | 0.0210    | 0.0071    | 0.0180    | 0.1690    |
++---------------------------------+-----------+-----------+-----------+-----------+
+| dnl_lsb, extracted              | 0.0044    | 0.0042    | 0.0162    | 0.0888    |
++---------------------------------+-----------+-----------+-----------+-----------+
+| r_string_kohm, extracted        | 49.73     | 71.12     | 48.58     | 30.46     |
++---------------------------------+-----------+-----------+-----------+-----------+
+| i_other_na at code 128,         | 1.51      | -0.08     | -0.09     | 22.7      |
+| extracted                       |           |           |           |           |
++---------------------------------+-----------+-----------+-----------+-----------+
+
+Area (CELL.area_um2, the bounding box): 23,706 um2 (266.2 x 89.0 um). Wiring
+(mapli_taps.wiring_fF): 2,150 fF of extracted wiring capacitance, no wire resistance (C-only).
+
+At ff_hot the INL is the selected row's own: 22.7 nA enter the string other than through its
+pins there (i_other_na: out of the VREFL pin less in at the VREFH pin), against 1.5 nA at tt,
+and the INL steps by about 0.09 LSB where the selected row changes (code 15 to 16), the
+signature of a current injected at the selected row, whose gates sit at the supply. The
+schematic gives the same figure, so the drawn wiring adds nothing measurable at DC.
+
+taps_inl (``benches/taps_inl.sp``, post ``scripts/post_taps_inl.tcl``): the array alone, the
+references (0.45 and 0.15 V) through 50 Ohm, each code's ROW and COL line at the supply or 0 V
+through 1 kOhm, DACV loaded by one copy of the buffer's input transistor (its gate only draws
+current at DC), one DC sweep of the code giving 256 operating points. The configuration's
+shunt is 1 TOhm (signoff/mapli_taps.toml, doc/failures.rst 37), so the INL is the string's own.
+A run takes about 3 s a corner on the schematic and 11-12 s on the extraction (``signoff sim``,
+the extraction included); the whole ``signoff run`` took 30 s with two workers.

@@ -271,7 +271,10 @@ Switches and string
 -------------------
 
 Tap and column switches W = 2 um, L = 0.5 um (doc/switch_length.rst). String: 256 rhigh units
-of 10 um x 1.3 um, 49.7 kOhm at tt (30.2 kOhm ff_hot, 71.1 kOhm ss_cold).
+of 10 um x 1.3 um, 49.7 kOhm at tt (30.2 kOhm ff_hot, 71.1 kOhm ss_cold). Both are one drawn
+cell, mapli_taps, with the reference MIMs: 23,706 um2, the tap array's INL alone 0.021 LSB at
+tt and 0.169 LSB at ff_hot on the extracted layout (``signoff run signoff/mapli_taps.toml``;
+floor plan, ports and every corner in doc/cells.rst).
 
 Logic bench (logic_sim)
 -----------------------

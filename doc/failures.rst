@@ -411,3 +411,21 @@ Planted faults
     ava_leg_half.patch): phase margin 39.2 deg (ss_hot, 150 pF, vin 0.45; schematic), gain
     margin 4.6 dB, ugbw 2.10 MHz at tt (1.98 without), so the model's fitted GBW moves and its
     step can still be fitted.
+
+Layout and extraction (mapli_taps)
+----------------------------------
+
+45t1. The first drawn tap array (``signoff run signoff/mapli_taps.toml --only drc,lvs``) failed
+    LVS: VREFH and VREFL shorted to VSS, and every tap switch's drain shorted to its source.
+    Cause: layout/prims.py's res() runs each end's Metal1 1.1 um out beyond the resistor (the
+    lower end to the left, the upper end to the right); the tile had the switch beside the
+    unit at the bars' height, so the unit's lower run-out lay under the switch's drain strip,
+    and a row's last unit ran out into the dummy switch of the ring (on VSS). Fix: the switch
+    sits 0.19 um above the lower run-out, which reaches its source bar through Metal2, and the
+    upper run-out of each unit is the join to the next unit's switch source, so the row needs
+    no strap of its own; the dummies are the PCell alone (no run-outs), and the dummy where a
+    row's last unit runs out has no switch. Then LVS: 530 devices and 36 ports match.
+45t2. The same first layout had two DRC errors: M2.b (0.21 um) between a VSS via stack to a
+    MIM's Metal5 plate and a dummy switch's source bar, and Pin.f_M4 at each COL label (its
+    0.4 um pin on a 0.3 um Metal4 line). Fix: the MIMs' VSS arms at a height midway between
+    the dummies' source and drain bars; the COL lines 0.4 um wide.

@@ -98,7 +98,7 @@ String mismatch INL (make mismatch-inl)
 fixed-seed check of design review R8. It simulates nothing: it draws the 256 unit resistances of
 the string and applies the string equation that the model uses, tap k = VREFL + (VREFH - VREFL)
 sum_{i<k} R_i / sum R_i, then takes endpoint INL (line through codes 0 and 255, which removes the
-buffer's offset and gain). The unit's size comes from cells/mapli_rstring.sp (rhigh w = 10 um,
+buffer's offset and gain). The unit's size comes from cells/mapli_taps.sp (rhigh w = 10 um,
 l = 1.3 um) and the mismatch from the kit's ngspice models (resistors_mod_mismatch.lib, rhigh,
 r3_cmc): sheet resistance log-normal with relative sigma smm_rsh / sqrt(W L) (smm_rsh = 5 % um),
 width sigma smm_w / sqrt(L) and length sigma smm_l / sqrt(W) (0.01 um^1.5 each), with W = 9.96 um

@@ -43,7 +43,7 @@ String mismatch INL (scripts/mismatch_inl.tcl)
 ----------------------------------------------
 
 ``tclsh scripts/mismatch_inl.tcl ?-samples S? ?-seed N? ?-out PATH? ?-cell PATH?`` (defaults
-1000, 20261225, build/mismatch_inl/result.txt, cells/mapli_rstring.sp; needs PDK_ROOT); ``make
+1000, 20261225, build/mismatch_inl/result.txt, cells/mapli_taps.sp; needs PDK_ROOT); ``make
 mismatch-inl`` runs it. It prints and writes "name = number" lines:
 
 +---------------------------+------------------------------------------------------------------+

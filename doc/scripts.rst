@@ -16,15 +16,16 @@ Make targets
 |                    | scripts/logic_spice.tcl                   | (and .blif, .v, stat.txt,       |
 |                    |                                           | yosys.log)                      |
 +--------------------+-------------------------------------------+---------------------------------+
-| make cells         | types out the string and switch cells     | a line a cell                   |
-|                    | into build/cells/ and fails if they       |                                 |
-|                    | differ from the committed cells/          |                                 |
+| make cells         | types out the tap array's cell into       | a line a cell                   |
+|                    | build/cells/ and fails if it differs from |                                 |
+|                    | the committed cells/                      |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
-| make cells-update  | types them out and copies them into       | cells/mapli_rstring.sp,         |
-|                    | cells/ (then commit them)                 | cells/mapli_switches.sp         |
+| make cells-update  | types it out and copies it into cells/    | cells/mapli_taps.sp             |
+|                    | (then commit it)                          |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
-| make layout        | each drawn block's layout/CELL.py in     | build/layout/CELL.gds           |
+| make layout        | each drawn block's layout/CELL.py in      | build/layout/CELL.gds           |
 |                    | mode with the kit's SG13_dev PCells       |                                 |
+|                    | (DRAWN: mapli_amp mapli_taps)             |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make layout-png    | the same, with a picture                  | doc/img/layout_CELL.png         |
 +--------------------+-------------------------------------------+---------------------------------+
@@ -34,7 +35,8 @@ Make targets
 |                    | violation                                 |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make signoff       | signoff run on signoff/mapli_amp.toml,    | build/signoff/NAME/             |
-|                    | then on signoff/mapli.toml                |                                 |
+|                    | signoff/mapli_taps.toml, then on          |                                 |
+|                    | signoff/mapli.toml                        |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make owntests      | tclsh tests/all.tcl                       | "N passed, N failed" last       |
 +--------------------+-------------------------------------------+---------------------------------+
@@ -170,6 +172,11 @@ lines are skipped; any other line must hold exactly the expected count of finite
 |                            | suffixes                     | current, so a result <= 0 is an      |
 |                            |                              | error (a sign is wrong)              |
 +----------------------------+------------------------------+--------------------------------------+
+| post_taps_inl.tcl          | taps_inl.txt ("code          | inl_lsb and dnl_lsb as post_inl.tcl  |
+|                            | v(DACV)", signoff/           | (its procedure in meas.tcl). Errors  |
+|                            | mapli_taps.toml's taps_inl)  | also: other than 256 rows, an        |
+|                            |                              | argument                             |
++----------------------------+------------------------------+--------------------------------------+
 | post_startup.tcl           | startup_ref.txt (Iref, A),   | start_us, the last time at which the |
 |                            | startup.txt ("time           | current is more than 2 % from Iref,  |
 |                            | current"), startup_ramp.txt  | less the ramp's end, floored at 0;   |
@@ -184,18 +191,14 @@ Other scripts
 +--------------------------+------------------------------+----------------------------------------+
 | script                   | usage                        | writes or prints                       |
 +==========================+==============================+========================================+
-| scripts/gen_rstring.tcl  | tclsh                        | OUT, default cells/mapli_rstring.sp:   |
-|                          | scripts/gen_rstring.tcl      | unit k from tap T(k) to T(k+1), unit 1 |
-|                          | ?OUT? (make cells)           | from VREFL itself, tap 0 a 2 Ohm strap |
-|                          |                              | from VREFL, unit 256 ending at VREFH,  |
-|                          |                              | bodies to VSS; a strap load on each    |
-|                          |                              | tap                                    |
-+--------------------------+------------------------------+----------------------------------------+
-| scripts/gen_switches.tcl | tclsh                        | OUT, default cells/mapli_switches.sp:  |
-|                          | scripts/gen_switches.tcl     | tap switch S(r,c) from column line     |
-|                          | ?OUT? (make cells)           | CL<c> to tap 16 r + j, gate ROW<r>;    |
-|                          |                              | column switch K(c) from CL<c> to DACV, |
-|                          |                              | gate COL<c>; the lines' wire loads     |
+| scripts/gen_taps.tcl     | tclsh scripts/gen_taps.tcl   | OUT, default cells/mapli_taps.sp: unit |
+|                          | ?OUT? (make cells)           | k + 1 from tap k to tap k + 1 (tap 0   |
+|                          |                              | is VREFL, unit 256 ends at VREFH),     |
+|                          |                              | bodies to VSS; tap switch S(r,c) from  |
+|                          |                              | column line CL<c> to tap 16 r + j,     |
+|                          |                              | gate ROW<r>; column switch K(c) from   |
+|                          |                              | CL<c> to DACV, gate COL<c>; the two    |
+|                          |                              | reference MIMs. Kit devices only       |
 +--------------------------+------------------------------+----------------------------------------+
 | scripts/gen_prbs.tcl     | tclsh scripts/gen_prbs.tcl   | benches/dac_prbs.sp and                |
 |                          | ?DECK CODES?                 | benches/dac_prbs.codes (defaults);     |
@@ -285,6 +288,11 @@ Other scripts
 |                          | KLAYOUT_PATH at the kit's    |                                        |
 |                          | klayout folder               |                                        |
 +--------------------------+------------------------------+----------------------------------------+
+| layout/mapli_taps.py     | as layout/mapli_amp.py       | GDS with the top cell mapli_taps (the  |
+|                          |                              | tiles as subcells mapli_taps_unit,     |
+|                          |                              | _dummy, _bare), and PNG if given; its  |
+|                          |                              | size on stdout                         |
++--------------------------+------------------------------+----------------------------------------+
 
 scripts/rules.py measures two rules on the flattened top cell. LU.b: every point of every N+
 area in p-well within 20 um (Euclidean) of a substrate tie, the areas as the kit's deck derives
@@ -332,6 +340,11 @@ failed; it exits 1 if anything failed or no test file was found. Each file also 
 |                   | the file from closed forms                        |                          |
 +-------------------+---------------------------------------------------+--------------------------+
 | startup.test      | scripts/post_startup.tcl                          |                          |
++-------------------+---------------------------------------------------+--------------------------+
+| taps_inl.test     | scripts/post_taps_inl.tcl run on run folders it   |                          |
+|                   | writes: a bow of known height, a gain error, two  |                          |
+|                   | errors in both orders, a falling transfer, a      |                          |
+|                   | missing, short or garbled file                    |                          |
 +-------------------+---------------------------------------------------+--------------------------+
 | sens_table.test   | scripts/sens_table.tcl, against answers computed  |                          |
 |                   | from the sizes it reads from cells/mapli_amp.sp   |                          |

@@ -1,7 +1,7 @@
 Tap and column switch size
 ==========================
 
-The 16 x 16 tap switches and the 16 column switches of ``cells/mapli_switches.sp``
+The 16 x 16 tap switches and the 16 column switches of ``cells/mapli_taps.sp``
 are sg13_lv_nmos devices with their bulks at VSS. The selected tap switch at
 the top of the range (0.45 V) has the least overdrive: at ss_cold its gate sees
 1.08 V, its source 0.45 V, and its threshold carries the body effect of
@@ -15,7 +15,9 @@ How the figures were made
 
 Bench ``vth_vs_l`` (``benches/vth_vs_l.sp``), ngspice 45 with the kit's PSP
 models through OSDI, run through ``signoff sim`` on a configuration that lists
-``mapli_rstring`` and ``mapli_switches`` as cells, one run a corner: tt
+the string and the switches as two cells (``mapli_rstring``, ``mapli_switches``, since
+joined with the same sizes into ``mapli_taps``, which the bench now instantiates), one run a
+corner: tt
 (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors wcs), ss_hot (ss,
 1.08 V, 125 C, wcs) and ff_hot (ff, 1.32 V, 125 C, bcs). ``make vth`` reruns the
 two corners that set the choice (ss_cold, ff_hot). Each run takes 9-11 s.
