@@ -206,10 +206,19 @@ column (``signoff sim signoff/mapli_taps.toml taps_inl --schematic --corner C``,
 Area (CELL.area_um2, the bounding box): 23,706 um2 (266.2 x 89.0 um). Wiring
 (mapli_taps.wiring_fF): 2,150 fF of extracted wiring capacitance, no wire resistance (C-only).
 
-At ff_hot the INL is the selected row's own: 22.7 nA enter the string other than through its
-pins there (i_other_na: out of the VREFL pin less in at the VREFH pin), against 1.5 nA at tt,
-and the INL steps by about 0.09 LSB where the selected row changes (code 15 to 16), the
-signature of a current injected at the selected row, whose gates sit at the supply. The
+At the crossing corners of runs/crossings.toml (``make taps-crossings``: runs/taps_crossings.toml,
+the same bench, cell and options, same day and commit as above, 30 s with two workers; extracted
+layout): tap_inl 0.0076 LSB at x_ss_cold_hv, 0.0068 at x_ss_cold_bcs, 0.0835 at x_ff_hot_lv and
+0.1298 at x_ff_hot_wcs (i_other_na 5.5 nA at both fast, hot, 1.08 V corners), all within the
+0.5 LSB limit; the worst stays ff_hot at 1.32 V.
+
+At ff_hot the INL is the selected switches' gate leakage: 22.7 nA enter the string other than
+through its pins there (i_other_na: out of the VREFL pin less in at the VREFH pin), against
+1.5 nA at tt and 5.5 nA at ff, 125 C, 1.08 V. A copy of the bench that also printed the drive
+currents (schematic, ff_hot, code 128; not committed) found 21.2 nA from the selected ROW
+line's 1 kOhm and 1.4 nA from the selected COL line's, so the 16 on gates of the selected row
+(about 1.3 nA each at 1.32 V) feed the string where the selected row lies. The INL steps by
+about 0.09 LSB where the selected row changes (codes 15 to 16) and bows within each row. The
 schematic gives the same figure, so the drawn wiring adds nothing measurable at DC.
 
 taps_inl (``benches/taps_inl.sp``, post ``scripts/post_taps_inl.tcl``): the array alone, the

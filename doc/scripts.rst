@@ -56,6 +56,11 @@ Make targets
 |                    | at the crossing corners of                |                                 |
 |                    | runs/crossings.toml, two at a time        |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
+| make               | taps_inl on the extracted tap array at tt | build/taps_crossings/spec/      |
+| taps-crossings     | and the four crossing corners of          | table.md; about 30 s            |
+|                    | runs/crossings.toml (runs/                |                                 |
+|                    | taps_crossings.toml), two at a time       |                                 |
++--------------------+-------------------------------------------+---------------------------------+
 | make mismatch-inl  | scripts/mismatch_inl.tcl, 1000 samples,   | build/mismatch_inl/result.txt   |
 |                    | seed 20261225 (MISMATCH_SAMPLES,          |                                 |
 |                    | MISMATCH_SEED); no simulation, seconds    |                                 |

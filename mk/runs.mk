@@ -8,7 +8,7 @@ CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
 FAULT_LOGIC_DIR   ?= build/fault_logic
 FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
 
-.PHONY: prbs crossings mismatch-inl fault-logic-inl
+.PHONY: prbs crossings taps-crossings mismatch-inl fault-logic-inl
 
 # benches/dac_prbs.sp at the four locked corners (make -j 2 prbs); build/prbs/summary.txt
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
@@ -31,6 +31,10 @@ build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes ru
 # each block's shortest bench at the crossing corners of runs/crossings.toml
 crossings: logic layout
 	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
+
+# the tap array's taps_inl on its extraction at tt and the crossing corners (runs/taps_crossings.toml)
+taps-crossings: build/layout/mapli_taps.gds
+	$(SIGNOFF) sim runs/taps_crossings.toml taps_inl -j 2 --out build/taps_crossings
 
 # the string's INL from the kit's rhigh mismatch (R8), on the string equation, no simulation;
 # seed and sample count of the recorded run (doc/long_runs.rst)
