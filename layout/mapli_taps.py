@@ -18,7 +18,7 @@ from prims import box, pcell, via, mos, res, port, start, save, run  # noqa: E40
 # the unit's middle, the gate strap to the ROW line on Metal4.
 P, PY = 12400, 4620                 # tile pitch
 X0 = 400                            # switch: Activ from X0 to X0 + 1.18 um
-YR = 1730                           # unit body from YR to YR + 1.3 um; implant 0.31 um off the strip
+YR = 1730                           # unit body from YR, 1.3 um; its implant 0.31 um off the strip
 Y0 = YR + 60                        # switch Activ from Y0, 0.19 um over the lower run-out
 XR = X0 + 1180 + 400 + 200          # unit poly from XR: 0.4 um from Activ to the implant
 XC = P // 2                         # column line, over the unit in both orientations
@@ -36,18 +36,18 @@ def tile(ly, name, kind):
     if kind == "unit":
         mos("nmos", 2, 0.5, 1, X0, Y0, "CL", "ROW", "T")
         res("rhigh", 10, 1.3, 0, XR, YR, "T", "T1")
-        via(X0 + 1000, YT, 1, 2)
+        via(X0 + 1000, YT, 1, 2)                                # the tap up to the source bar
         box("m2", X0 - 700, YT - 200, X0 + 1200, Y0 + 450)
-        via(X0 + 1680, YD, 2, 3)
+        via(X0 + 1680, YD, 2, 3)                                # drain to the column line
         box("m3", X0 + 1680, YD - 150, XC + 150, YD + 150)
-        via(X0 + 590, YG, 1, 4)
+        via(X0 + 590, YG, 1, 4)                                 # gate to the ROW line
     else:
         pcell("rhigh", XR, YR, w="10u", l="1.3u", b=0)
-        box("m1", 7000, 600, 7300, YR - 150)
-        box("m1", 7000, YR + 1450, 7300, PY + 300)
+        box("m1", 7000, 600, 7300, YR - 150)                    # bars to the strips below
+        box("m1", 7000, YR + 1450, 7300, PY + 300)              # and above
         if kind == "dummy":
             mos("nmos", 2, 0.5, 1, X0, Y0, "VSS", "VSS", "VSS")
-            box("m1", X0 + 70, 600, X0 + 230, Y0 + 100)
+            box("m1", X0 + 70, 600, X0 + 230, Y0 + 100)         # its source strip to the strip
     prims.cv.top = top
     return cell
 
@@ -80,7 +80,7 @@ def cmim(xm, ym, yv, xv, ys, xs):
 
 
 def main():
-    top = start("mapli_taps")
+    start("mapli_taps")
     ly = prims.cv.ly
     cells = {k: tile(ly, "mapli_taps_" + k, k) for k in ("unit", "dummy", "bare")}
     # 16 x 16 units in a ring of dummies; where a row's last unit runs out into the ring, the
@@ -139,7 +139,8 @@ def main():
     port("VREFL", 3, xv + 800, yl)
     port("VREFH", 3, xv + 800, yh)
     xm = xv - 1000 - 310 - 37100
-    # the VSS arms at a height where the dummies' Metal2 leaves room (between their source bars)
+    # the VSS arms at a height where the dummies' Metal2 leaves room (between their source and
+    # drain bars)
     cmim(xm, yk - 1360 + 600, yl, xv, 2 * PY + 2790, xl + 300)
     cmim(xm, 17 * PY + 780 - 600 - 36500, yh, xv, 11 * PY + 2790, xl + 300)
     save(globals().get("out", "build/layout/mapli_taps.gds"), globals().get("png"))
