@@ -429,3 +429,11 @@ Layout and extraction (mapli_taps)
     MIM's Metal5 plate and a dummy switch's source bar, and Pin.f_M4 at each COL label (its
     0.4 um pin on a 0.3 um Metal4 line). Fix: the MIMs' VSS arms at a height midway between
     the dummies' source and drain bars; the COL lines 0.4 um wide.
+45t3. With the extracted tap array in the whole DAC (a copy of signoff/mapli.toml that gives
+    mapli_taps its layout, outside the project; ``signoff sim ... dac_settle --corner tt``),
+    the 100 pF run stopped with "Timestep too small ... trouble with node vrefh" at
+    6.10049 us, in the falling LD edge; the 20 pF and 150 pF runs reached their end (0.78 and
+    1.13 us, as on the schematic). The extraction adds 324 capacitance-only nets (each rhigh's
+    body) and 5,637 wiring capacitors. The stop has the signature of S10 (36, 43): a rare
+    numerical event in a logic edge that moves with any perturbation of the run. Not mended
+    here: open until the models configuration gives mapli_taps its layout.
