@@ -13,7 +13,7 @@ include mk/plots.mk
 .PHONY: run test signoff owntests layout layout-png rules
 
 # the drawn blocks, each by its script in layout/ into build/layout/CELL.gds
-DRAWN ?= mapli_amp mapli_bias
+DRAWN ?= mapli_amp mapli_bias mapli_taps
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # KLayout's batch mode loads the kit's PCell library (SG13_dev) from KLAYOUT_PATH. Each run gets
@@ -35,22 +35,21 @@ doc/img/layout_%.png: build/layout/%.gds
 run: logic layout
 	$(SIGNOFF) sim signoff/mapli.toml dac_settle dac_func --corner tt -j $(JOBS)
 
-# the sign-off alone: signoff run on each configuration
+# the sign-off alone: signoff run on every configuration in signoff/
+CONFIGS ?= mapli_amp mapli_bias mapli_taps mapli
 signoff: logic layout
-	$(SIGNOFF) run signoff/mapli_amp.toml
-	$(SIGNOFF) run signoff/mapli_bias.toml
-	$(SIGNOFF) run signoff/mapli.toml
+	for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || exit 1; done
 
 # the project's own tests
 owntests:
 	$(TCLSH) tests/all.tcl
 
-# LU.b and wide-metal spacing measured on GDS (top cell TOP); fails on a violation
-GDS ?= build/layout/mapli_amp.gds
-TOP ?= mapli_amp
-rules:
+# LU.b and wide-metal spacing measured on each drawn block's GDS (top cell of the block's name);
+# fails on a violation in any
+rules: layout
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set (a Python with klayout.db)" >&2; exit 1; }
-	$(PYTHON_EXE) scripts/rules.py $(GDS) $(TOP)
+	@status=0; for c in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/rules.py build/layout/$$c.gds $$c || status=1; done; exit $$status
 
 # what CI runs; signoff's verdicts first, then the project's own tests ("N passed, N failed"
 # last); the exit status covers every step
@@ -58,9 +57,6 @@ test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
-	$(MAKE) --no-print-directory rules GDS=build/layout/mapli_bias.gds TOP=mapli_bias || status=1; \
-	$(SIGNOFF) run signoff/mapli_amp.toml || status=1; \
-	$(SIGNOFF) run signoff/mapli_bias.toml || status=1; \
-	$(SIGNOFF) run signoff/mapli.toml || status=1; \
+	for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || status=1; done; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status
