@@ -52,11 +52,21 @@ rules: layout
 	  $(PYTHON_EXE) scripts/rules.py build/layout/$$c.gds $$c || status=1; done; exit $$status
 
 # what CI runs; signoff's verdicts first, then the project's own tests ("N passed, N failed"
-# last); the exit status covers every step
+# last); the exit status covers every step. The drawn blocks' configurations run beside the
+# whole DAC's, whose long runs leave cores free; their logs follow its verdict.
+BLOCK_CONFIGS ?= mapli_amp mapli_bias mapli_taps
 test: logic layout
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
-	for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || status=1; done; \
+	mkdir -p build/ci; rm -f build/ci/*.rc build/ci/*.log; \
+	for c in $(BLOCK_CONFIGS); do \
+	  ( $(SIGNOFF) run signoff/$$c.toml > build/ci/$$c.log 2>&1; echo $$? > build/ci/$$c.rc ) & \
+	done; \
+	$(SIGNOFF) run signoff/mapli.toml || status=1; \
+	wait; \
+	for c in $(BLOCK_CONFIGS); do \
+	  cat build/ci/$$c.log; test "$$(cat build/ci/$$c.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
 	$(TCLSH) tests/all.tcl || status=1; \
 	exit $$status

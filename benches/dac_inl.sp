@@ -1,4 +1,8 @@
 dac_inl: endpoint INL over all 256 codes
+* codes lo..hi in the code sweep, and the buffer's sweep if buf = 1: the whole of it by default;
+* scripts/dac_inl.tcl runs the code range in four parts at once
+.param lo=0 hi=255 buf=1
+.csparam lo={lo} hi={hi} buf={buf}
 .include cells/mapli_dac.sp
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vdd}
@@ -32,25 +36,34 @@ RL OUT 0 25k
 .control
 set num_threads=1
 option itl2=500 klu
+* the string's own INL: 1 TOhm from every node to ground in place of the configuration's 10 GOhm,
+* whose currents from the taps bow the string by up to 0.17 LSB (doc/failures.rst 37); the
+* extraction's capacitance-only nets keep a path to ground for the DC solution
+option rshunt=1e12
 save v(DACVA) v(OUT) i(Vamp)
 * two sweeps, composed by post_inl.tcl --compose: one sweep of the joined circuit took 15-30
 * minutes a corner and did not converge at ss_cold (doc/failures.rst 18)
-dc Vcode 0 255 1
+dc Vcode $&lo $&hi 1
 * a sweep that stopped early would leave too few points: fail
 let npts = length(v(DACVA))
-if npts lt 256
-  echo "dac_inl: error: the code sweep gave $&npts of 256 points"
+let need = hi - lo + 1
+if npts lt need
+  echo "dac_inl: error: the code sweep gave $&npts of $&need points"
   quit 1
 end
 wrdata inl_tap.txt v(DACVA)
-dc Vamp 0.148 0.452 0.1m
-let npts = length(v(OUT))
-if npts lt 3041
-  echo "dac_inl: error: the buffer sweep gave $&npts of 3041 points"
-  quit 1
+if buf > 0
+  * the buffer's transfer every 0.2 mV (0.17 LSB): linear interpolation between its points is
+  * off by its curvature times (0.1 mV)^2 / 2, under a nanovolt
+  dc Vamp 0.148 0.452 0.2m
+  let npts = length(v(OUT))
+  if npts lt 1521
+    echo "dac_inl: error: the buffer sweep gave $&npts of 1521 points"
+    quit 1
+  end
+  wrdata inl_buf.txt v(OUT)
+  let iin = 1e12*maximum(abs(i(Vamp)))
+  echo "amp_iin_pa = $&iin"
 end
-wrdata inl_buf.txt v(OUT)
-let iin = 1e12*maximum(abs(i(Vamp)))
-echo "amp_iin_pa = $&iin"
 .endc
 .end

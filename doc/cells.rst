@@ -86,7 +86,7 @@ mapli_bias operating points
 
 These figures are those of the first schematic (M2 one w=8u device, R1 130 um), before the cell
 was drawn; the drawn cell and its schematic now have M2 as four units and R1 as 6 x 16.2 um
-(doc/failures.rst 45a), and their IU is in "Layout of mapli_bias" below. The table has not been
+(doc/failures.rst 45), and their IU is in "Layout of mapli_bias" below. The table has not been
 run again for them.
 
 Schematic. Run: ``signoff sim signoff/mapli.toml bias_startup --schematic --at tramp=1u``
@@ -165,7 +165,7 @@ primitives of layout/prims.py). Floor plan, left to right and bottom to top:
 The tap rings' side strips stand 0.3 um short of the end strips (DRC Cnt.b), so each ring is
 continuous in Metal1 (and in pSD for the ptap ring) but has a 0.3 um break in its diffusion at
 each corner. Matching: M1 and M2's units are of one size in one row between dummies, so K = 4 is
-set by count, not by the width dependence of the threshold (doc/failures.rst 45a); M3, M4 and M5
+set by count, not by the width dependence of the threshold (doc/failures.rst 45); M3, M4 and M5
 are alike and side by side; R1's segments are equal and between dummies. Not done: M3/M4/M5 are
 not interleaved, and no mismatch run was made.
 

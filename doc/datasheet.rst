@@ -197,8 +197,35 @@ as fingers. Junction areas (as, ad, ps, pd) are left to the kit's model, which c
 from w and ng. The operating figures in the cell's comments are from an operating point at tt,
 vin = 0.3 V, 100 pF || 25 kOhm.
 
-Layout of mapli_amp
--------------------
+Layout
+------
+
+The three analog blocks are drawn, each by one short script in layout/ on the kit's SG13_dev
+PCells with the shared primitives of layout/prims.py (``make layout``); every DAC bench
+simulates their extraction (Magic, capacitance only). The logic stays the synthesised
+standard-cell netlist. Figures from ``signoff run`` on each block's configuration
+(signoff/mapli_amp.toml, mapli_bias.toml, mapli_taps.toml; README.md's run) and ``make rules``
+(scripts/rules.py on each block's GDS, 2026-12-25):
+
+===========================  ==============  ==============  ==============  =====================
+item                         mapli_amp       mapli_bias      mapli_taps      note
+===========================  ==============  ==============  ==============  =====================
+area                         26,638 um2      1,694 um2       23,706 um2      aims 25,000 / 3,000 /
+                                                                             25,000 um2
+size                         364.2 x 73.1 um 78.5 x 21.6 um  266.2 x 89.0 um
+kit DRC (KLayout deck)       0 errors        0 errors        0 errors        antenna, density not
+                                                                             run
+LVS (Magic, netgen)          match           match           match
+extracted wiring capacitance 1,456 fF        126 fF          2,150 fF        signoff's pex figure
+LU.b, worst N+ point to tie  9.58 um         1.89 um         1.92 um         limit 20 um
+wide-metal spacing           0 violations    0 violations    0 violations    both lines wide or
+                                                                             not
+least space beside wide      M1 0.26, M4     M4 0.43 um      none under      up to twice each
+metal                        0.40 um                         twice a limit   limit
+===========================  ==============  ==============  ==============  =====================
+
+mapli_amp
+~~~~~~~~~
 
 .. image:: img/layout_mapli_amp.png
 
@@ -210,16 +237,27 @@ Mc2c/Mcb2c (common centroid, with dummies) below it; Ca (OUT on TopMetal1, A on 
 TopMetal1, V2 on Metal5) beside. Figures from ``signoff run signoff/mapli_amp.toml``
 (README.md's run) and ``make rules``:
 
-================================  ===================  ======================================
-item                              figure               note
-================================  ===================  ======================================
-area                              26,638 um2           364.2 x 73.1 um; plan 25,000 um2 (missed)
-kit DRC (KLayout deck)            0 errors             antenna and density rules not run
-LVS (Magic, netgen)               match
-extracted wiring capacitance      1,456 fF             signoff's pex figure, all nets
-LU.b, worst N+ point to a tie     9.6 um               limit 20 um, every part of every N+ area
-wide-metal spacing, M1..M5, TM2   0 violations         M1 0.26 um, M4 0.43 um least found
-================================  ===================  ======================================
+mapli_bias
+~~~~~~~~~~
+
+.. image:: img/layout_mapli_bias.png
+
+layout/mapli_bias.py: R1 as six rppd segments of 1 x 16.2 um joined head to head on Metal1,
+with a shorted dummy segment at each end, in one salicide block; the NMOS row in a ptap ring,
+M2 M2 M1 M2 M2 in common centroid between dummies, then M2C, the M6/M7 leg, M8/M8C and the
+start-up's MS2-MS4; the PMOS row (M3C, M3, M4, M5, M9, M10, MS1) in one n-well in an ntap ring;
+a channel of Metal4 tracks between them carries the six ports (doc/cells.rst).
+
+mapli_taps
+~~~~~~~~~~
+
+.. image:: img/layout_mapli_taps.png
+
+layout/mapli_taps.py: one 12.4 x 4.62 um tile (an rhigh unit and its tap switch) stepped 16 x
+16 in the serpentine, odd rows mirrored so the column lines run straight, in a ring of dummy
+tiles; a ptap strip under every tile row, ROW lines on Metal4, column lines on Metal3 to the
+column switches and DACV at the foot, the two 2 pF MIMs beside the string's ends
+(doc/cells.rst).
 
 Offset budget (R2)
 ------------------

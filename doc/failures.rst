@@ -69,7 +69,7 @@ Bias (mapli_bias)
     cascode gates. Fix: MS4 pulls VBPC down while the cell starts.
 16. With each cascode leg fed from the other leg's bias, both legs could hold each other off.
     Fix: only the VBPC leg is cascoded (from VBNC).
-45a. The first drawn cell passed DRC, LVS and the startup row, but its extraction ran at
+45. The first drawn cell passed DRC, LVS and the startup row, but its extraction ran at
     IU = 1.65 uA against the schematic's 2.51 uA at tt (supply current 6.9 against 10.3 uA;
     bias_startup's Iref ratio 0.67 at tt, 0.53 at ss_cold, inside its 0.5x-2x window). Cause:
     the schematic's M2 was one w=8u device; drawn as four w=2u units it has M1's threshold,
@@ -80,12 +80,12 @@ Bias (mapli_bias)
     for IU = 2.49 uA at tt; the PMOS units are drawn with one 4 um finger as in the schematic
     (the first cut drew two 2 um fingers, which moves their threshold the same way). IU now
     spans 1.51 to 4.58 uA over the corners (before 1.86 to 3.82).
-45b. The first layout's LVS found NS joined to VSS: the narrow MS4's gate strap, reaching
+46. The first layout's LVS found NS joined to VSS: the narrow MS4's gate strap, reaching
     1.1 um past the device, ran into the ptap ring's side strip. Fix: the rings stand 1 um past
     the last device's end. Before that, a narrow device's three terminals (M10: 0.74 um between
     source and drain) left no room for its gate's stub: narrow devices stand 0.6 um further
     from their neighbours, their gate strap reaching past both contact strips.
-45c. DRC of the first drawn cell: rppd segments as separate PCells at 1.68 um broke Sal.b,
+47. DRC of the first drawn cell: rppd segments as separate PCells at 1.68 um broke Sal.b,
     EXTB.b and EXTB.c (fix: one salicide block, EXTBlock and pSD over R1's column, as the PCell
     draws over a bent resistor); narrow devices' contact strips were under M1.d (fix: a
     0.32 x 0.3 um Metal1 pad on each); tap-ring strips abutting at the corners put the PCells'
@@ -437,7 +437,7 @@ Planted faults
 Layout and extraction (mapli_taps)
 ----------------------------------
 
-45t1. The first drawn tap array (``signoff run signoff/mapli_taps.toml --only drc,lvs``) failed
+48. The first drawn tap array (``signoff run signoff/mapli_taps.toml --only drc,lvs``) failed
     LVS: VREFH and VREFL shorted to VSS, and every tap switch's drain shorted to its source.
     Cause: layout/prims.py's res() runs each end's Metal1 1.1 um out beyond the resistor (the
     lower end to the left, the upper end to the right); the tile had the switch beside the
@@ -447,11 +447,11 @@ Layout and extraction (mapli_taps)
     upper run-out of each unit is the join to the next unit's switch source, so the row needs
     no strap of its own; the dummies are the PCell alone (no run-outs), and the dummy where a
     row's last unit runs out has no switch. Then LVS: 530 devices and 36 ports match.
-45t2. The same first layout had two DRC errors: M2.b (0.21 um) between a VSS via stack to a
+49. The same first layout had two DRC errors: M2.b (0.21 um) between a VSS via stack to a
     MIM's Metal5 plate and a dummy switch's source bar, and Pin.f_M4 at each COL label (its
     0.4 um pin on a 0.3 um Metal4 line). Fix: the MIMs' VSS arms at a height midway between
     the dummies' source and drain bars; the COL lines 0.4 um wide.
-45t3. With the extracted tap array in the whole DAC (a copy of signoff/mapli.toml that gives
+50. With the extracted tap array in the whole DAC (a copy of signoff/mapli.toml that gives
     mapli_taps its layout, outside the project; ``signoff sim ... dac_settle --corner tt``),
     the 100 pF run stopped with "Timestep too small ... trouble with node vrefh" at
     6.10049 us, in the falling LD edge; the 20 pF and 150 pF runs reached their end (0.78 and

@@ -52,7 +52,7 @@ fault-logic-inl: layout
 	rm -rf $(FAULT_LOGIC_DIR) build/fault_logic.txt
 	mkdir -p $(FAULT_LOGIC_DIR)/build/layout
 	git ls-files -co --exclude-standard -z | tar -cf - --null -T - | tar -xf - -C $(FAULT_LOGIC_DIR)
-	cp build/layout/mapli_amp.gds $(FAULT_LOGIC_DIR)/build/layout/
+	cp $(DRAWN:%=build/layout/%.gds) $(FAULT_LOGIC_DIR)/build/layout/
 	cd $(FAULT_LOGIC_DIR) && patch -p1 < $(FAULT_LOGIC_PATCH)
 	$(MAKE) --no-print-directory -C $(FAULT_LOGIC_DIR) logic
 	@start=$$(date +%s); \

@@ -521,6 +521,31 @@ proc mapli::meas::code_of {x what} {
     return $k
 }
 
+# merge_taps FILES: the tap voltage of every code from the code sweeps' files, each "code vtap"
+# lines (wrdata), the codes of a file consecutive. Returns rows {code vtap} in code order.
+# A code that two files hold must agree within 10 uV there. Errors: a missing or garbled file,
+# a code not 0..255, two values of a code that differ, a code that no file holds.
+proc mapli::meas::merge_taps {files} {
+    if {![llength $files]} { error "code sweeps: no file" }
+    set v [dict create]
+    foreach f $files {
+        foreach row [read_rows $f 2] {
+            lassign $row x vt
+            set k [code_of $x $f]
+            if {[dict exists $v $k] && abs([dict get $v $k] - $vt) > 10e-6} {
+                error "$f: code $k at $vt V, another sweep gave [dict get $v $k] V"
+            }
+            dict set v $k $vt
+        }
+    }
+    set out {}
+    for {set k 0} {$k < 256} {incr k} {
+        if {![dict exists $v $k]} { error "code sweeps: code $k missing" }
+        lappend out [list $k [dict get $v $k]]
+    }
+    return $out
+}
+
 # inl_figures ROWS: ROWS of {code vout}, codes 0..255 each exactly once, in any order.
 # Endpoint line through codes 0 and 255, LSB = (v255 - v0) / 255;
 #   inl_lsb = max_k |v(k) - (v0 + k LSB)| / LSB,

@@ -677,6 +677,45 @@ test inl-3.3 {composed: a tap voltage outside the buffer sweep fails; a short sw
         [fails { mapli::meas::compose_transfer [inlrows 0.0] {0.3} {0.3} }]
 } -result {1 1}
 
+# partfiles ROWS RANGES: ROWS {code v} written as one file for each {lo hi} of RANGES
+proc partfiles {rows ranges} {
+    set files {}
+    set i 0
+    foreach r $ranges {
+        lassign $r lo hi
+        set lines {}
+        foreach row [lrange $rows $lo $hi] { lappend lines [format "%d %.9e" {*}$row] }
+        lappend files [put part$i.txt "[join $lines \n]\n"]
+        incr i
+    }
+    return $files
+}
+
+test inl-4.1 {merge_taps: four parts give the rows back in code order, parts in either order} -body {
+    set rows [inlrows $bow]
+    set ranges {{0 63} {64 127} {128 191} {192 255}}
+    set a [mapli::meas::merge_taps [partfiles $rows $ranges]]
+    set b [mapli::meas::merge_taps [lreverse [partfiles $rows $ranges]]]
+    set d [mapli::meas::inl_figures $a]
+    list [llength $a] [expr {$a eq $b}] [lindex $a 100 0] [near [lindex $a 100 1] [lindex $rows 100 1] 1e-9] \
+        [near [dict get $d inl_lsb] 0.4 1e-6]
+} -result {256 1 100 1 1}
+
+test inl-4.2 {merge_taps: overlapping parts that agree merge; a gap, a disagreement, garble fail} -body {
+    set rows [inlrows 0.0]
+    set ok [llength [mapli::meas::merge_taps [partfiles $rows {{0 130} {120 255}}]]]
+    set gap [fails { mapli::meas::merge_taps [partfiles $rows {{0 99} {101 255}}] }]
+    set moved $rows
+    lset moved 125 1 [expr {[lindex $rows 125 1] + 50e-6}]
+    set f1 [partfiles $rows {{0 130}}]
+    set f2 [partfiles $moved {{120 255}}]
+    file rename -force [lindex $f2 0] [file join $::tmp part9.txt]
+    set dis [fails { mapli::meas::merge_taps [list [lindex $f1 0] [file join $::tmp part9.txt]] }]
+    set bad [fails { mapli::meas::merge_taps [list [put partg.txt "0 0.15\n1 junk\n"]] }]
+    set none [fails { mapli::meas::merge_taps [list [file join $::tmp nosuch.txt]] }]
+    list $ok $gap $dis $bad $none [fails { mapli::meas::merge_taps {} }]
+} -result {256 1 1 1 1 1}
+
 test inl-2.1 {decreasing transfer fails} -body {
     fails { mapli::meas::inl_figures [inlrows 0.0 up 0.45 -1.17e-3] }
 } -result 1
