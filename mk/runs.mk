@@ -3,12 +3,13 @@
 SIGNOFF      ?= signoff
 TCLSH        ?= tclsh
 PRBS_CORNERS ?= tt ss_cold ss_hot ff_hot
+WALK_CORNERS ?= tt ss_cold ss_hot ff_hot
 CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
 
 FAULT_LOGIC_DIR   ?= build/fault_logic
 FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
 
-.PHONY: prbs crossings mismatch-inl fault-logic-inl
+.PHONY: prbs walk crossings mismatch-inl fault-logic-inl
 
 # benches/dac_prbs.sp at the four locked corners (make -j 2 prbs); build/prbs/summary.txt
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
@@ -27,6 +28,23 @@ build/prbs/%/run.txt: logic layout benches/dac_prbs.sp benches/dac_prbs.codes ru
 	  grep -E '^row ' build/prbs/$*.log; \
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/prbs/$*.txt; \
 	if [ $$st -eq 0 ]; then mv build/prbs/$*.txt $@; else exit $$st; fi
+
+# benches/dac_walk.sp, the 40-code random walk, at the four locked corners (make -j 3 walk);
+# build/walk/summary.txt. As prbs: a failed or stopped run leaves no run.txt.
+walk: $(WALK_CORNERS:%=build/walk/%/run.txt)
+	@for c in $(WALK_CORNERS); do echo "== $$c"; cat build/walk/$$c/run.txt; done \
+	  | tee build/walk/summary.txt
+
+build/walk/%/run.txt: logic layout benches/dac_walk.sp benches/dac_walk.codes benches/tran_options.sp runs/walk.toml FORCE
+	@mkdir -p build/walk
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim runs/walk.toml dac_walk --corner $* -j 1 --out build/walk/$* \
+	  > build/walk/$*.log 2>&1; st=$$?; \
+	cat build/walk/$*.log; \
+	{ cat build/walk/$*/spec/dac_walk/$*/post.log 2>/dev/null; \
+	  grep -E '^row ' build/walk/$*.log; \
+	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/walk/$*.txt; \
+	if [ $$st -eq 0 ]; then mv build/walk/$*.txt $@; else exit $$st; fi
 
 # each block's shortest bench at the crossing corners of runs/crossings.toml
 crossings: logic layout

@@ -617,6 +617,24 @@ proc mapli::meas::prbs_figures {rows codes} {
     dict create worst_error_lsb $worst codes_checked [llength $rows] worst_code $wk
 }
 
+# walk_figures ROWS CODES: as prbs_figures (the same checks and figures), and each row's signed
+# settled error (vout - ideal) / LSB, ideal and LSB as in func_figures, as err_NN_lsb with NN the
+# row's place in the sequence from 00 (two digits or more).
+proc mapli::meas::walk_figures {rows codes} {
+    set d [prbs_figures $rows $codes]
+    set w [string length [expr {[llength $rows] - 1}]]
+    if {$w < 2} { set w 2 }
+    set i 0
+    foreach row $rows {
+        lassign $row x vout vrefh vrefl
+        set k [code_of $x "sequence data row [expr {$i + 1}]"]
+        set lsb [expr {($vrefh - $vrefl) / 256.0}]
+        dict set d [format "err_%0*d_lsb" $w $i] [expr {($vout - ($vrefl + $k * $lsb)) / $lsb}]
+        incr i
+    }
+    return $d
+}
+
 # ---------------------------------------------------------------------------------------------
 # 5. Supply current
 

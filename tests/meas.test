@@ -785,6 +785,83 @@ test prbs-3.1 {post_prbs: figures; a short run and a missing code list exit 1} -
         [figure $o1 worst_code] $c2 $o2 $c3 $o3
 } -result {0 1 5 76 1 {} 1 {}}
 
+# ---- 4c. random walk ---------------------------------------------------------------------------
+
+test walk-1.1 {signed error of each code, worst error and code, in both orders} -body {
+    set codes {0 218 51 250 103}
+    set errs {0.05 -0.4 0.2 0.3 -0.1}
+    set a [mapli::meas::walk_figures [seqrows $codes $errs] $codes]
+    set b [mapli::meas::walk_figures [seqrows [lreverse $codes] [lreverse $errs]] [lreverse $codes]]
+    set c [mapli::meas::walk_figures [seqrows $codes {0.05 -0.4 0.2 0.45 -0.1}] $codes]
+    list [near [dict get $a err_00_lsb] 0.05 1e-9] [near [dict get $a err_01_lsb] -0.4 1e-9] \
+        [near [dict get $a err_03_lsb] 0.3 1e-9] [near [dict get $a err_04_lsb] -0.1 1e-9] \
+        [near [dict get $a worst_error_lsb] 0.4 1e-9] [dict get $a worst_code] \
+        [dict get $a codes_checked] [near [dict get $b err_03_lsb] -0.4 1e-9] \
+        [near [dict get $b worst_error_lsb] 0.4 1e-9] [dict get $b worst_code] \
+        [near [dict get $c worst_error_lsb] 0.45 1e-9] [dict get $c worst_code]
+} -result {1 1 1 1 1 218 5 1 1 218 1 250}
+
+test walk-1.2 {the error is taken against each row's own reference pins} -body {
+    # code 128 with VREFH 0.4506 and VREFL 0.1494: ideal 0.3 V, one LSB 1.1766 mV; with the pins
+    # swapped in the row the LSB is negative and the row fails
+    set d [mapli::meas::walk_figures {{128 0.30117656 0.4506 0.1494}} {128}]
+    list [near [dict get $d err_00_lsb] 1.0 1e-3] \
+        [fails { mapli::meas::walk_figures {{128 0.3 0.1494 0.4506}} {128} }]
+} -result {1 1}
+
+test walk-2.1 {a row missing, a code out of place, garbled data and an empty list fail} -body {
+    set codes {0 218 51}
+    set rows [seqrows $codes {0 0 0}]
+    list [fails { mapli::meas::walk_figures [lrange $rows 0 end-1] $codes }] \
+        [fails { mapli::meas::walk_figures [lreverse $rows] $codes }] \
+        [fails { mapli::meas::walk_figures $rows {} }] \
+        [fails { mapli::meas::walk_figures {{218 0.4 0.45 x}} {218} }] \
+        [fails { mapli::meas::walk_figures [mapli::meas::read_rows [put w1.txt "218 0.4 0.45\n"] 4] {218} }]
+} -result {1 1 1 1 1}
+
+# walkfiles TAUR TAUF: walk.txt, settle.txt and settle_edges.txt of a three-code walk 0, 255, 0
+# whose steps settle with time constants TAUR and TAUF; code 255 reads 0.3 LSB high. Returns the
+# codes file.
+proc walkfiles {taur tauf} {
+    set l [expr {0.3 / 256}]
+    lassign [steps 0 9e-6 5e-9 0.15 [list [list 1e-6 [expr {0.15 + 255.3 * $l}] $taur] \
+        [list 5e-6 0.15 $tauf]]] t v
+    wrdata settle.txt $t $v
+    put settle_edges.txt "edge 1e-6 5e-6\nedge 5e-6 9e-6\n"
+    put walk.txt "0 0.15 0.45 0.15\n255 [expr {0.15 + 255.3 * $l}] 0.45 0.15\n0 0.15 0.45 0.15\n"
+    put walk.codes "0\n255\n0\n"
+}
+
+test walk-3.1 {post_walk: each error, the worst and the settling, in both orders of rise and fall} -body {
+    set k [expr {log((255.3 * 0.3 / 256) / $::tol)}]
+    set out {}
+    foreach {taur tauf} {100e-9 200e-9 200e-9 100e-9} {
+        set cf [walkfiles $taur $tauf]
+        lassign [post post_walk.tcl $cf $::tol] c o
+        set w [expr {max($taur, $tauf) * $k * 1e6}]
+        lappend out $c [near [figure $o err_01_lsb] 0.3 1e-4] [near [figure $o err_02_lsb] 0.0 1e-4] \
+            [near [figure $o worst_error_lsb] 0.3 1e-4] [figure $o worst_code] \
+            [near [figure $o settle_us] $w [expr {0.02 * $w}]] \
+            [near [figure $o settle_rise_us] [expr {$taur * $k * 1e6}] [expr {0.02 * $w}]]
+    }
+    set out
+} -result {0 1 1 1 255 1 1 0 1 1 1 255 1 1}
+
+test walk-3.2 {post_walk: a short run, missing settling data, a garbled tolerance and a missing code list exit 1} -body {
+    set cf [walkfiles 100e-9 100e-9]
+    set out {}
+    put walk.txt "0 0.15 0.45 0.15\n255 0.449 0.45 0.15\n"
+    lassign [post post_walk.tcl $cf $::tol] c o; lappend out $c $o
+    walkfiles 100e-9 100e-9
+    file delete [file join $::tmp settle.txt]
+    lassign [post post_walk.tcl $cf $::tol] c o; lappend out $c $o
+    walkfiles 100e-9 100e-9
+    lassign [post post_walk.tcl $cf 0.59m] c o; lappend out $c $o
+    lassign [post post_walk.tcl [file join $::tmp nosuch.codes] $::tol] c o; lappend out $c $o
+    lassign [post post_walk.tcl $cf] c o; lappend out $c $o
+    set out
+} -result {1 {} 1 {} 1 {} 1 {} 1 {}}
+
 # ---- 5. supply current --------------------------------------------------------------------
 
 # iddfile NAME SIGN: 140 uA from VDD and 10 uA from VDDD into the circuit, plus the load's
