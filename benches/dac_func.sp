@@ -1,5 +1,7 @@
 dac_func: a clocked code sequence through the whole DAC
 .include cells/mapli_dac.sp
+* integration and options of every whole-DAC transient
+.include benches/tran_options.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
 * ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
 Vdd VDD 0 {vdd}
@@ -39,7 +41,6 @@ CL OUT 0 100p
 RL OUT 0 25k
 .control
 set num_threads=1
-option reltol=1e-4 klu
 save v(OUT) v(VREFH) v(VREFL)
 tran 1n 24.2u 0 4n
 meas tran vo0 find v(OUT) at=4.1u

@@ -1,6 +1,8 @@
 dac_settle: full-scale steps 0 -> 255 -> 0 of the whole DAC
 .param cload=100p
 .include cells/mapli_dac.sp
+* integration and options of every whole-DAC transient
+.include benches/tran_options.sp
 * Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the
 * ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges.
 Vdd VDD 0 {vdd}
@@ -32,8 +34,6 @@ CL OUT 0 {cload}
 RL OUT 0 25k
 .control
 set num_threads=1
-* gear: with trapezoidal integration the tt, 20 pF run stopped in an LD edge (doc/failures.rst 43)
-option reltol=1e-4 klu method=gear
 save v(OUT) v(VDD) v(xdut.xcore.xamp.v4)
 tran 1n 11u 0 2n
 wrdata settle.txt v(OUT)
