@@ -4,12 +4,14 @@ SIGNOFF      ?= signoff
 TCLSH        ?= tclsh
 PRBS_CORNERS ?= tt ss_cold ss_hot ff_hot
 WALK_CORNERS ?= tt ss_cold ss_hot ff_hot
+TIGHT_CORNERS ?= tt ss_cold ss_hot ff_hot
+TIGHT_LOADS   ?= 20p,100p,150p
 CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
 
 FAULT_LOGIC_DIR   ?= build/fault_logic
 FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
 
-.PHONY: prbs walk crossings mismatch-inl fault-logic-inl
+.PHONY: prbs walk settle-tight crossings mismatch-inl fault-logic-inl
 
 # benches/dac_prbs.sp at the four locked corners (make -j 2 prbs); build/prbs/summary.txt
 prbs: $(PRBS_CORNERS:%=build/prbs/%/run.txt)
@@ -45,6 +47,26 @@ build/walk/%/run.txt: logic layout benches/dac_walk.sp benches/dac_walk.codes be
 	  grep -E '^row ' build/walk/$*.log; \
 	  echo "wall time $$(( $$(date +%s) - start )) s, exit $$st"; } > build/walk/$*.txt; \
 	if [ $$st -eq 0 ]; then mv build/walk/$*.txt $@; else exit $$st; fi
+
+# dac_settle with reltol ten times smaller and a quarter of the maximum step, at the loads of
+# the settling rows (make -j 3 settle-tight); build/tight/CORNER.log. The deck is
+# benches/dac_settle.sp with benches/tran_options_tight.sp in place of tran_options.sp and its
+# tran line's maximum step 2n made 0.5n; the target fails if either edit did not apply.
+settle-tight: $(TIGHT_CORNERS:%=build/tight/%.log)
+
+build/tight/dac_settle.sp: benches/dac_settle.sp
+	@mkdir -p build/tight
+	sed -e 's|benches/tran_options.sp|benches/tran_options_tight.sp|' \
+	    -e 's|^tran 1n 11u 0 2n$$|tran 1n 11u 0 0.5n|' $< > $@
+	@grep -q '^.include benches/tran_options_tight.sp$$' $@ && grep -q '^tran 1n 11u 0 0.5n$$' $@ \
+	  || { echo "settle-tight: benches/dac_settle.sp no longer has the lines edited" >&2; rm -f $@; exit 1; }
+
+build/tight/%.log: logic layout build/tight/dac_settle.sp benches/tran_options_tight.sp runs/settle_tight.toml FORCE
+	@start=$$(date +%s); \
+	$(SIGNOFF) sim runs/settle_tight.toml dac_settle_tight --corner $* --at cload=$(TIGHT_LOADS) \
+	  -j 1 --out build/tight/$* > $@.tmp 2>&1; st=$$?; \
+	echo "wall time $$(( $$(date +%s) - start )) s, exit $$st" >> $@.tmp; cat $@.tmp; \
+	if [ $$st -eq 0 ]; then mv $@.tmp $@; else exit $$st; fi
 
 # each block's shortest bench at the crossing corners of runs/crossings.toml
 crossings: logic layout
