@@ -7,12 +7,21 @@ set period 4.0
 
 proc us {x} { return "[format %.10g $x]u" }
 
+# edge T UP: the points of a 1 ns edge from T (us), rising if UP, as ten 0.1 ns steps of the
+# same ramp, so that ngspice steps through it in at most 0.1 ns (doc/failures.rst 45w3)
+proc edge {t up} {
+    set p [list [us $t] [expr {$up ? 0 : "{vdd}"}]]
+    for {set k 1} {$k < 10} {incr k} {
+        lappend p [us [expr {$t + $k * 0.0001}]] "{[expr {$up ? $k : 10 - $k}]*vdd/10}"
+    }
+    lappend p [us [expr {$t + 0.001}]] [expr {$up ? "{vdd}" : 0}]
+}
+
 # pwl of a pulse train: for each start time s, rise at s, fall at s + W (1 ns edges)
 proc pulses {starts w} {
     set p {0 0}
     foreach s $starts {
-        lappend p [us $s] 0 [us [expr {$s + 0.001}]] "{vdd}" \
-                  [us [expr {$s + $w}]] "{vdd}" [us [expr {$s + $w + 0.001}]] 0
+        lappend p {*}[edge $s 1] {*}[edge [expr {$s + $w}] 0]
     }
     return "pwl([join $p { }])"
 }
@@ -32,7 +41,7 @@ for {set b 0} {$b < 8} {incr b} {
         set bit [expr {([lindex $codes $k] >> $b) & 1}]
         if {$bit == $prev} continue
         set t [expr {$t0 - 0.1 + $k * $period}]
-        lappend p [us $t] [expr {$prev ? "{vdd}" : 0}] [us [expr {$t + 0.001}]] [expr {$bit ? "{vdd}" : 0}]
+        lappend p {*}[edge $t $bit]
         set prev $bit
     }
     lappend lines "Vd$b DD$b 0 pwl([join $p { }])" "Rd$b DD$b D$b 50"

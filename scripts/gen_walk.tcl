@@ -31,14 +31,20 @@ set n [llength $codes]
 set tend [expr {$t0 + $n * $period}]
 proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
 
-# PWL of a logic level: LIST of {time level} changes, 1 ns edges
+# PWL of a logic level: LIST of {time level} changes, 1 ns edges. Each edge is written as ten
+# 0.1 ns steps of the same ramp, so that ngspice steps through it in at most 0.1 ns: with one
+# 1 ns segment, Newton iterates in the standard cells ran away at the edges and a run could stop
+# (doc/failures.rst 45w3)
 proc pwl {changes} {
     set s "0 0"
     set v 0
     foreach {t lv} $changes {
         if {$lv == $v} continue
-        append s " [us $t] [expr {$v ? {{vdd}} : 0}] [us [expr {$t + 1e-9}]]\
-            [expr {$lv ? {{vdd}} : 0}]"
+        append s " [us $t] [expr {$v ? {{vdd}} : 0}]"
+        for {set k 1} {$k < 10} {incr k} {
+            append s " [us [expr {$t + $k * 1e-10}]] {[expr {$lv ? $k : 10 - $k}]*vdd/10}"
+        }
+        append s " [us [expr {$t + 1e-9}]] [expr {$lv ? {{vdd}} : 0}]"
         set v $lv
     }
     return "pwl($s)"
@@ -68,6 +74,7 @@ lappend L "* integration and options of every whole-DAC transient"
 lappend L ".include benches/tran_options.sp"
 lappend L "* Supplies at {vdd}; references are ideal sources through 50 Ohm (their pin voltages are the"
 lappend L "* ideal end points); logic inputs and the clock are PWL sources through 50 Ohm with 1 ns edges."
+lappend L "* Each edge is ten 0.1 ns steps of one ramp, so that ngspice steps through it in at most 0.1 ns."
 lappend L "Vdd VDD 0 {vdd}"
 lappend L "Vddd VDDD 0 {vdd}"
 lappend L "Vrh VRH0 0 0.45"
