@@ -18,7 +18,13 @@ Two set-ups recur:
   and wire at each pin; logic inputs and the clock are PWL sources through 50 Ohm with 1 ns
   edges; load 100 pF || 25 kOhm. RST_N is low at the operating point (the register at code 0,
   the buffer settled) and rises at 50 ns; each code's D is set up 100 ns and LD 50 ns before
-  its CLK edge, and the clock toggles only at those edges.
+  its CLK edge, and the clock toggles only at those edges. Every DAC deck that runs a
+  transient (dac_settle, dac_func, dac_idd, dac_prbs, dac_walk and the model bench's
+  benches/model/step.sp) includes benches/tran_options.sp, its integration and tolerances: gear
+  integration, reltol 1e-4, KLU (doc/failures.rst 45w1-45w3; signoff inlines the include into
+  each run's run.sp). In those decks each 1 ns logic edge is written as ten 0.1 ns steps of the
+  same ramp, so that ngspice steps through it in at most 0.1 ns; with one 1 ns segment the
+  standard cells' Newton iterates could run away in an edge and stop the run (45w3).
 
 +--------------+--------------------------------------------------------+--------------------------+
 | bench        | set-up                                                 | prints                   |
@@ -100,6 +106,16 @@ Two set-ups recur:
 |              | at 0.2 us), with one more CLK pulse with LD low        | worst_error_lsb,         |
 |              | mid-hold; sampled 2.9 us after each edge. Run by       | codes_checked,           |
 |              | ``make prbs`` on runs/prbs.toml (doc/long_runs.rst).   | worst_code               |
++--------------+--------------------------------------------------------+--------------------------+
+| dac_walk     | Typed out by scripts/gen_walk.tcl with its code list   | walk.txt ("code vout     |
+|              | benches/dac_walk.codes (code 0, then 40 random codes,  | vrefh vrefl"), settle.txt|
+|              | seed 20261226); DAC set-up. Each code is clocked in as | and settle_edges.txt for |
+|              | in dac_func, CLK edges at 0.2, 4.2, ... 160.2 us, held | post_walk.tcl            |
+|              | 4 us and sampled 3.9 us after its edge. Run by ``make  | benches/dac_walk.codes   |
+|              | walk`` on runs/walk.toml (doc/long_runs.rst).          | 0.59e-3: err_NN_lsb,     |
+|              |                                                        | worst_error_lsb,         |
+|              |                                                        | codes_checked,           |
+|              |                                                        | worst_code, settle_us    |
 +--------------+--------------------------------------------------------+--------------------------+
 | local_loop   | Amplifier in unity gain, INP at 0.15 V, then at 0.45   | loop_lo.txt (0.15 V) and |
 |              | V. The damping stage's local bias loop is broken at    | loop_hi.txt (0.45 V), re |

@@ -362,6 +362,58 @@ Whole DAC (mapli_dac), continued
     (TMPDIR from mktemp -d). The CI run of 93e790c had passed with the same faults: the race
     depends on timing.
 
+45w1. S13, attempt 1: one integration for every whole-DAC transient. benches/tran_options.sp
+    holds dac_settle's own setting (method=gear, reltol=1e-4, KLU; 43) and dac_settle,
+    dac_func, dac_idd, dac_prbs and the new random walk dac_walk include it in place of their
+    own option lines (signoff inlines the include into each run's run.sp: checked in the runs'
+    folders). ``signoff sim signoff/mapli.toml dac_func --corner ss_cold`` (commit 9267e56,
+    extracted amplifier, 4.5 min) stopped with "Timestep too small; time = 2.03004e-05,
+    timestep = 5e-21: trouble with node vrefh", 0.4 ns into the falling LD edge at 20.3 us:
+    the stop that 36 met with gear in the configuration's options, so the circuit has not
+    changed what gear does there. A copy of the deck with Sparse in place of KLU stopped at
+    20.1504 us, 0.4 ns into the rising LD edge (node vrefl). With the trapezoidal rule the
+    same deck ends (CI). The walks at tt and ss_cold started with this setting were stopped by
+    hand after 6.5 min to free the machine: no result. Not kept.
+
+45w2. S13, attempt 2: cshunt=1e-17 (0.01 fF from every node to ground) added to attempt 1's
+    gear, reltol=1e-4 and KLU, so that no node's row of the Newton matrix falls to rshunt's
+    1e-10 S. Probes first, each once (extracted amplifier): dac_func at ss_cold ended
+    (worst 0.496 LSB); the trapezoidal rule with cshunt let the tt, 20 pF dac_settle run,
+    which stops at 6.10038 us without it (reproduced), end with settle_us 0.7818 us (gear,
+    43: 0.78). The kit maintainers' answer to a mixed-signal stop in this kit (thread
+    "SG13G2_IOPad ngspice transient trouble with diode instance", IHP-Open-PDK #921:
+    reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11) was costed against the 0.59 mV band:
+    reltol 5e-3 is 2.25 mV at a 0.45 V node, four times the band, so it was not tried;
+    vntol 50 uV (0.085 of the band) and abstol 10 pA did the same as cshunt in both probes
+    (0.496 LSB; 0.7817 us). Then make prbs at ss_cold with cshunt (commit 2eebe06)
+    stopped with "Timestep too small; time = 1.21504e-05 ... trouble with node vrefh", 0.4 ns
+    into the rising LD edge at 12.15 us (10 min); the walks at tt and ss_cold and make prbs
+    at tt of the same queue were stopped by hand, with no result. Not kept.
+
+45w3. S13, attempt 3, kept: the cause found, and mended in the decks. A debugging wrapper around
+    psp103.osdi's eval (a small library loaded in its place in copies of the deck, not kept
+    in the project) printed each time point at which a Newton iterate put any MOS node beyond
+    +-5 V. On dac_func at ss_cold (the run of 45w1, 24.2 us, 54 logic edges) such iterates
+    came at CLK, LD and RST edges, never at a D edge alone, 0.4-1.0 ns into the edge, always in
+    the standard cells of mapli_logic: the flops' (sg13g2_dfrbpq_1) master-latch and reset
+    stack nodes, the muxes' (sg13g2_mux2_1) series nodes and outputs, the decoder's PMOS
+    stacks; never at the amplifier's K or M413 nor at the extraction's capacitance-only nets.
+    Gear: 9 such time points up to 162.8 V, then at 20.30085 us five muxes' series node
+    (between the A1 and select NMOS) at -5.2 V and their outputs at +21 V, and the next
+    iterates NaN (36's JUNCAP2 square root): the stop. Gear with cshunt 1e-17: 12 time
+    points up to 1764 V, recovered. Trapezoidal: 16 up to 715 V, recovered. These nodes lie
+    between devices that are off or switching and carry a fraction of a fF; PSP103 as the kit
+    compiles it has no junction-voltage limiting ($limit), so nothing bounds a Newton step
+    there, and whether a run survives an edge is luck, which is why every earlier mend only
+    moved the stop. The iterates ran away only when ngspice crossed a 1 ns edge in a few long
+    steps. Fix: every whole-DAC deck and generator (dac_settle, dac_func by gen_func.tcl,
+    dac_idd, dac_prbs by gen_prbs.tcl, dac_walk by gen_walk.tcl, the model bench's step)
+    writes each 1 ns logic edge as ten 0.1 ns steps of the same ramp, so that ngspice lands
+    every 0.1 ns through it; benches/tran_options.sp holds gear, reltol=1e-4 and KLU, without
+    cshunt. The same probe with ten-step edges: no iterate beyond +-5 V anywhere in the run,
+    with gear, with gear and cshunt, and with forty steps an edge; its six sampled outputs
+    equal the one-step run's to seven digits.
+
 Model (model/mapli_dac.va, bench model)
 ---------------------------------------
 

@@ -23,7 +23,7 @@ Make targets
 | make cells-update  | types them out and copies them into       | cells/mapli_rstring.sp,         |
 |                    | cells/ (then commit them)                 | cells/mapli_switches.sp         |
 +--------------------+-------------------------------------------+---------------------------------+
-| make layout        | each drawn block's layout/CELL.py in     | build/layout/CELL.gds           |
+| make layout        | each drawn block's layout/CELL.py in      | build/layout/CELL.gds           |
 |                    | mode with the kit's SG13_dev PCells       |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make layout-png    | the same, with a picture                  | doc/img/layout_CELL.png         |
@@ -48,6 +48,16 @@ Make targets
 |                    |                                           | build/prbs/CORNER.txt and no    |
 |                    |                                           | run.txt, so make stops there    |
 |                    |                                           | and reruns it next time         |
++--------------------+-------------------------------------------+---------------------------------+
+| make -j 3 walk     | dac_walk on runs/walk.toml at the four    | build/walk/CORNER/run.txt and   |
+|                    | locked corners (WALK_CORNERS), one thread | build/walk/summary.txt, as make |
+|                    | each                                      | prbs                            |
++--------------------+-------------------------------------------+---------------------------------+
+| make -j 3          | dac_settle_tight (runs/settle_tight.toml) | build/tight/CORNER.log (the     |
+| settle-tight       | at the four corners (TIGHT_CORNERS), at   | figures at each load and the    |
+|                    | 20, 100 and 150 pF (TIGHT_LOADS): the     | wall time); a failed corner     |
+|                    | settling bench with reltol 1e-5 and a     | leaves CORNER.log.tmp only      |
+|                    | 0.5 ns maximum step                       |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make crossings     | bias_startup, amp_ac, local_loop,         | build/crossings/spec/table.md,  |
 |                    | dac_settle and dac_inl (CROSSING_BENCHES) | the table of doc/crossings.rst  |
@@ -163,6 +173,13 @@ lines are skipped; any other line must hold exactly the expected count of finite
 |                            | prbs.txt ("code vout vrefh   | against CODES                        |
 |                            | vrefl")                      |                                      |
 +----------------------------+------------------------------+--------------------------------------+
+| post_walk.tcl CODES TOL_V  | CODES as post_prbs.tcl       | as post_prbs.tcl, and err_NN_lsb,    |
+|                            | (gen_walk.tcl's list);       | each row's signed error (vout -      |
+|                            | walk.txt ("code vout vrefh   | ideal) / LSB, NN its place from 00;  |
+|                            | vrefl"); settle.txt and      | settle_us, settle_rise_us and        |
+|                            | settle_edges.txt as          | settle_fall_us over the walk's steps |
+|                            | post_settle.tcl              | as post_settle.tcl                   |
++----------------------------+------------------------------+--------------------------------------+
 | post_idd.tcl RLOAD T0 T1   | idd.txt, wrdata of i(VDD),   | idd_ua, the time mean (trapezoidal)  |
 |                            | i(VDDD) and v(OUT); the      | over [T0, T1] of -(I(VDD) + I(VDDD)) |
 |                            | arguments are plain numbers  | - V(OUT)/RLOAD. ngspice gives a      |
@@ -204,6 +221,12 @@ Other scripts
 |                          |                              | column line entered, row steps up and  |
 |                          |                              | down and from even and odd rows, a     |
 |                          |                              | serpentine join each way               |
++--------------------------+------------------------------+----------------------------------------+
+| scripts/gen_walk.tcl     | tclsh scripts/gen_walk.tcl   | benches/dac_walk.sp and                |
+|                          | ?DECK CODES?                 | benches/dac_walk.codes (defaults, both |
+|                          |                              | committed): code 0, then 40 codes from |
+|                          |                              | Tcl's rand() seeded 20261226, each     |
+|                          |                              | unlike the one before                  |
 +--------------------------+------------------------------+----------------------------------------+
 | scripts/gen_amp_sens.tcl | tclsh                        | OUT, default benches/amp_sens.sp, from |
 |                          | scripts/gen_amp_sens.tcl     | the MOS devices of cells/mapli_amp.sp  |
