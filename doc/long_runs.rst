@@ -82,9 +82,107 @@ amplifier: ss_cold through ``make -j 4 prbs`` (the other corners of that run sto
 bench's time-out, then 40 minutes, which is now 100), tt, ss_hot and ff_hot through ``make -j 3
 prbs PRBS_CORNERS="tt ss_hot ff_hot"``, while CI or other ngspice runs shared the machine. The
 settled errors follow dac_func's (README.md's run: 0.10 LSB at tt, 0.76 at ff_hot), led by the
-buffer's systematic offset at ff_hot (S6). S10 stays open: ss_cold does not finish
-(signoff/pending, transient_robustness). A run of ss_cold with rshunt 1 TOhm (doc/failures.rst
-37) was started and stopped before its end: no result.
+buffer's systematic offset at ff_hot (S6). In those runs ss_cold did not finish (S10). A run of
+ss_cold with rshunt 1 TOhm (doc/failures.rst 37) was started and stopped before its end: no
+result.
+
+With the setting of doc/failures.rst 45w3 (each logic edge written as ten 0.1 ns steps, gear
+integration, reltol 1e-4, KLU; benches/tran_options.sp), commit 0444b58, extracted amplifier,
+``make build/prbs/CORNER/run.txt`` three at a time beside other work on the machine:
+
+==========  ==========================================  ==============  ===========  ========
+corner      result                                      worst error     worst code   time
+==========  ==========================================  ==============  ===========  ========
+tt          whole sequence run; function_prbs met       0.0935 LSB      7            2437 s
+ss_cold     whole sequence run, the first time with     0.5017 LSB      148          2493 s
+            the extracted amplifier; function_prbs met
+ss_hot      whole sequence run; function_prbs met       0.4452 LSB      152          2603 s
+ff_hot      whole sequence run; function_prbs met       0.7679 LSB      38           2643 s
+==========  ==========================================  ==============  ===========  ========
+
+Whole-DAC transients: one setting (design review S13)
+-----------------------------------------------------
+
+Every deck that runs the whole DAC in a transient (dac_settle, dac_func, dac_idd, dac_prbs,
+dac_walk, the model bench's benches/model/step.sp) includes ``benches/tran_options.sp`` (gear,
+reltol 1e-4, KLU) and writes each 1 ns logic edge as ten 0.1 ns steps of the same ramp
+(doc/failures.rst 45w1-45w3: the attempts, and the cause, Newton iterates in the standard
+cells that ran away when ngspice crossed an edge in a few long steps). signoff inlines the
+include: each run's run.sp under its run folder holds the line ``.options method=gear
+reltol=1e-4 klu`` after the cells (its comments dropped), after signoff's own ``.option seed=1
+reltol=1e-4 rshunt=1e10``.
+
+The CI benches with this setting, one ``signoff sim signoff/mapli.toml BENCH --corner CORNER -j 1``
+each (commit 0444b58, extracted amplifier, three runs at a time; dac_settle's time covers its
+three runs, 100 pF and the 20 and 150 pF of settling_load_ends):
+
+==========  ============================  ==================  =============================  ========
+corner      dac_func worst error (time)   dac_idd (time)      dac_settle 100 / 20 / 150 pF   time
+==========  ============================  ==================  =============================  ========
+tt          0.1026 LSB (160 s)            181.11 uA (37 s)    1.1900 / 0.7818 / 1.1338 us    302 s
+ss_cold     0.4961 LSB (147 s)            129.78 uA (33 s)    0.9783 / 0.8247 / 1.1549 us    322 s
+ss_hot      0.4382 LSB (180 s)            233.17 uA (37 s)    1.2609 / 0.7780 / 1.2350 us    374 s
+ff_hot      0.7604 LSB (170 s)            288.76 uA (36 s)    1.0148 / 0.5118 / 1.0560 us    346 s
+==========  ============================  ==================  =============================  ========
+
+Every run reached its end and every row was met (settling at most 3 us, function rows at most
+1 LSB, supply current at most 300 uA). The figures equal those of the trapezoidal runs before
+(README.md's table) to the digits printed there: the integration and the edges do not move
+them. The model bench (whose transistor step, benches/model/step.sp, includes the same file and
+edges) was not yet run with them.
+
+Random walk (make walk)
+-----------------------
+
+``make -j 3 walk`` runs ``benches/dac_walk.sp`` through ``runs/walk.toml`` (the sign-off
+configuration and one bench more, with the row function_walk: worst settled error at most
+1 LSB) at the four locked corners; ``build/walk/CORNER/run.txt`` keeps each corner's figures
+and wall time. The deck is typed out by ``scripts/gen_walk.tcl`` (committed beside it, with its
+code list ``benches/dac_walk.codes``): the reset code 0, then 40 codes drawn from 0..255 by
+Tcl's rand() seeded 20261226, each unlike the one before. Each code is clocked in as in
+dac_func (D 100 ns and LD 50 ns before its CLK edge at 0.2 + 4 k us) and held 4 us; OUT and the
+reference pins are sampled 3.9 us after each edge. ``scripts/post_walk.tcl`` (tests in
+tests/meas.test) checks that every code came back in order and prints each code's signed
+settled error err_NN_lsb against vrefl + code/256 (vrefh - vrefl), the worst, its code, and
+the settling of the 40 steps to 0.59 mV as dac_settle measures it (settle_us: the worst of
+the steps; settle_rise_us, settle_fall_us).
+
+Runs of 2026-12-25, commit 0444b58, mapli_amp from its **extracted layout**, the other cells
+schematics, one thread each, three at a time beside other work:
+
+==========  ========  ==============  ==========  ==================  ========
+corner      ended     worst error     worst code  settle_us (rise /   time
+                                                  fall)
+==========  ========  ==============  ==========  ==================  ========
+tt          yes       0.1026 LSB      0           1.130 (1.130 /      1530 s
+                                                  0.865)
+ss_cold     yes       0.5012 LSB      154         1.202 (1.202 /      1653 s
+                                                  0.977)
+ss_hot      not yet run
+ff_hot      not yet run
+==========  ========  ==============  ==========  ==================  ========
+
+The errors follow dac_func's and dac_prbs's at each corner (S19: the buffer's systematic
+offset leads them at the slow corners' low and high codes and at ff_hot); the walk's slowest
+steps settle as dac_settle's full-scale steps do.
+
+Settling against tighter tolerances (make settle-tight)
+-------------------------------------------------------
+
+``make -j 3 settle-tight`` runs dac_settle as ``build/tight/dac_settle.sp``:
+benches/dac_settle.sp with ``benches/tran_options_tight.sp`` (reltol 1e-5, ten times smaller)
+in place of tran_options.sp and a maximum step of 0.5 ns instead of 2 ns, through
+``runs/settle_tight.toml``, at the four corners and at 20, 100 and 150 pF. The table sets its
+settle_us beside the CI bench's (the runs above, reltol 1e-4, 2 ns), both on the extracted
+amplifier at commit 0444b58; the aim is a difference of at most 0.02 us.
+
+==========  ======  ===================  ===================  ============
+corner      load    settle_us, 1e-4      settle_us, 1e-5      difference
+                    and 2 ns (us)        and 0.5 ns (us)      (us)
+==========  ======  ===================  ===================  ============
+(not yet run)
+==========  ======  ===================  ===================  ============
+
 
 Crossings (make crossings)
 --------------------------
