@@ -21,10 +21,10 @@ Two set-ups recur:
   its CLK edge, and the clock toggles only at those edges. Every DAC deck that runs a
   transient (dac_settle, dac_func, dac_idd, dac_prbs, dac_walk and the model bench's
   benches/model/step.sp) includes benches/tran_options.sp, its integration and tolerances: gear
-  integration, reltol 1e-4, KLU (doc/failures.rst 45w1-45w3; signoff inlines the include into
+  integration, reltol 1e-4, KLU (doc/failures.rst 51-53; signoff inlines the include into
   each run's run.sp). In those decks each 1 ns logic edge is written as ten 0.1 ns steps of the
   same ramp, so that ngspice steps through it in at most 0.1 ns; with one 1 ns segment the
-  standard cells' Newton iterates could run away in an edge and stop the run (45w3).
+  standard cells' Newton iterates could run away in an edge and stop the run (53).
 
 +--------------+--------------------------------------------------------+--------------------------+
 | bench        | set-up                                                 | prints                   |

@@ -384,7 +384,7 @@ Whole DAC (mapli_dac), continued
     (TMPDIR from mktemp -d). The CI run of 93e790c had passed with the same faults: the race
     depends on timing.
 
-45w1. S13, attempt 1: one integration for every whole-DAC transient. benches/tran_options.sp
+51. S13, attempt 1: one integration for every whole-DAC transient. benches/tran_options.sp
     holds dac_settle's own setting (method=gear, reltol=1e-4, KLU; 43) and dac_settle,
     dac_func, dac_idd, dac_prbs and the new random walk dac_walk include it in place of their
     own option lines (signoff inlines the include into each run's run.sp: checked in the runs'
@@ -397,7 +397,7 @@ Whole DAC (mapli_dac), continued
     same deck ends (CI). The walks at tt and ss_cold started with this setting were stopped by
     hand after 6.5 min to free the machine: no result. Not kept.
 
-45w2. S13, attempt 2: cshunt=1e-17 (0.01 fF from every node to ground) added to attempt 1's
+52. S13, attempt 2: cshunt=1e-17 (0.01 fF from every node to ground) added to attempt 1's
     gear, reltol=1e-4 and KLU, so that no node's row of the Newton matrix falls to rshunt's
     1e-10 S. Probes first, each once (extracted amplifier): dac_func at ss_cold ended
     (worst 0.496 LSB); the trapezoidal rule with cshunt let the tt, 20 pF dac_settle run,
@@ -412,10 +412,10 @@ Whole DAC (mapli_dac), continued
     into the rising LD edge at 12.15 us (10 min); the walks at tt and ss_cold and make prbs
     at tt of the same queue were stopped by hand, with no result. Not kept.
 
-45w3. S13, attempt 3, kept: the cause found, and mended in the decks. A debugging wrapper around
+53. S13, attempt 3, kept: the cause found, and mended in the decks. A debugging wrapper around
     psp103.osdi's eval (a small library loaded in its place in copies of the deck, not kept
     in the project) printed each time point at which a Newton iterate put any MOS node beyond
-    +-5 V. On dac_func at ss_cold (the run of 45w1, 24.2 us, 54 logic edges) such iterates
+    +-5 V. On dac_func at ss_cold (the run of 51, 24.2 us, 54 logic edges) such iterates
     came at CLK, LD and RST edges, never at a D edge alone, 0.4-1.0 ns into the edge, always in
     the standard cells of mapli_logic: the flops' (sg13g2_dfrbpq_1) master-latch and reset
     stack nodes, the muxes' (sg13g2_mux2_1) series nodes and outputs, the decoder's PMOS
@@ -435,6 +435,38 @@ Whole DAC (mapli_dac), continued
     cshunt. The same probe with ten-step edges: no iterate beyond +-5 V anywhere in the run,
     with gear, with gear and cshunt, and with forty steps an edge; its six sampled outputs
     equal the one-step run's to seven digits.
+
+54. S15 and S16: dac_inl gave 0.120 LSB at tt and 0.201 LSB at ss_cold in CI, against the
+    string's own 0.03 LSB (37), and took 1,479 s at ss_cold on one thread, CI's long pole, with
+    ngspice falling back to gmin stepping at 49 codes of its sweep. The shunt: the deck now sets
+    ``option rshunt=1e12`` before its sweeps (``option`` in .control takes effect at the next
+    analysis, a deck of two resistors showed it); with the three blocks extracted,
+    ``signoff sim signoff/mapli.toml dac_inl`` gave 0.030 LSB at tt (Gray order, below), and on
+    the schematic (``--schematic``, no capacitance-only nets) 0.028 LSB. Attempts at the sweep,
+    each with ``signoff sim`` or a copy of its run deck:
+    (1) bits that move from one code's levels to the next in proportion to a code variable
+    swept in eighths (2,041 points; bias and string still schematics): 5 min 49 s at tt and 10
+    gmin-stepping episodes; every point took some 25 Newton iterations, and the points where a
+    gate's input sat between the rails added episodes;
+    (2) codes in binary order, whole steps, with a .nodeset of the decoder's nets at code 0: the
+    decoder alone then converges at its first point without gmin stepping (42 iterations; 193
+    with gmin stepping without it), the whole circuit did not (singular matrix at the
+    amplifier's S1 and at an rhigh's inner node), and 9 episodes remained at tt;
+    (3) codes in Gray order, one bit a step, with the 1 TOhm shunt: 4 episodes and 3 min 34 s at
+    tt, but 35 episodes in 29 minutes at ss_cold (stopped there); binary order with each code
+    held for two points, so that the sweep's predictor starts each code from the last point
+    unchanged: 4 at tt, 18 in the first 4 minutes at ss_cold. With the shunt at 10 GOhm, 100
+    GOhm or 1 TOhm, four parts of the sweep at ss_cold each met gmin stepping 4 times in their
+    first 5 minutes: the shunt is not the cause. The cause is that of 51-53: a Newton iterate in
+    the standard cells' stacks runs away when many of their inputs change at once, and PSP103 as
+    compiled has no limiting; a DC step has no capacitance to hold it, and the fallback
+    rescues the point. Kept: the sweep in eight code ranges at once (scripts/dac_inl.tcl,
+    one ngspice each, the points merged and checked where they meet; tests/meas.test), in
+    binary order: 11 min 32 s at ss_cold (81 episodes, the longest part 18), 2 min 29 s at tt,
+    INL 0.024 LSB at tt and 0.019 LSB at ss_cold. The same code's tap voltage from two
+    starting points differs by up to some 10 uV (reltol 1e-4 of 0.3 V is 30 uV), so the INL
+    figure carries about 0.01 LSB of numerical spread (Gray 0.030, binary 0.024 LSB at tt).
+    Not met: a sweep with no gmin stepping (signoff/pending, dac_inl_convergence).
 
 Model (model/mapli_dac.va, bench model)
 ---------------------------------------
@@ -509,5 +541,8 @@ Layout and extraction (mapli_taps)
     6.10049 us, in the falling LD edge; the 20 pF and 150 pF runs reached their end (0.78 and
     1.13 us, as on the schematic). The extraction adds 324 capacitance-only nets (each rhigh's
     body) and 5,637 wiring capacitors. The stop has the signature of S10 (36, 43): a rare
-    numerical event in a logic edge that moves with any perturbation of the run. Not mended
-    here: open until the models configuration gives mapli_taps its layout.
+    numerical event in a logic edge that moves with any perturbation of the run. Mended by 53
+    (ten-step logic edges): with signoff/mapli.toml giving mapli_bias and mapli_taps their
+    layouts, ``signoff sim signoff/mapli.toml dac_settle dac_func --corner tt`` reached the end
+    of every run (settling 1.238 us at 100 pF, 0.790 at 20 pF, 1.185 at 150 pF; dac_func
+    0.106 LSB).

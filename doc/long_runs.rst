@@ -86,7 +86,7 @@ buffer's systematic offset at ff_hot (S6). In those runs ss_cold did not finish 
 ss_cold with rshunt 1 TOhm (doc/failures.rst 37) was started and stopped before its end: no
 result.
 
-With the setting of doc/failures.rst 45w3 (each logic edge written as ten 0.1 ns steps, gear
+With the setting of doc/failures.rst 53 (each logic edge written as ten 0.1 ns steps, gear
 integration, reltol 1e-4, KLU; benches/tran_options.sp), commit 0444b58, extracted amplifier,
 ``make build/prbs/CORNER/run.txt`` three at a time beside other work on the machine:
 
@@ -106,7 +106,7 @@ Whole-DAC transients: one setting (design review S13)
 Every deck that runs the whole DAC in a transient (dac_settle, dac_func, dac_idd, dac_prbs,
 dac_walk, the model bench's benches/model/step.sp) includes ``benches/tran_options.sp`` (gear,
 reltol 1e-4, KLU) and writes each 1 ns logic edge as ten 0.1 ns steps of the same ramp
-(doc/failures.rst 45w1-45w3: the attempts, and the cause, Newton iterates in the standard
+(doc/failures.rst 51-53: the attempts, and the cause, Newton iterates in the standard
 cells that ran away when ngspice crossed an edge in a few long steps). signoff inlines the
 include: each run's run.sp under its run folder holds the line ``.options method=gear
 reltol=1e-4 klu`` after the cells (its comments dropped), after signoff's own ``.option seed=1

@@ -8,7 +8,7 @@ set period 4.0
 proc us {x} { return "[format %.10g $x]u" }
 
 # edge T UP: the points of a 1 ns edge from T (us), rising if UP, as ten 0.1 ns steps of the
-# same ramp, so that ngspice steps through it in at most 0.1 ns (doc/failures.rst 45w3)
+# same ramp, so that ngspice steps through it in at most 0.1 ns (doc/failures.rst 53)
 proc edge {t up} {
     set p [list [us $t] [expr {$up ? 0 : "{vdd}"}]]
     for {set k 1} {$k < 10} {incr k} {

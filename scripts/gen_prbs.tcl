@@ -100,7 +100,7 @@ proc us {t} { return [format %.4fu [expr {$t * 1e6}]] }
 # PWL of a logic level: LIST of {time level} changes, 1 ns edges. Each edge is written as ten
 # 0.1 ns steps of the same ramp, so that ngspice steps through it in at most 0.1 ns: with one
 # 1 ns segment, Newton iterates in the standard cells ran away at the edges and a run could stop
-# (doc/failures.rst 45w3)
+# (doc/failures.rst 53)
 proc pwl {changes} {
     set s "0 0"
     set v 0

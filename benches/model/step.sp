@@ -11,7 +11,7 @@ Rrl VRL0 VREFL 50
 Crh VREFH 0 1p
 Crl VREFL 0 1p
 * logic inputs and the clock through 50 Ohm; each 1 ns edge is ten 0.1 ns steps of one ramp, so
-* that ngspice steps through it in at most 0.1 ns (doc/failures.rst 45w3)
+* that ngspice steps through it in at most 0.1 ns (doc/failures.rst 53)
 Vrst RST0 0 pwl(0 0 50n 0 0.0501u {1*vdd/10} 0.0502u {2*vdd/10} 0.0503u {3*vdd/10} 0.0504u {4*vdd/10} 0.0505u {5*vdd/10} 0.0506u {6*vdd/10} 0.0507u {7*vdd/10} 0.0508u {8*vdd/10} 0.0509u {9*vdd/10} 51n {vdd})
 Rrst RST0 RST_N 50
 * code 255 loaded by the CLK edge at 1 us (dac_settle's first edge and stimulus)
