@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed before design; the findings R1..R9 and their fixes are carried into the
 circuits and benches below. S1 is a later case on the start-up bench; S2..S10 come from the
-review of the first landing. "Covered by" names the bench or row that runs the case; the
-status is that of the runs recorded in README.md (mapli_amp from its extracted layout, the
-other blocks from their schematics).
+review of the first landing; S11..S12 from the model's; S13..S19 from the review of the model,
+logic and datasheet landing. "Covered by" names the bench or row that runs the case; the
+status is that of the runs recorded in README.md (the amplifier, bias cell and tap array from
+their extracted layouts, the logic as its synthesised netlist).
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,61 @@ other blocks from their schematics).
        42): phase_margin fails, and the model's fitted GBW and settling move.
      - signoff/mapli.toml's fault ava_leg_half (phase_margin, redrawn and extracted); the
        model bench on the patched copy (doc/datasheet.rst, Model).
+   * - S13
+     - A clocked walk of 40 random codes, integrated as dac_func and dac_prbs were
+       (trapezoidal), stopped with 'Timestep too small' at tt and ss_cold in a logic edge.
+     - serious
+     - Cause found (doc/failures.rst 51-53): a Newton iterate in the standard cells' stacks ran
+       away when ngspice crossed a 1 ns logic edge in a few long steps, and PSP103 as compiled
+       has no limiting. Every whole-DAC deck writes each edge as ten 0.1 ns steps and includes
+       benches/tran_options.sp (gear, reltol 1e-4, KLU), one setting for all.
+     - make walk (scripts/gen_walk.tcl, runs/walk.toml, four corners) and make prbs, recorded in
+       doc/long_runs.rst; make settle-tight (settling against reltol 1e-5 and a 0.5 ns step,
+       doc/long_runs.rst); every DAC bench of CI. Open until every walk corner is recorded with
+       the three blocks extracted: signoff/pending, transient_robustness.
+   * - S14
+     - The rule script passed two wide lines side by side closer than the wide-line space.
+     - serious
+     - scripts/rules.py adds a space check of the wide part against itself to the separation
+       check of the wide part against the layer, in which a wide neighbour shields the space
+       with its own edge.
+     - tests/rules.test: 22 layouts with both lines wide, each near its limit (Metal1 e and f,
+       Metal2-5 e and f, TopMetal2); make rules on every drawn block (doc/datasheet.rst, Layout).
+       Met.
+   * - S15
+     - dac_inl's INL carried up to 0.17 LSB from the configuration's 10 GOhm rshunt.
+     - serious
+     - The INL benches set their own shunt of 1 TOhm (dac_inl in its .control, taps_inl in
+       signoff/mapli_taps.toml): 0.030 LSB at tt extracted against 0.028 LSB on the schematic,
+       which has no capacitance-only nets (doc/failures.rst 54).
+     - inl (dac_inl) and tap_inl (taps_inl), four corners, extracted. Met.
+   * - S16
+     - dac_inl at ss_cold took most of CI's time, with gmin stepping at 49 codes.
+     - moderate
+     - The code sweep runs in eight ranges at once (scripts/dac_inl.tcl): 11.5 minutes at
+       ss_cold. A sweep with no gmin stepping was not found in three attempts (doc/failures.rst
+       54).
+     - CI's time and each bench's in README.md. Open: signoff/pending, dac_inl_convergence.
+   * - S17
+     - The 'tool:' row for mapli_amp's ugbw was the configuration's doing: it listed the
+       undrawn bias cell, which holds every row using it to the schematic.
+     - moderate
+     - Analog configurations list drawn cells only; amp_ac includes the bias cell's schematic
+       where it is not listed. The row is removed.
+     - signoff/mapli_amp.toml ends SIGNOFF PASS (ugbw on the extraction). Met.
+   * - S18
+     - Settling is set by the damping stage's recovery (V4 re-centring after the load switch
+       re-closes), not by the loop: 1.19 us at tt, 100 pF, where the loop alone would give
+       about 0.55 us.
+     - moderate
+     - Not mended yet; the mend is in the amplifier (V4's recovery inside the loop's
+       settling time, aim 0.8 us at every corner and load).
+     - dac_settle's settle_us and v4_out_us; settling_load_ends. Open: signoff/pending,
+       recovery_aims.
+   * - S19
+     - function_corners (0.76 LSB at ff_hot) and the walk's worst error are led by the
+       systematic offset (0.75 mV at ff_hot), leaving 0.24 LSB before any mismatch.
+     - moderate
+     - Not mended yet: S6's 0.4 mV aim, in the amplifier.
+     - amp_offset without mismatch; function_corners; make walk. Open: signoff/pending,
+       offset_aims.

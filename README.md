@@ -16,39 +16,41 @@ class-AB push-pull output.
 ## Block diagram
 
 ```
- D[7:0], LD ─►┌─────────────┐ ROW[15:0] ┌────────────────┐ DACV ┌──────────────────────┐
- CLK, RST_N ─►│ mapli_logic ├──────────►│ mapli_switches ├─────►│INP   mapli_amp       │
-     (VDDD)   │ register +  │ COL[15:0] │ 16 x 16 taps + │      │ DLPC, unity gain  OUT├──► OUT
-              │ decoder     ├──────────►│ 16 column sw.  │  ┌──►│INN                   │  100 pF
-              └─────────────┘           └───────▲────────┘  │   └──────────▲───────────┘  || 25 k
-                                        T0..T255│           └──────OUT─────┘ VBP VBPC VBN VBNC
- VREFH 0.45 V ─►┌───────────────┐───────────────┘                            │
- VREFL 0.15 V ─►│ mapli_rstring │ 256 rhigh units           ┌────────────────┴─┐
-                └───────────────┘                           │ mapli_bias       │ constant-gm,
-                                                            └──────────────────┘ own start-up
+ D[7:0], LD ─►┌─────────────┐ ROW[15:0] ┌──────────────────┐ DACV ┌──────────────────────┐
+ CLK, RST_N ─►│ mapli_logic ├──────────►│ mapli_taps       ├─────►│INP   mapli_amp       │
+     (VDDD)   │ register +  │ COL[15:0] │ 256 rhigh units, │      │ DLPC, unity gain  OUT├──► OUT
+              │ decoder     ├──────────►│ 16 x 16 tap sw., │  ┌──►│INN                   │  100 pF
+              └─────────────┘           │ 16 column sw.,   │  │   └──────────▲───────────┘  || 25 k
+ VREFH 0.45 V ─────────────────────────►│ reference MIMs   │  └──────OUT─────┘ VBP VBPC VBN VBNC
+ VREFL 0.15 V ─────────────────────────►└──────────────────┘                   │
+                                                            ┌──────────────────┴─┐
+                                                            │ mapli_bias         │ constant-gm,
+                                                            └────────────────────┘ own start-up
 ```
 
 | cell | file | what it is |
 |---|---|---|
-| mapli_bias | cells/mapli_bias.sp | beta-multiplier with rppd, start-up, cascode bias legs (hand-written) |
-| mapli_amp | cells/mapli_amp.sp, layout/mapli_amp.py | three-stage DLPC buffer (hand-written); drawn from the kit's PCells by one script (`make layout`; build/layout/mapli_amp.gds, not committed) |
-| mapli_rstring | cells/mapli_rstring.sp | 256 rhigh units, typed out by scripts/gen_rstring.tcl |
-| mapli_switches | cells/mapli_switches.sp | tap and column switches, typed out by scripts/gen_switches.tcl |
+| mapli_bias | cells/mapli_bias.sp, layout/mapli_bias.py | beta-multiplier with rppd, start-up, cascode bias legs (hand-written); drawn from the kit's PCells by one script |
+| mapli_amp | cells/mapli_amp.sp, layout/mapli_amp.py | three-stage DLPC buffer (hand-written); drawn from the kit's PCells by one script |
+| mapli_taps | cells/mapli_taps.sp, layout/mapli_taps.py | the 256 rhigh units in a serpentine with each unit's tap switch, the column switches and the reference MIMs, typed out by scripts/gen_taps.tcl; drawn by one script that tiles one unit 16 x 16 in a ring of dummies |
 | mapli_decoder, mapli_logic | rtl/*.sv | SystemVerilog; `make logic` synthesises them with Yosys to sg13g2 standard cells (build/logic/mapli_logic.spice, generated); benches/logic_tb.sv checks the RTL and the netlist in Icarus (logic_sim, doc/datasheet.rst) |
 | mapli_dac_core, mapli_dac | cells/mapli_dac.sp | the top levels (hand-written) |
 | model | model/mapli_dac.va | Verilog-A model of the DAC from the registered code bits to OUT (OpenVAF); its parameters are fitted at each corner by the model bench (scripts/model.tcl, benches/model/; doc/datasheet.rst, Model) |
 | logic flow | flow/ | the kit's stock OpenROAD flow on mapli_logic (scripts/logic_flow.tcl; doc/logic_flow.rst) |
 
-Each cell's ports, and the bias cell's operating points, are in doc/cells.rst; the benches, their
+`make layout` draws the three analog blocks into build/layout/CELL.gds (not committed; pictures
+in doc/datasheet.rst, Layout). Each cell's ports, and the bias cell's operating points, are in
+doc/cells.rst; the benches, their
 set-up and what each prints in doc/benches.rst.
 
 ## The two commands
 
-    make run     # (~2 min) the whole DAC at the typical corner: a full-scale step (dac_settle) and a
+    make run     # (~4 min) the whole DAC at the typical corner: a full-scale step (dac_settle) and a
                  # clocked code sequence with its settled codes (dac_func), printed
-    make test    # what CI runs (.ci/run): logic synthesis, the amplifier's layout, a check of the
-                 # typed-out cells, LU.b and wide-metal spacing on the layout (make rules),
-                 # signoff run on signoff/mapli_amp.toml and signoff/mapli.toml, and the
+    make test    # what CI runs (.ci/run): logic synthesis, the three blocks' layouts, a check
+                 # of the typed-out cells, LU.b and wide-metal spacing on each layout (make
+                 # rules), signoff run on signoff/mapli.toml and, beside it, on
+                 # signoff/mapli_amp.toml, mapli_bias.toml and mapli_taps.toml, and the
                  # project's own tests; exits non-zero on any failure and ends with
                  # "N passed, N failed"
 
@@ -62,12 +64,15 @@ The other make targets, the scripts and the tests are listed in doc/scripts.rst.
 
 ## Sign-off
 
-`signoff run` on each configuration in signoff/ is the sign-off. signoff/mapli_amp.toml (kind
-analog) checks the drawn amplifier: DRC, LVS, extraction, and the ugbw row on the extracted
-amplifier (signoff/mapli_amp.limits.toml). signoff/mapli.toml (kind models) runs every bench of
-the whole DAC, with mapli_amp simulated from its extraction, at the corners of the locked
-limits (signoff/mapli.limits.toml) and holds each figure to its row. Both limits files are
-unchanged copies of the specification's lock. **Only a last line `SIGNOFF PASS` is signed
+`signoff run` on each configuration in signoff/ is the sign-off. Three of kind analog check a
+drawn block each: DRC, LVS, extraction, and a locked row on the extraction:
+signoff/mapli_amp.toml (ugbw, amp_ac), signoff/mapli_bias.toml (startup, bias_startup, with the
+amplifier as its load) and signoff/mapli_taps.toml (tap_inl, taps_inl: the array alone). An
+analog configuration lists drawn cells only; a bench includes an undrawn neighbour itself.
+signoff/mapli.toml (kind models) runs every bench of the whole DAC, with the three analog blocks
+simulated from their extraction, at the corners of the locked limits (signoff/mapli.limits.toml)
+and holds each figure to its row. Every limits file is an unchanged copy of the
+specification's lock. **Only a last line `SIGNOFF PASS` is signed
 off.** While rows are
 open the run ends `SIGNOFF OPEN`; signoff/pending lists every row and aim not met, with its
 reason.
