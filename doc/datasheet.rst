@@ -323,9 +323,14 @@ Known limits of this cut
 - The damping stage's cascode M402c works below its Vdsat at the hot corners with 1.08 V
   (ss_hot, and the fast, hot crossings; doc/failures.rst 35), so V4's resistance is lower
   there; every row holds at those corners.
-- A whole-DAC transient with trapezoidal integration can stop in a logic input's edge (design
-  review S10, doc/failures.rst 36, 43); dac_settle integrates with gear, with which every run
-  ends.
+- Whole-DAC transients: with each 1 ns logic edge as one PWL segment, ngspice crossed it in a few
+  long steps, Newton iterates in the standard cells ran away (the kit's PSP103 has no junction
+  voltage limiting) and a run could stop with "Timestep too small" (design review S10, S13;
+  doc/failures.rst 36, 43, 45w1-45w3). Every DAC deck now writes each edge as ten 0.1 ns steps
+  and takes gear, reltol 1e-4 and KLU from benches/tran_options.sp; with it every run of
+  dac_settle, dac_func, dac_idd, make prbs and make walk at the four corners reached its end
+  (doc/long_runs.rst), and the settling figures moved by at most 0.003 us at tighter
+  tolerances.
 - The model's large-signal recovery is fitted to the amplifier's own step at each corner, not
   predicted (Model, above); its loop fit holds the gain margin of amp_ac's loop where a pair
   alone gives less, and is otherwise up to 3.8 dB more stable than the transistors (tt: 16.7

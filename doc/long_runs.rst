@@ -128,8 +128,11 @@ ff_hot      0.7604 LSB (170 s)            288.76 uA (36 s)    1.0148 / 0.5118 / 
 Every run reached its end and every row was met (settling at most 3 us, function rows at most
 1 LSB, supply current at most 300 uA). The figures equal those of the trapezoidal runs before
 (README.md's table) to the digits printed there: the integration and the edges do not move
-them. The model bench (whose transistor step, benches/model/step.sp, includes the same file and
-edges) was not yet run with them.
+them. The model bench, whose transistor step (benches/model/step.sp) includes the same file
+and edges, ``signoff sim signoff/mapli.toml model --corner CORNER -j 1``: model_settling
+0.049 / 0.214 / 0.129 / 0.083 % (tt / ss_cold / ss_hot / ff_hot; at most 15), thd_model
+-71.1 / -67.0 / -70.6 / -74.4 dBc, 93-120 s a corner; the transistors' step settles in 1.190 us
+at tt (1.1895 us with the trapezoidal rule and one-segment edges, CI run of 8cac5ad).
 
 Random walk (make walk)
 -----------------------
@@ -150,21 +153,25 @@ the steps; settle_rise_us, settle_fall_us).
 Runs of 2026-12-25, commit 0444b58, mapli_amp from its **extracted layout**, the other cells
 schematics, one thread each, three at a time beside other work:
 
-==========  ========  ==============  ==========  ==================  ========
-corner      ended     worst error     worst code  settle_us (rise /   time
-                                                  fall)
-==========  ========  ==============  ==========  ==================  ========
-tt          yes       0.1026 LSB      0           1.130 (1.130 /      1530 s
-                                                  0.865)
-ss_cold     yes       0.5012 LSB      154         1.202 (1.202 /      1653 s
-                                                  0.977)
-ss_hot      not yet run
-ff_hot      not yet run
-==========  ========  ==============  ==========  ==================  ========
+==========  ======  ============  ======  ============  ============  ============  ========
+corner      ended   worst error   code    settle_us     rise          fall          time
+==========  ======  ============  ======  ============  ============  ============  ========
+tt          yes     0.1026 LSB    0       1.130 us      1.130 us      0.865 us      1530 s
+ss_cold     yes     0.5012 LSB    154     1.202 us      1.202 us      0.977 us      1653 s
+ss_hot      yes     0.4451 LSB    154     1.219 us      1.219 us      1.038 us      1569 s
+ff_hot      yes     0.7679 LSB    38      0.890 us      0.890 us      0.819 us      1585 s
+==========  ======  ============  ======  ============  ============  ============  ========
 
-The errors follow dac_func's and dac_prbs's at each corner (S19: the buffer's systematic
-offset leads them at the slow corners' low and high codes and at ff_hot); the walk's slowest
-steps settle as dac_settle's full-scale steps do.
+All 41 codes came back in order at every corner and function_walk (at most 1 LSB) was met.
+The worst errors follow dac_func's and dac_prbs's at each corner (0.10, 0.50, 0.44 and 0.76-0.77
+LSB), led by the buffer's systematic offset at ff_hot (S19); at tt the worst is code 0 (the
+reset code and the walk's code 0, 0.103 LSB each) and code 1 (0.101 LSB), every other code
+within 0.086 LSB. The slowest of the 40 steps settles in 0.89-1.22 us (the settling row's limit
+is 3 us). At tt, ss_hot and ff_hot that is within dac_settle's full-scale steps at 100 pF
+(1.19, 1.26, 1.01 us); at ss_cold a step of the walk is slower than the full-scale steps (1.20
+against 0.98 us at 100 pF and 1.15 us at 150 pF): which step, the post script does not print.
+The tt run's folder was later emptied by a second ``make walk`` that was stopped at its
+start; its figures above are from the finished run's post.log as printed before.
 
 Settling against tighter tolerances (make settle-tight)
 -------------------------------------------------------
@@ -176,12 +183,27 @@ in place of tran_options.sp and a maximum step of 0.5 ns instead of 2 ns, throug
 settle_us beside the CI bench's (the runs above, reltol 1e-4, 2 ns), both on the extracted
 amplifier at commit 0444b58; the aim is a difference of at most 0.02 us.
 
-==========  ======  ===================  ===================  ============
-corner      load    settle_us, 1e-4      settle_us, 1e-5      difference
-                    and 2 ns (us)        and 0.5 ns (us)      (us)
-==========  ======  ===================  ===================  ============
-(not yet run)
-==========  ======  ===================  ===================  ============
+==========  ========  ===================  =====================  ============
+corner      load      reltol 1e-4, 2 ns    reltol 1e-5, 0.5 ns    difference
+==========  ========  ===================  =====================  ============
+tt          20 pF     0.7818 us            0.7820 us              +0.0002 us
+tt          100 pF    1.1900 us            1.1894 us              -0.0006 us
+tt          150 pF    1.1338 us            1.1338 us              +0.0001 us
+ss_cold     20 pF     0.8247 us            0.8246 us              -0.0001 us
+ss_cold     100 pF    0.9783 us            0.9783 us              -0.0001 us
+ss_cold     150 pF    1.1549 us            1.1567 us              +0.0018 us
+ss_hot      20 pF     0.7780 us            0.7795 us              +0.0015 us
+ss_hot      100 pF    1.2609 us            1.2618 us              +0.0009 us
+ss_hot      150 pF    1.2350 us            1.2374 us              +0.0024 us
+ff_hot      20 pF     0.5118 us            0.5118 us              +0.0000 us
+ff_hot      100 pF    1.0148 us            1.0154 us              +0.0007 us
+ff_hot      150 pF    1.0560 us            1.0561 us              +0.0002 us
+==========  ========  ===================  =====================  ============
+
+The largest difference is 0.0024 us (ss_hot, 150 pF), a ninth of the 0.02 us aim, so the
+settling rows' figures do not depend on the tolerances or the step at this setting. Each
+corner's three tightened runs took 1080-1150 s on one thread (``make build/tight/CORNER.log``,
+three corners at a time), against 302-374 s for the CI bench's.
 
 
 Crossings (make crossings)
