@@ -412,7 +412,12 @@ Whole DAC (mapli_dac), continued
     every 0.1 ns through it; benches/tran_options.sp holds gear, reltol=1e-4 and KLU, without
     cshunt. The same probe with ten-step edges: no iterate beyond +-5 V anywhere in the run,
     with gear, with gear and cshunt, and with forty steps an edge; its six sampled outputs
-    equal the one-step run's to seven digits.
+    equal the one-step run's to seven digits. With it (commit 0444b58, extracted amplifier)
+    every run reached its end: dac_settle at 20, 100 and 150 pF, dac_func, dac_idd and the
+    model bench at the four corners, make prbs at the four corners (ss_cold for the first
+    time with the extracted amplifier) and the 40-code walk at the four corners; the
+    settling figures moved by at most 0.0024 us with reltol 1e-5 and a 0.5 ns maximum step
+    (doc/long_runs.rst).
 
 Model (model/mapli_dac.va, bench model)
 ---------------------------------------

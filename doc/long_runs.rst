@@ -126,9 +126,9 @@ ff_hot      0.7604 LSB (170 s)            288.76 uA (36 s)    1.0148 / 0.5118 / 
 ==========  ============================  ==================  =============================  ========
 
 Every run reached its end and every row was met (settling at most 3 us, function rows at most
-1 LSB, supply current at most 300 uA). The figures equal those of the trapezoidal runs before
-(README.md's table) to the digits printed there: the integration and the edges do not move
-them. The model bench, whose transistor step (benches/model/step.sp) includes the same file
+1 LSB, supply current at most 300 uA). The figures equal those of README.md's CI run
+(dac_settle with gear, dac_func and dac_idd with the trapezoidal rule, one-segment edges) to
+the digits printed there: the integration and the edges do not move them. The model bench, whose transistor step (benches/model/step.sp) includes the same file
 and edges, ``signoff sim signoff/mapli.toml model --corner CORNER -j 1``: model_settling
 0.049 / 0.214 / 0.129 / 0.083 % (tt / ss_cold / ss_hot / ff_hot; at most 15), thd_model
 -71.1 / -67.0 / -70.6 / -74.4 dBc, 93-120 s a corner; the transistors' step settles in 1.190 us
