@@ -16,6 +16,16 @@ the extracted amplifier at the four corners of the specification (tt: 1.2 V, 27 
 1.08 V, -40 C; ss_hot: 1.08 V, 125 C; ff_hot: 1.32 V, 125 C). Limits are the specification's
 (signoff/mapli.limits.toml); README.md's table holds every row at every corner.
 
+The table below is still that of the CI run of 93e790c. The CI run of b20e058 (README.md's
+table) simulates the bias cell and the tap array from their extraction too, with the bias
+cell's M2 drawn as four units (doc/failures.rst 45) and the INL benches' own 1 TOhm shunt
+(S15); its figures (min / typ / max over the corners): endpoint INL 0.019 / 0.033 / 0.148 LSB
+(max at ff_hot, the selected row's gate leakage), DNL up to 0.088 LSB, full-scale settling
+0.80 / 1.24 / 1.27 us, worst settled error of the clocked codes 0.106 (tt) to 0.617 LSB
+(ff_hot), unity-gain bandwidth 1.51 MHz at least (ss_cold), phase margin 49.9 deg at least
+(ff_hot, 150 pF), supply current 179.65 uA at tt, bias start-up 2.29 us at most (ss_cold, 1 us
+ramp), model settling within 0.17 %.
+
 Pins
 ----
 
@@ -367,7 +377,7 @@ Known limits of this cut
 - Whole-DAC transients: with each 1 ns logic edge as one PWL segment, ngspice crossed it in a few
   long steps, Newton iterates in the standard cells ran away (the kit's PSP103 has no junction
   voltage limiting) and a run could stop with "Timestep too small" (design review S10, S13;
-  doc/failures.rst 36, 43, 45w1-45w3). Every DAC deck now writes each edge as ten 0.1 ns steps
+  doc/failures.rst 36, 43, 51-53). Every DAC deck now writes each edge as ten 0.1 ns steps
   and takes gear, reltol 1e-4 and KLU from benches/tran_options.sp; with it every run of
   dac_settle, dac_func, dac_idd, make prbs and make walk at the four corners reached its end
   (doc/long_runs.rst), and the settling figures moved by at most 0.003 us at tighter

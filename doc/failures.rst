@@ -467,10 +467,12 @@ Whole DAC (mapli_dac), continued
     compiled has no limiting; a DC step has no capacitance to hold it, and the fallback
     rescues the point. Kept: the sweep in eight code ranges at once (scripts/dac_inl.tcl,
     one ngspice each, the points merged and checked where they meet; tests/meas.test), in
-    binary order: 11 min 32 s at ss_cold (81 episodes, the longest part 18), 2 min 29 s at tt,
-    INL 0.024 LSB at tt and 0.019 LSB at ss_cold. The same code's tap voltage from two
-    starting points differs by up to some 10 uV (reltol 1e-4 of 0.3 V is 30 uV), so the INL
-    figure carries about 0.01 LSB of numerical spread (Gray 0.030, binary 0.024 LSB at tt).
+    binary order: 11 min 32 s at ss_cold run alone (81 episodes, the longest part 18); in the
+    CI run of b20e058 246 / 845 / 214 / 219 s (tt / ss_cold / ss_hot / ff_hot) with 11 / 79 /
+    9 / 9 episodes and INL 0.033 / 0.019 / 0.038 / 0.148 LSB. The same code's tap voltage
+    from two starting points differs by up to some 10 uV (reltol 1e-4 of 0.3 V is 30 uV), so
+    the INL figure carries about 0.01 LSB of numerical spread (at tt: Gray order 0.030, four
+    binary parts 0.024, eight parts 0.033 LSB).
     Not met: a sweep with no gmin stepping (signoff/pending, dac_inl_convergence).
 
 Model (model/mapli_dac.va, bench model)
