@@ -24,15 +24,15 @@ Make targets
 |                    | (then commit it)                          |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make layout        | each drawn block's layout/CELL.py in      | build/layout/CELL.gds           |
-|                    | mode with the kit's SG13_dev PCells       |                                 |
-|                    | (DRAWN: mapli_amp mapli_taps)             |                                 |
+|                    | KLayout's batch mode with the kit's       |                                 |
+|                    | SG13_dev PCells (DRAWN: mapli_amp         |                                 |
+|                    | mapli_bias mapli_taps)                    |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make layout-png    | the same, with a picture                  | doc/img/layout_CELL.png         |
 +--------------------+-------------------------------------------+---------------------------------+
-| make rules         | scripts/rules.py on GDS (default          | the rules' figures              |
-|                    | build/layout/mapli_amp.gds) and its top   |                                 |
-|                    | cell TOP (default mapli_amp); fails on a  |                                 |
-|                    | violation                                 |                                 |
+| make rules         | scripts/rules.py on each drawn block's    | the rules' figures, a block     |
+|                    | build/layout/CELL.gds, top cell CELL;     | after another                   |
+|                    | fails on a violation in any               |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make signoff       | signoff run on signoff/mapli_amp.toml,    | build/signoff/NAME/             |
 |                    | signoff/mapli_bias.toml,                  |                                 |
