@@ -119,8 +119,8 @@ was measured meets its locked limit and the project's gain-margin row. The cross
 missed a row in the first run with the extracted amplifier, phase margin 39.8 deg at
 x_ff_hot_lv, was mended in the circuit (doc/failures.rst 35) and stays a row of this
 configuration. One run was not measured: dac_settle at x_ss_cold_hv, 100 pF, where the
-simulator stopped in a logic edge (design review S10, open: doc/failures.rst 36 and
-signoff/pending, transient_robustness). S2's aim (v4_out_us <= 0.5 us) is missed at
+simulator stopped in a logic edge (design review S10, doc/failures.rst 36; the crossings
+have not been run again since its mend, 51-53). S2's aim (v4_out_us <= 0.5 us) is missed at
 x_ff_hot_wcs (0.56 and 0.58 us), as at the locked slow, hot corner (signoff/pending,
 recovery_aims).
 

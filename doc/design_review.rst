@@ -188,14 +188,13 @@ their extracted layouts, the logic as its synthesised netlist).
        36). Mended in the circuit: reference pins and logic inputs with next to no capacitance
        (33: 2 pF MIM decoupling at each end of the string and wire loads on the logic inputs,
        in cells/mapli_dac.sp), and the extraction's capacitance-only nets (34: rshunt
-       10 GOhm). Still open (36): in a logic input's edge a Newton iterate can run away, the
-       kit's PSP103 model then returns NaN (JUNCAP2's SRH term) and ngspice does not recover;
-       gear integration for the whole configuration only moved the stop; in dac_settle alone
-       it lets every run end (43).
+       10 GOhm). The rest (36, 43) mended with S13 (51-53): a Newton iterate in the standard
+       cells ran away in a logic edge crossed in a few long steps, and PSP103 then returned
+       NaN; every whole-DAC deck writes each edge as ten 0.1 ns steps and integrates with gear.
      - make prbs (a fixed-seed sequence through every row and column transition, four
        corners; doc/long_runs.rst); the crossing runs (doc/crossings.rst); every transient
-       bench of CI; settling_load_ends (all 8 runs). Open: signoff/pending,
-       transient_robustness.
+       bench of CI; settling_load_ends; make walk. Met: every run reached its end at the four
+       corners (make prbs with the amplifier extracted, make walk and CI with the three blocks).
    * - S11
      - The model of the plan (code bits, string, tap RC, slew-limited integrator, complex
        pair, output resistance, offset) settles the full-scale step in 0.48 us at tt against
@@ -230,8 +229,8 @@ their extracted layouts, the logic as its synthesised netlist).
        benches/tran_options.sp (gear, reltol 1e-4, KLU), one setting for all.
      - make walk (scripts/gen_walk.tcl, runs/walk.toml, four corners) and make prbs, recorded in
        doc/long_runs.rst; make settle-tight (settling against reltol 1e-5 and a 0.5 ns step,
-       doc/long_runs.rst); every DAC bench of CI. Open until every walk corner is recorded with
-       the three blocks extracted: signoff/pending, transient_robustness.
+       doc/long_runs.rst); every DAC bench of CI. Met: the walk ended at the four corners with the
+       three blocks extracted (worst 0.62 LSB, ff_hot), as did every DAC bench of CI.
    * - S14
      - The rule script passed two wide lines side by side closer than the wide-line space.
      - serious

@@ -322,7 +322,7 @@ Whole DAC (mapli_dac)
     NaN the run never recovers, at any time step. What makes an iterate run away in a logic
     edge (most likely a poorly conditioned solve with the pivot order kept from the operating
     point) was not shown, and the NaN is in the kit's model, which the project does not
-    change. Open (signoff/pending, transient_robustness and the row it leaves unmeasured).
+    change. Mended by 53 (ten-step logic edges).
 37. dac_inl in the CI run after failure 35 gave INL 0.12 LSB at tt and 0.20 LSB at ss_cold, a
     bow with its bottom near mid-scale (extracted amplifier), against 0.03 LSB at tt in the
     first landing. Cause: the 10 GOhm that rshunt puts from every node to ground (34): at

@@ -173,6 +173,23 @@ against 0.98 us at 100 pF and 1.15 us at 150 pF): which step, the post script do
 The tt run's folder was later emptied by a second ``make walk`` that was stopped at its
 start; its figures above are from the finished run's post.log as printed before.
 
+Run of 2026-12-25, commit 88ead4e, with the amplifier, the bias cell and the tap array from
+their **extracted layouts** (signoff/mapli.toml's layout keys), ``make -j 4 walk``, the four
+corners at once on an otherwise quiet machine:
+
+==========  ======  ============  ======  ============  ============  ============  ========
+corner      ended   worst error   code    settle_us     rise          fall          time
+==========  ======  ============  ======  ============  ============  ============  ========
+tt          yes     0.1060 LSB    0       1.176 us      1.176 us      0.895 us      1744 s
+ss_cold     yes     0.4506 LSB    153     1.293 us      1.293 us      1.159 us      1768 s
+ss_hot      yes     0.5901 LSB    153     1.200 us      1.200 us      1.031 us      1719 s
+ff_hot      yes     0.6241 LSB    38      0.771 us      0.693 us      0.771 us      1703 s
+==========  ======  ============  ======  ============  ============  ============  ========
+
+Every run reached its end with the one setting (benches/tran_options.sp and the ten-step
+edges), and function_walk was met at every corner. The worst errors follow dac_func's in the CI
+run of b20e058 (0.106 LSB at tt, 0.617 at ff_hot).
+
 Settling against tighter tolerances (make settle-tight)
 -------------------------------------------------------
 

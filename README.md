@@ -143,8 +143,7 @@ code's tap voltage differs by up to some 10 uV with the sweep's starting point, 
 figures carry about 0.01 LSB of numerical spread); the worst,
 0.148 LSB at ff_hot, is the selected row's gate leakage into the string (doc/cells.rst,
 mapli_taps). signoff/pending holds the project's open aims (the amplifier's area, S2's V4
-recovery time, S6's systematic offset at ff_hot, the walk corners still to record with the
-three blocks extracted, dac_inl's gmin stepping), each with its best figure. More figures, the
+recovery time, S6's systematic offset at ff_hot, dac_inl's gmin stepping), each with its best figure. More figures, the
 plots and the model are in doc/datasheet.rst (its electrical table is still that of the CI run
 of 8cac5ad, with the amplifier alone extracted); the design review's findings and how each is
 covered in doc/design_review.rst, the failures met on the way in doc/failures.rst, the runs
