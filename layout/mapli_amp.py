@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from prims import NM, um, box, pcell, via, mos, res, port, start, save, run  # noqa: E402
+from prims import NM, stub, um, box, pcell, via, mos, res, port, start, save, run  # noqa: E402
 
 # ---- rows ------------------------------------------------------------------------------
 # A row item is a MOS (name, w, l, ng, d, g, s), a resistor (name, "rppd" or "rhigh", w, l,
@@ -128,15 +128,7 @@ def channel(stubs, y_bot, extra):
         box("m4", min(xs) - 1200, ys[net] - hw, max(xs) + 200, ys[net] + hw)
         port(net, 4, min(xs) - 1000, ys[net])
     for (net, x, y0, m, side) in stubs:
-        yt = ys[net]
-        if side == "top":
-            via(x, y0, m, 3)
-            box("m3", x - 120, yt, x + 120, y0)
-            via(x, yt, 3, 4)
-        else:
-            via(x, y0, m, 5)
-            box("m5", x - 120, y0, x + 120, yt)
-            via(x, yt, 4, 5)
+        stub(x, y0, m, ys[net], side)
     return ys, y + 350
 
 

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from prims import NM, cv, um, box, pcell, via, mos, port, start, save, run  # noqa: E402
+from prims import NM, stub, cv, um, box, pcell, via, mos, port, start, save, run  # noqa: E402
 
 # ---- floor plan ----------------------------------------------------------------------------
 # R1's column on the left, the full height of the cell. Right of it, from the bottom: a ptap
@@ -152,15 +152,7 @@ def channel(stubs, ytop):
                 port(n, 4, min(span[n]) - 1000, y)
         y -= 500 if wide else 350
     for (net, x, y0, m, side) in stubs:
-        yt = ys[net]
-        if side == "top":
-            via(x, y0, m, 3)
-            box("m3", x - 120, yt, x + 120, y0)
-            via(x, yt, 3, 4)
-        else:
-            via(x, y0, m, 5)
-            box("m5", x - 120, y0, x + 120, yt)
-            via(x, yt, 4, 5)
+        stub(x, y0, m, ys[net], side)
     return y
 
 

@@ -60,6 +60,19 @@ def via(x, y, lo, hi):
         box("v%d" % m, x - 95, y - 95, x + 95, y + 95)
 
 
+# a terminal at (x, y0) on Metal m joined to a Metal4 track at yt: on Metal3 for a device above
+# the track channel ("top"), on Metal5 for one below it
+def stub(x, y0, m, yt, side):
+    if side == "top":
+        via(x, y0, m, 3)
+        box("m3", x - 120, yt, x + 120, y0)
+        via(x, yt, 3, 4)
+    else:
+        via(x, y0, m, 5)
+        box("m5", x - 120, y0, x + 120, yt)
+        via(x, yt, 4, 5)
+
+
 # ---- one MOS: the PCell, Metal2 bars for source and drain, the gate strap -------------------
 # The PCell's fingers stand upright: strip i (Metal1 over its contacts) at x0 + i p + 0.15 um,
 # p = l + 0.38 um; even strips are the source, odd the drain. Source bar low on the fingers and
