@@ -172,5 +172,6 @@ eight parts share a corner's figure):
 
 The long pole is dac_inl at ss_cold, where ngspice falls back to gmin stepping 79 times
 (signoff/pending, dac_inl_convergence). An earlier CI run of the same netlists (39ecc11) took
-1486 s while other runs shared the machine, and gave the same table. The project's own tests:
+1486 s while other runs shared the machine, and gave the same table. A later one of 0309588 (the layout scripts' shared stub and the pending rows changed) took
+991 s, with the same table and verdicts. The project's own tests:
 365 passed, 0 failed.
