@@ -98,18 +98,20 @@ XM413 YL K VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=7
 * Cb: V4 to V2, 5 pF, below Ca (the compensation paper's fine tuning Ca > Cb)
 XCb V4 V2 cap_cmim w=57.7u l=57.7u
-* Local loop: NMOS pair compares V4 with VM = 0.45 VDD, which puts V4 (above VM by the pair's
-* imbalance) near the middle of its window 0.324 .. 0.694 VDD at every corner; its VM side
-* drives the PMOS diode M404 that M402b copies (x12). The loop's dominant pole is V4 itself
-* (R4 with Cb). L = 4 um: the long-L threshold leaves the tail ~0.18 V at ss_cold; 16 um wide
-* for a low Vgs, so that the tail stays near its current when one side takes all of it
+* Local loop: NMOS pair compares V4 with VM = 0.38 VDD; V4 sits above VM by the pair's
+* imbalance (M405 carries the tail less M404's 1-4 uA), 0.09-0.19 V. At 125 C and 1.08 V
+* V4 has 0.49-0.60 V (M401c and M402c saturated); with VM = 0.45 VDD V4 sat at 0.668 V at
+* ff_hot_lv, code 255, M402c in triode (Vsd 0.10 V, Vdsat 0.19 V), R4 low and the pair
+* undamped: 27.6 deg (doc/failures.rst 55). Its VM side drives the PMOS diode M404 that
+* M402b copies (x12). The loop's dominant pole is V4 itself (R4 with Cb). L = 4 um: the
+* long-L threshold leaves the tail ~0.18 V at ss_cold; 16 um wide: a 64 um pair had less
+* imbalance but its gate on V4 cost 4 deg at ff_hot, 150 pF, extracted (failure 55)
 XM405 VDD V4 S4A VSS sg13_lv_nmos w=16u l=4u ng=2
 XM406 VB4A VM S4B VSS sg13_lv_nmos w=16u l=4u ng=2
 * VM: rhigh divider, ~600 kOhm in all (2 uA at tt); the ratio, not the value, counts. Drawn
-* folded, 16 segments each (15 bends): 16 x 6.93 um and 16 x 5.55 um, 121 and 99 um of
-* length with the model's bends
-XRm1 VDD VM VSS rhigh w=0.5u l=6.93u b=15
-XRm2 VM VSS VSS rhigh w=0.5u l=5.55u b=15
+* folded, 16 segments each (15 bends): 16 x 7.74 um and 16 x 4.74 um (0.38 of the whole)
+XRm1 VDD VM VSS rhigh w=0.5u l=7.74u b=15
+XRm2 VM VSS VSS rhigh w=0.5u l=4.74u b=15
 * Rd: 0.5 kOhm rppd each side (2 squares), a little degeneration
 XRda S4A S4 VSS rppd w=0.5u l=1u
 XRdb S4B S4 VSS rppd w=0.5u l=1u

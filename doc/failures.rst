@@ -553,3 +553,36 @@ Layout and extraction (mapli_taps)
     layouts, ``signoff sim signoff/mapli.toml dac_settle dac_func --corner tt`` reached the end
     of every run (settling 1.238 us at 100 pF, 0.790 at 20 pF, 1.185 at 150 pF; dac_func
     0.106 LSB).
+
+Amplifier at five corners (mapli_amp, design review S23, S25)
+-------------------------------------------------------------
+
+Figures from amp_ac on the extracted amplifier (``signoff sim signoff/mapli.toml amp_ac``)
+unless a line says schematic; operating points from the same decks with an ``op`` and the
+devices' ids, vds and vdss printed.
+
+55. Fifth corner, ff_hot_lv (ff, 1.08 V, 125 C, fast passives), 150 pF, vin 0.45: phase
+    margin 28.1 deg, gain margin 8.7 dB (27.6 deg and 7.8 dB on the schematic), against
+    49.9 deg at ff_hot. Cause: V4's operating point. The local loop holds V4 at VM (0.45 VDD)
+    plus its pair's imbalance: the tail (M407, four VBN units) carries 21.5 uA there, M404 only
+    M402b's current over 12 (2.4 uA), so M405 takes 19 uA and V4 sits 0.18 V above VM, at
+    0.668 V. Y4 is VBPC + Vsg(M402c), 0.765 V, so the cascode M402c is left 0.097 V against a
+    Vdsat of 0.19 V: in triode, R4 falls and the damping stage stops damping the nondominant
+    pair. What moved between the two bias cells (failure 35's operating point, with the
+    earlier bias cell, against now): M402a, a VBP copy, carries 8.8 uA against 7.4 uA, so the
+    drawn cell's current is about 19 % higher there; M401, M301's half-width copy, carries
+    35 uA against 27 uA and M402b 26.1 uA against 19.7 uA, through a cascode already in triode
+    (Vsd 0.106 V then): a third more current through it at a lower Vsd. At ff_hot (1.32 V) the
+    same currents leave M402c 0.2 V and ff_hot kept its margin. At 125 C
+    and 1.08 V V4 has a window of only 0.49-0.60 V between M401c's and M402c's saturation.
+    Fix: VM = 0.38 VDD (Rm1 16 x 7.74 um, Rm2 16 x 4.74 um), V4 0.48-0.70 V over the five
+    corners and codes. Extracted, five corners, 20-150 pF, vin 0.15-0.45: worst phase margin
+    49.6 deg (ff_hot, 150 pF, vin 0.3; 49.9 before), 53.8 deg at ff_hot_lv; gain margin
+    12.3 dB worst (tt, 150 pF); local_loop_pm 72.8 deg worst (ff_hot). Tried on the way:
+    VM = 0.35 VDD (schematic 52.3 deg at ff_hot_lv, but M401c at its Vdsat at ss_hot, vin
+    0.15); the error pair four times as wide (64/4 um, weak inversion, imbalance about 0.1 V:
+    schematic 50.6 deg at ff_hot_lv, 47.1 at ff_hot, but extracted 45.7 deg at ff_hot: its gate
+    and wiring on V4); VM at 0.40 and 0.42 VDD with that pair moved ff_hot by 0.1 deg. Not
+    done: tying the damping stage's load to a copy of M401's current; a copy that follows V2
+    at the loop's frequencies subtracts from gm4 itself, so it needs a filter below the
+    crossover.

@@ -189,7 +189,7 @@ N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 16, 8, "SN", "SN", "VSS
            unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M409", 8, 0.15, "K", "V2", "VSS", 2),
            unit("M301", 24, 0.15, "OUT", "V2", "VSS", 6),
            unit("M401c", 24, 1, "V4", "VBNC", "D401", 3), unit("M408", 4, 4, "VDD", "VBN", "V4"),
-           ("Rm1", "rhigh", 0.5, 6.93, 15, "VDD", "VM"), ("Rm2", "rhigh", 0.5, 5.55, 15, "VM", "VSS")])
+           ("Rm1", "rhigh", 0.5, 7.74, 15, "VDD", "VM"), ("Rm2", "rhigh", 0.5, 4.74, 15, "VM", "VSS")])
 MC2, MCB2 = unit("Mc2", 32, 8, "C2", "RC", "VSS", 4), unit("Mcb2", 32, 8, "RC", "RC", "VSS", 4)
 N_MID = ([unit("M405", 16, 4, "VDD", "V4", "S4A", 2), unit("M406", 16, 4, "VB4A", "VM", "S4B", 2),
           unit("M407", 8, 2, "S4", "VBN", "VSS"),
