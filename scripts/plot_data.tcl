@@ -45,6 +45,41 @@ proc mapli::plot::bode {freq re im} {
     return $rows
 }
 
+# ---- settling error --------------------------------------------------------------------------
+
+# settle_error T V T_EDGE T_END FLOOR: rows {us mV} of one step of V(T): the time after T_EDGE in
+# us and |V - final| in mV over [T_EDGE, T_END], final as mapli::meas::settle_step takes it (the
+# time mean over the last 10 % of the window); an error below FLOOR (mV, positive) is given as
+# FLOOR, so that a log axis can draw it. Errors: FLOOR not positive, the window outside the data
+# or empty, a step under 1 uV (nothing settles).
+proc mapli::plot::settle_error {t v t_edge t_end floor} {
+    if {!($floor > 0)} { error "settle_error: the floor must be positive: $floor" }
+    set t_avg [expr {$t_end - 0.1 * ($t_end - $t_edge)}]
+    lassign [mapli::meas::window $t $v $t_edge $t_end] wt wv
+    set final [mapli::meas::time_mean $t $v $t_avg $t_end]
+    if {abs($final - [lindex $wv 0]) < 1e-6} {
+        error "settle_error: no step at $t_edge (final $final V, start [lindex $wv 0] V)"
+    }
+    set rows {}
+    foreach x $wt y $wv {
+        lappend rows [list [expr {($x - $t_edge) * 1e6}] [expr {max($floor, abs($y - $final) * 1e3)}]]
+    }
+    return $rows
+}
+
+# worst_settle DIR NAMES: of the dac_settle run folders NAMES under DIR, the one whose post.log
+# gives the largest settle_us (the first of equal ones), as {name settle_us}. Error: no name, or
+# a folder whose post.log has no single settle_us.
+proc mapli::plot::worst_settle {dir names} {
+    if {![llength $names]} { error "worst_settle: no run folder under $dir" }
+    set best {}
+    foreach n $names {
+        set us [log_figure [file join $dir $n post.log] settle_us]
+        if {![llength $best] || $us > [lindex $best 1]} { set best [list $n $us] }
+    }
+    return $best
+}
+
 # ---- INL and DNL ---------------------------------------------------------------------------
 
 # inl_curve ROWS: ROWS {code vout}, codes 0..255 each once in any order, as the list of the

@@ -134,6 +134,42 @@ plot '$tmp/out.dat' u 1:2 w l lw 2 t [q $ks], '$tmp/v4.dat' u 1:2 axes x1y2 w l 
   $lo axes x1y2 w l dt 2 lc rgb 'gray40' t [q $kw], $hi axes x1y2 w l dt 2 lc rgb 'gray40' notitle"
 }
 
+# ---- settling error against time, log scale, at tt and the worst corner (100 pF) ---------------
+proc mapli::plots::settle_error {rundir label} {
+    variable tmp; variable settle_tol
+    set base [file join $rundir dac_settle]
+    # the 100 pF runs: a folder a corner, named after it (the other loads carry _cload_)
+    set names [lsearch -all -inline -not [mapli::plot::corner_dirs $base] *_cload_*]
+    if {[lsearch $names tt] < 0} { error "$base: no tt run at 100 pF" }
+    lassign [mapli::plot::worst_settle $base $names] worst worst_us
+    set runs [expr {$worst eq "tt" ? {tt} : [list tt $worst]}]
+    set plots {}; set parts {}
+    foreach c $runs {
+        set d [file join $base $c]
+        lassign [mapli::meas::read_vectors [file join $d settle.txt] 1] t v
+        set edges [mapli::meas::read_edges [file join $d settle_edges.txt]]
+        set fig [mapli::meas::settle_figures $t $v $edges $settle_tol]
+        agree [dict get $fig settle_us] [mapli::plot::log_figure [file join $d post.log] settle_us] \
+            "[file join $d post.log]: settle_us"
+        set tag [expr {$c eq $worst && $c ne "tt" ? "$c (worst corner)" : $c}]
+        foreach e $edges dir {rise fall} dash {1 2} {
+            lassign $e te tn
+            write $tmp/err_${c}_$dir.dat [mapli::plot::settle_error $t $v $te $tn 1e-3]
+            set key [format "%s, %s: %.2f us" $tag $dir [dict get $fig settle_${dir}_us]]
+            lappend plots "'$tmp/err_${c}_$dir.dat' u 1:2 w l lw [expr {$c eq "tt" ? 2 : 1}] dt $dash t [q $key]"
+        }
+        lappend parts [format "%s %.2f us" $tag [dict get $fig settle_us]]
+    }
+    set summary "dac_settle 100 pF ([mapli::plot::source_of [file join $base tt]]): [join $parts {, }]"
+    set title "dac_settle, 100 pF || 25 kOhm ([mapli::plot::source_of [file join $base tt]]):\
+        |OUT - final| after each edge\nrun: $label"
+    draw settle_error.png 400 $summary "set title [q $title]
+set xlabel 'time after the clock edge (us)'; set ylabel '|OUT - final| (mV)'; set grid
+set logscale y; set format y '%g'; set xrange \[0:3\]; set yrange \[1e-3:500\]
+set key top right font ',8'
+plot [join $plots {, }], [expr {$settle_tol * 1e3}] w l dt 3 lc rgb 'gray40' t 'half an LSB, 0.59 mV'"
+}
+
 # ---- INL and DNL at tt and at the worst corner -----------------------------------------------
 proc mapli::plots::inl {rundir label} {
     variable tmp
@@ -356,6 +392,7 @@ proc mapli::plots::main {argv} {
     try {
         loop $rundir $label
         settle $rundir $label
+        settle_error $rundir $label
         inl $rundir $label
         offset $rundir $label
         startup $rundir $label

@@ -310,29 +310,33 @@ proc synthetic_run {dir} {
         write_rows [file join $d loop.txt] $rows
         post [file join $d post.log] [mapli::meas::loop_file [file join $d loop.txt]]
     }
-    # dac_settle: exponential steps at 1 and 6 us, V4 kicked out of its window at each edge
-    set d [file join $dir dac_settle tt]
-    cells $d
-    set ro {}; set r4 {}
-    for {set i 0} {$i <= 1100} {incr i} {
-        set t [expr {$i * 1e-8}]
-        if {$t < 1e-6} { set v 0.15 } elseif {$t < 6e-6} {
-            set v [expr {0.45 - 0.3 * exp(-($t - 1e-6) / 1e-7)}]
-        } else { set v [expr {0.15 + 0.3 * exp(-($t - 6e-6) / 1.2e-7)}] }
-        set te [expr {$t > 6e-6 + 1e-12 ? 6e-6 : 1e-6}]
-        set v4 [expr {$t <= 1e-6 + 1e-12 ? 0.6 : 0.6 + 0.3 * exp(-($t - $te) / 1e-7)}]
-        lappend ro [list $t $v]; lappend r4 [list $t $v4]
+    # dac_settle: exponential steps at 1 and 6 us, V4 kicked out of its window at each edge; tt
+    # and ss_hot at 100 pF (ss_hot the slower), and tt at 150 pF, slower still, which the worst
+    # corner's plot (100 pF runs only) must leave out
+    foreach {run tr tf} {tt 1e-7 1.2e-7 ss_hot 1.5e-7 1.8e-7 tt_cload_150p 3e-7 3e-7} {
+        set d [file join $dir dac_settle $run]
+        cells $d
+        set ro {}; set r4 {}
+        for {set i 0} {$i <= 1100} {incr i} {
+            set t [expr {$i * 1e-8}]
+            if {$t < 1e-6} { set v 0.15 } elseif {$t < 6e-6} {
+                set v [expr {0.45 - 0.3 * exp(-($t - 1e-6) / $tr)}]
+            } else { set v [expr {0.15 + 0.3 * exp(-($t - 6e-6) / $tf)}] }
+            set te [expr {$t > 6e-6 + 1e-12 ? 6e-6 : 1e-6}]
+            set v4 [expr {$t <= 1e-6 + 1e-12 ? 0.6 : 0.6 + 0.3 * exp(-($t - $te) / 1e-7)}]
+            lappend ro [list $t $v]; lappend r4 [list $t $v4]
+        }
+        write_rows [file join $d settle.txt] $ro
+        write_rows [file join $d v4.txt] $r4
+        put [file join $d settle_edges.txt] "edge 1e-6 6e-6\nedge 6e-6 11e-6\n"
+        put [file join $d v4_window.txt] "window 0.3888 0.8328\n"
+        lassign [mapli::meas::read_vectors [file join $d settle.txt] 1] t v
+        set edges {{1e-6 6e-6} {6e-6 11e-6}}
+        set fig [mapli::meas::settle_figures $t $v $edges 0.59e-3]
+        lassign [mapli::meas::read_vectors [file join $d v4.txt] 1] t4 v4
+        dict set fig v4_out_us [mapli::meas::v4_out_us $t4 $v4 $edges 0.3888 0.8328]
+        post [file join $d post.log] $fig
     }
-    write_rows [file join $d settle.txt] $ro
-    write_rows [file join $d v4.txt] $r4
-    put [file join $d settle_edges.txt] "edge 1e-6 6e-6\nedge 6e-6 11e-6\n"
-    put [file join $d v4_window.txt] "window 0.3888 0.8328\n"
-    lassign [mapli::meas::read_vectors [file join $d settle.txt] 1] t v
-    set edges {{1e-6 6e-6} {6e-6 11e-6}}
-    set fig [mapli::meas::settle_figures $t $v $edges 0.59e-3]
-    lassign [mapli::meas::read_vectors [file join $d v4.txt] 1] t4 v4
-    dict set fig v4_out_us [mapli::meas::v4_out_us $t4 $v4 $edges 0.3888 0.8328]
-    post [file join $d post.log] $fig
     # dac_inl: bows of two sizes
     foreach c {tt ss_cold} a {1e-8 -2e-8} {
         set d [file join $dir dac_inl $c]
@@ -400,7 +404,7 @@ test script-draws "every plot is drawn from a whole run" -body {
     lassign [plots_on good] st msg pngs
     set ::good_out $msg
     list $st $pngs
-} -result {0 {inl_dnl.png loop_tt.png offset_tt.png settle_tt.png startup.png thd_model_tt.png}}
+} -result {0 {inl_dnl.png loop_tt.png offset_tt.png settle_error.png settle_tt.png startup.png thd_model_tt.png}}
 
 # the figures the script printed for the synthetic run, against the closed forms: INL a 127 128
 # / LSB, DNL a 254 / LSB; start-up at the last 20 ns sample outside 2 %, 1 us + 0.3 us ln 50
@@ -410,8 +414,9 @@ test script-figures "INL of both bows, the worst marked; offset mean and sigma; 
             ss_cold (worst corner) max |INL| 0.325 LSB, max |DNL| 0.005 LSB*" $out] \
         [string match "*5 mismatch samples: mean 0.28 mV, sigma 0.89 mV*" $out] \
         [string match "*tt: Iref 10.00 uA, within 2 % 1.16 us after the ramp*" $out] \
-        [string match "*THD -43.5 dBc*H3 -43.5 dBc*" $out]
-} -result {1 1 1 1}
+        [string match "*THD -43.5 dBc*H3 -43.5 dBc*" $out] \
+        [string match "*settle_error.png*: tt 0.75 us, ss_hot (worst corner) 1.12 us*" $out]
+} -result {1 1 1 1 1}
 
 test script-tt-worst "tt the worst INL corner: tt alone is drawn" -body {
     lassign [plots_on ttworst {
@@ -464,6 +469,58 @@ test script-no-gnuplot "without gnuplot on the PATH the script fails" -body {
     }
     list $st [string match "*gnuplot*" $msg] $pngs
 } -result {1 1 {}}
+
+# ---- settling error against time ------------------------------------------------------------
+
+# a step at 1 us from V0 to V1 settling as exp(-(t - 1 us) / 0.1 us), sampled every 10 ns to 4 us
+proc step_wave {v0 v1} {
+    set t {}; set v {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set x [expr {$i * 1e-8}]
+        lappend t $x
+        lappend v [expr {$x < 1e-6 ? $v0 : $v1 + ($v0 - $v1) * exp(-($x - 1e-6) / 1e-7)}]
+    }
+    list $t $v
+}
+
+proc error_at {rows us} {
+    foreach r $rows { if {abs([lindex $r 0] - $us) < 1e-6} { return [lindex $r 1] } }
+    error "no row at $us us"
+}
+
+test settle-error-known "a 0.3 V step, tau 0.1 us: 300 mV at the edge, 300 e^-5 mV at 0.5 us" -body {
+    lassign [step_wave 0.15 0.45] t v
+    set rows [mapli::plot::settle_error $t $v 1e-6 4e-6 1e-3]
+    list [near [error_at $rows 0] 300 0.01] [near [error_at $rows 0.5] [expr {300 * exp(-5)}] 0.01] \
+        [near [error_at $rows 3.0] 1e-3 1e-9]
+} -result {1 1 1}
+
+test settle-error-falling "the falling step gives the same sizes (the error's sign dropped)" -body {
+    lassign [step_wave 0.45 0.15] t v
+    set rows [mapli::plot::settle_error $t $v 1e-6 4e-6 1e-3]
+    list [near [error_at $rows 0] 300 0.01] [near [error_at $rows 0.5] [expr {300 * exp(-5)}] 0.01]
+} -result {1 1}
+
+test settle-error-floor "a zero or negative floor fails" -body {
+    lassign [step_wave 0.15 0.45] t v
+    failure { mapli::plot::settle_error $t $v 1e-6 4e-6 0 }
+} -match glob -result {*floor must be positive*}
+
+test settle-error-window "a window beyond the data fails; no step fails" -body {
+    lassign [step_wave 0.15 0.45] t v
+    lassign [step_wave 0.3 0.3] t2 v2
+    list [failure { mapli::plot::settle_error $t $v 1e-6 5e-6 1e-3 }] \
+        [failure { mapli::plot::settle_error $t2 $v2 1e-6 4e-6 1e-3 }]
+} -match glob -result {{*not inside the data*} {*no step*}}
+
+test worst-settle-both-orders "the slower run, in either order; a garbled log fails" -body {
+    put [file join $tmp settle a post.log] "settle_us = 1.2\nv4_out_us = 0.3\n"
+    put [file join $tmp settle b post.log] "settle_us = 0.9\n"
+    put [file join $tmp settle c post.log] "settle_us = slow\n"
+    set d [file join $tmp settle]
+    list [mapli::plot::worst_settle $d {a b}] [mapli::plot::worst_settle $d {b a}] \
+        [failure { mapli::plot::worst_settle $d {a c} }] [failure { mapli::plot::worst_settle $d {} }]
+} -match glob -result {{a 1.2} {a 1.2} {*settle_us*} {*no run folder*}}
 
 file delete -force $tmp
 cleanupTests
