@@ -91,6 +91,13 @@ test zero-2b {a phase margin above 90 deg, which needs the zero, likewise} -body
     list [expr {$pm > 90}] [near [dict get $d fz] 6e6 1e-2] [near [dict get $d zeta] 0.25 1e-2]
 } -result {1 1 1}
 
+test zero-4 {the pair alone 0.09 dB short of the margin, and a zero at FU / 2 leaves no pair: the zero is searched above it} -body {
+    # the loop of benches/model/loop.sp at ff_hot_lv (100 pF, 0.3 V), as the model bench read it
+    set d [mapli::fit::loop_fit 24669.04 2.95617e6 61.7162 1.17986e7 17.644]
+    list [expr {[dict get $d fz] > 1.17986e7}] [near [dict get $d zeta] 1.0 0.05] \
+         [near [dict get $d gm] 17.644 1e-3]
+} -result {1 1 1}
+
 test zero-3 {a garbled gain margin fails} -body {
     mapli::fit::loop_fit 65000.0 2e6 60 1e7 x12
 } -returnCodes error -match glob -result {*GM must be a number*}
