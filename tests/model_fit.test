@@ -93,9 +93,10 @@ test zero-2b {a phase margin above 90 deg, which needs the zero, likewise} -body
 
 test zero-4 {the pair alone 0.09 dB short of the margin, and a zero at FU / 2 leaves no pair: the zero is searched above it} -body {
     # the loop of benches/model/loop.sp at ff_hot_lv (100 pF, 0.3 V), as the model bench read it
-    set d [mapli::fit::loop_fit 24669.04 2.95617e6 61.7162 1.17986e7 17.644]
+    set d [mapli::fit::loop_fit 24669.04188001209 2956170.715608149 61.71616785359733 \
+        11798582.962961184 17.644022736246395]
     list [expr {[dict get $d fz] > 1.17986e7}] [near [dict get $d zeta] 1.0 0.05] \
-         [near [dict get $d gm] 17.644 1e-3]
+         [near [dict get $d gm] 17.644023 1e-3]
 } -result {1 1 1}
 
 test zero-3 {a garbled gain margin fails} -body {
