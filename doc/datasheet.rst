@@ -140,6 +140,28 @@ Spectrum of the model's 10 kHz full-scale sine (model bench, tt): 41 cycles in 4
 999 kHz update rate, harmonics 2-10 marked; an ideal 8-bit staircase of the same codes measures
 -77.2 dBc.
 
+Simulating Mapli
+----------------
+
+An SoC's own simulations should use the model (model/mapli_dac.va, compiled by OpenVAF; Model,
+below): it takes the registered code bits and gives OUT with the amplifier's fitted loop, slew
+and recovery, and runs a long record in seconds. To simulate the transistor-level DAC in
+ngspice (45, with the kit's PSP103 through OSDI), do as every DAC deck of this project does:
+
+- include benches/tran_options.sp: gear integration, reltol 1e-4, KLU;
+- write each logic edge (CLK, LD, RST_N, D0..D7) as ten 0.1 ns steps of one ramp, not as one
+  1 ns PWL segment, and drive each pin through 50 Ohm;
+- give the string's capacitance-only nets of an extracted netlist a shunt (the project's
+  configurations set rshunt 10 GOhm; the INL benches 1 TOhm, since 10 GOhm draws current from
+  the taps).
+
+A deck with one-segment 1 ns edges and the trapezoidal rule stopped with "Timestep too small"
+in a whole-DAC transient at ss_cold (design review S24): ngspice crossed the edge in a few long
+steps and a Newton iterate in the standard cells ran away (PSP103 as compiled has no junction
+voltage limiting; doc/failures.rst 51-53). With the settings above every whole-DAC run of the
+project reached its end (CI's DAC benches at the five corners; make walk and make prbs at the
+four earlier corners, doc/long_runs.rst).
+
 Model
 -----
 

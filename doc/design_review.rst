@@ -277,3 +277,52 @@ their extracted layouts, the logic as its synthesised netlist).
      - Not mended yet: S6's 0.4 mV aim, in the amplifier.
      - amp_offset without mismatch; function_corners; make walk. Open: signoff/pending,
        offset_aims.
+   * - S20
+     - Wake-up from power-down: releasing the buffer's pulls with PD lets M501 drive OUT to
+       VDD while VBPC is still on its way down (0.6-0.9 V above full scale, about 3.8 us).
+     - serious
+     - Planned with the power-down mode (architecture.md, "Power-down mode"): the pulls
+       released by a bias-ready flag from mapli_bias, not by PD. Not built yet.
+     - Planned: dac_pd's wake-up row and OUT's peak. Open: signoff/pending, power_down.
+   * - S24
+     - A plain deck as an SoC team writes one (single-segment 1 ns logic edges, trapezoidal
+       integration) still stops with 'Timestep too small' in a whole-DAC transient at
+       ss_cold; the project's decks end only with gear and ten-step edges.
+     - moderate
+     - The datasheet's "Simulating Mapli" says how to simulate the transistor-level DAC
+       (benches/tran_options.sp, the ten-step edges) and names the model as the SoC's view;
+       the cause stays in doc/failures.rst (51-53).
+     - The datasheet's simulation notes; make walk and make prbs (doc/long_runs.rst, the four
+       earlier corners; not rerun at ff_hot_lv).
+   * - S26
+     - Power-down across supply domains: PD and the bias-ready flag are in no port list, and a
+       PMOS pull gated at VDDD's level is not off with VDD at 1.32 V and VDDD at 1.08 V.
+     - serious
+     - Planned with the power-down mode: PD enters the VDD domain through a level shifter
+       drawn in mapli_bias, which holds "powered down" while VDDD is absent; dac_pd and
+       amp_offset at split supplies. Not built yet.
+     - Planned: dac_pd and amp_offset at split supplies; the macro's LVS. Open:
+       signoff/pending, power_down.
+   * - S27
+     - A drawn top listed in the models configuration would hide its children's layouts;
+       dac_inl cannot be a DC sweep of a flat netlist with the register in it.
+     - serious
+     - Planned with the assembled macro: signoff/mapli.toml keeps leaf cells, mapli_logic a
+       drawn leaf, the flat macro judged in signoff/mapli_dac.toml alone. Not built yet.
+     - Planned: signoff/mapli_dac.toml (its limits file is copied from the lock). Open:
+       signoff/pending, mapli_dac.
+   * - S28
+     - The 3.3 V variant's first rows omitted its local loop's stability and its function
+       error at every corner.
+     - serious
+     - local_loop_pm33 and function33_corners are in the variant's lock
+       (signoff/mapli33.limits.toml, copied); the variant is not built yet.
+     - Planned: those rows at the five corners in signoff/mapli33.toml. Open:
+       signoff/pending, mapli33.
+   * - S30
+     - No figure says how noisy OUT is (held-out run: 294 uV rms from 10 Hz to 10 MHz at tt,
+       flicker-led below about 10 kHz; the per-device attribution not settled).
+     - moderate
+     - Planned: a noise bench (.noise, no KLU) on the drawn DAC at code 128, its figures in
+       the datasheet, the bias lines' share found by filtering them. Not built yet.
+     - Planned: the noise bench. Open: signoff/pending, noise_bench.
