@@ -2,24 +2,33 @@
 .subckt mapli_amp VDD VSS INP INN OUT VBP VBPC VBN VBNC
 
 * ---- Av1: folded-cascode PMOS pair ----------------------------------------------------------
-* tail: 4 PMOS units at VBP, 10 uA
-XM101 S1 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=2
-* pair: 5 uA each, weak inversion (gm1 ~ 95 uS), low Vsg for headroom at vin = 0.45 V and
-* ss_cold; n-well tied to the common source (no body effect); 80 um2 each
+* tail: 6 PMOS units at VBP, 15 uA (4 units gave 1.51 MHz at ss_cold, 100 pF, extracted).
+* GBW = gm1/Ca; at ss_cold the tail carries least (8.8 uA) and the pair is weakly inverted
+* (gm/Id 23 /V), so GBW there follows the tail: 2.03 MHz. At vin = 0.45 V and ss_hot the tail
+* sits below its Vdsat (0.20 against 0.24 V; 0.23 V with 4 units) and still gives 2.1 MHz
+XM101 S1 VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=3
+* pair: 7.5 uA each, weak to moderate inversion (gm1 ~ 120 uS at tt, 104 uS at ss_cold,
+* 150 uS at ff_hot), low Vsg for headroom at vin = 0.45 V and ss_cold; n-well tied to the
+* common source (no body effect); 80 um2 each
 XM102 F1 INN S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 XM103 F2 INP S1 S1 sg13_lv_pmos w=40u l=2u ng=8
-* folding sinks, 10 uA each (5 uA pair + 5 uA cascode branch), from their own diode Msd fed
-* by 2 PMOS units. Their mismatch is referred to the input with weight gm_sink/gm1 ~ 1.4, and
-* headroom holds their W/L at 4 (Vdsat 0.23 V at ff_hot under F1/F2): L = 8 um at that W/L,
-* 256 um2 each (4 x the 4 um cut), halves their term; longer L also lowers Vgs here
+* folding sinks, 12.5 uA each (7.5 uA pair + 5 uA cascode branch), 2.5 x their own diode Msd
+* fed by 2 PMOS units. With the sinks at 10 uA the cascode branch fell to 2.5 uA and the gain
+* margin to 9.1 dB (ss_cold, 100 pF, schematic). Their mismatch is referred to the input with
+* weight gm_sink/gm1 ~ 1.3, and headroom holds their W/L at 4 (Vdsat 0.25 V at ff_hot under
+* F1/F2, Vds 0.28 V): L = 8 um at that W/L, 256 um2 each (4 x the 4 um cut), halves their
+* term; longer L also lowers Vgs here
 XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u
-XMsd SN SN VSS VSS sg13_lv_nmos w=16u l=8u ng=2
+XMsd SN SN VSS VSS sg13_lv_nmos w=12.8u l=8u ng=2
 XM104 F1 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 XM105 F2 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 * NMOS cascodes at 5 uA (the VBNC reference density): hold F1/F2 at ~0.23 V (sinks' Vdsat
-* 0.16 V at tt, 0.23 V at ff_hot); L = 4 um for output resistance
-XM106 X1 VBNC F1 VSS sg13_lv_nmos w=16u l=4u ng=2
-XM107 V1 VBNC F2 VSS sg13_lv_nmos w=16u l=4u ng=2
+* 0.17 V at tt, 0.25 V at ff_hot). L = 2 um at W/L 4: their gate capacitance on F1/F2 (0.34 pF
+* at 16 x 4 um) made a pole near the crossover with the cascode's gm; at 8 x 2 um the phase
+* margin at ff_hot, 150 pF rose by 3 deg and the gain margin at ss_cold by 2 dB (schematic);
+* at 4 x 1 um dc_gain fell to 80.4 dB (ff_hot, vin 0.15)
+XM106 X1 VBNC F1 VSS sg13_lv_nmos w=8u l=2u
+XM107 V1 VBNC F2 VSS sg13_lv_nmos w=8u l=2u
 * PMOS low-voltage cascode mirror, 5 uA: mirror W/L 4 so that its Vdsat (0.18 V) stays below
 * the ~0.21 V that VBPC leaves it; cascodes at the VBPC reference density
 XM108 Y1 X1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2
@@ -35,7 +44,7 @@ XMcp PG PG VDD VDD sg13_lv_pmos w=48u l=4u ng=6
 * Mc1: ~23 uA (4 x Mcp); W/L 48 so that its Vdsat (0.14 V at tt, 0.19 V at ff_hot) fits
 * under Ma's source A (VDD - A = 0.20 V at tt); 768 um2 for matching to Mcb1
 XMc1 A PG VDD VDD sg13_lv_pmos w=192u l=4u ng=24
-* Ma: common gate at VBPC, 23 uA, weakly inverted: gma ~ 290 uS (~3 gm1, the paper's
+* Ma: common gate at VBPC, 23 uA, weakly inverted: gma ~ 290 uS (~2.4 gm1, the paper's
 * gma ~ 4 gm1 trimmed to the current) and a low Vsg so that Mc1 stays saturated. Above
 * gma/(2 pi Ca) the loop gain flattens at ~gm1/gma; L = 1.5 um (not 2) halves the pole of
 * Ma's gate capacitance at A, which had peaked the loop near 20 MHz (gain margin 6 dB at
@@ -96,8 +105,9 @@ XM402b Y4 VB4 YL VDD sg13_lv_pmos w=48u l=1u ng=6
 XM413 YL K VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
 * M402c: PMOS cascode at VBPC (reference density) for the same R4
 XM402c V4 VBPC Y4 VDD sg13_lv_pmos w=56u l=1u ng=7
-* Cb: V4 to V2, 5 pF, below Ca (the compensation paper's fine tuning Ca > Cb)
-XCb V4 V2 cap_cmim w=57.7u l=57.7u
+* Cb: V4 to V2, 7 pF (Ca's size, the block's height): the damping stage's damping factor;
+* 5 pF left 2 deg less phase margin at ff_hot, 150 pF with the 15 uA tail (schematic)
+XCb V4 V2 cap_cmim w=68.3u l=68.3u
 * Local loop: NMOS pair compares V4 with VM = 0.38 VDD; V4 sits above VM by the pair's
 * imbalance (M405 carries the tail less M404's 1-4 uA), 0.09-0.19 V. At 125 C and 1.08 V
 * V4 has 0.49-0.60 V (M401c and M402c saturated); with VM = 0.45 VDD V4 sat at 0.668 V at

@@ -166,7 +166,7 @@ MC1, MCB1, MCP = (unit("Mc1", 48, 4, "A", "PG", "VDD", 6), unit("Mcb1", 48, 4, "
 P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           ABBA(unit("M102", 20, 2, "F1", "INN", "S1", 4), unit("M103", 20, 2, "F2", "INP", "S1", 4)) +
           [dummies(5, 2, "S1"), ("well", "VDD"),
-           unit("M101", 16, 2, "S1", "VBP", "VDD", 2), unit("Msb", 8, 2, "SN", "VBP", "VDD"),
+           unit("M101", 24, 2, "S1", "VBP", "VDD", 3), unit("Msb", 8, 2, "SN", "VBP", "VDD"),
            unit("M410", 4, 2, "K", "VBP", "VDD"), dummies(4, 2, "VDD")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
           [dummies(4, 2, "VDD"),
@@ -181,9 +181,9 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
 P_FAR = ([("well", "VDD"), dummies(8, 4, "VDD")] + [MC1, MC1, MCB1, MCP, MCB1, MC1, MC1] +
          [dummies(8, 4, "VDD")])
 M104, M105 = unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2)
-N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 16, 8, "SN", "SN", "VSS", 2), M105, M104,
+N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 12.8, 8, "SN", "SN", "VSS", 2), M105, M104,
            dummies(8, 8, "VSS"),
-           unit("M106", 16, 4, "X1", "VBNC", "F1", 2), unit("M107", 16, 4, "V1", "VBNC", "F2", 2),
+           unit("M106", 8, 2, "X1", "VBNC", "F1"), unit("M107", 8, 2, "V1", "VBNC", "F2"),
            unit("Mrs", 4, 2, "PG", "VBN", "VSS"),
            unit("M201", 8, 2, "N2", "N2", "VSS"), unit("M202", 8, 2, "V2", "N2", "VSS"),
            unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M409", 8, 0.15, "K", "V2", "VSS", 2),
@@ -198,7 +198,7 @@ N_MID = ([unit("M405", 16, 4, "VDD", "V4", "S4A", 2), unit("M406", 16, 4, "VB4A"
           dummies(8, 8, "VSS"), MC2, MCB2, MC2, dummies(8, 8, "VSS")])
 MC2C, MCB2C = unit("Mc2c", 64, 8, "V1", "NG", "C2", 8), unit("Mcb2c", 64, 8, "NG", "NG", "RC", 8)
 N_FAR = [dummies(8, 8, "VSS"), MC2C, MCB2C, MC2C, dummies(8, 8, "VSS")]
-CAPS = [("Ca", 68.3, "OUT", "A"), ("Cb", 57.7, "V4", "V2")]
+CAPS = [("Ca", 68.3, "OUT", "A"), ("Cb", 68.3, "V4", "V2")]
 
 
 # ---- the floor plan ------------------------------------------------------------------------
