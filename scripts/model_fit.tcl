@@ -124,15 +124,19 @@ proc mapli::fit::model_gm {a0 fit f180} {
 # loop_fit A0 FU PM F180 GM: pair_fit with a zero FZ that also gives the gain margin GM (dB)
 # at F180. The model's gain margin rises as FZ falls (the pair then lags more at FU and damps
 # more); FZ is found by bisection in log f over [FZMIN, 1000 F180], FZMIN the lowest zero from
-# FU / 2 up (0.02 decade steps) that leaves a damped pair. Where no zero gives GM or
+# FU / 2 up (0.02 decade steps) that leaves a damped pair. Where no zero reaches GM, the pair
+# without a zero is kept with its smaller margin, if it fits. Where no zero gives GM or
 # more already, there is none (FZ = 0). Returns a dict fp1 fn zeta fz gm (the model's margin).
 proc mapli::fit::loop_fit {a0 fu pm f180 gm} {
     if {![string is double -strict $gm]} { error "loop_fit: GM must be a number, not '$gm'" }
     # without a zero first; a phase margin near or above 90 deg leaves no pair without one
+    set d0 {}
     if {![catch {pair_fit $a0 $fu $pm $f180} d]} {
         dict set d fz 0
         set g0 [model_gm $a0 $d $f180]
-        if {$g0 >= $gm} { dict set d gm $g0; return $d }
+        dict set d gm $g0
+        if {$g0 >= $gm} { return $d }
+        set d0 $d
     }
     set lo [expr {log10($fu / 2.0)}]
     set hi [expr {log10($f180) + 3.0}]
@@ -140,11 +144,17 @@ proc mapli::fit::loop_fit {a0 fu pm f180 gm} {
     # damped pair (a zero near FU can leave none where the pair alone nearly fits)
     while {[catch {pair_fit $a0 $fu $pm $f180 [expr {pow(10.0, $lo)}]} dlo]} {
         set lo [expr {$lo + 0.02}]
-        if {$lo >= $hi} { error "loop_fit: no zero above [format %.4g [expr {$fu / 2.0}]] Hz leaves a damped pair" }
+        if {$lo >= $hi} {
+            if {$d0 ne {}} { return $d0 }
+            error "loop_fit: no zero above [format %.4g [expr {$fu / 2.0}]] Hz leaves a damped pair"
+        }
     }
-    # at the low end the margin must exceed GM, or no zero in range fits
+    # at the low end the margin must exceed GM, or no zero in range fits; then the pair without
+    # a zero, if there is one, is kept with its smaller margin (a loop whose gain falls faster
+    # above F180 than one pair and a zero can follow)
     dict set dlo fz [expr {pow(10.0, $lo)}]
     if {[model_gm $a0 $dlo $f180] < $gm} {
+        if {$d0 ne {}} { return $d0 }
         error "loop_fit: no zero above [format %.4g [expr {pow(10.0, $lo)}]] Hz gives a gain margin of $gm dB"
     }
     for {set k 0} {$k < 80} {incr k} {

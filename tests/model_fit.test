@@ -99,6 +99,18 @@ test zero-4 {the pair alone 0.09 dB short of the margin, and a zero at FU / 2 le
          [near [dict get $d gm] 17.644023 1e-3]
 } -result {1 1 1}
 
+test zero-2c {the loop at ff_hot (100 pF): a zero above F180 reaches its margin} -body {
+    # the amplifier's loop at ff_hot, 100 pF: its gain falls faster above F180 than a pair's;
+    # a zero at FU / 2 leaves no pair, the search starts above it
+    set d [mapli::fit::loop_fit 29646.0 3.5378e6 59.835 1.7909e7 23.04]
+    list [expr {[dict get $d fz] > 1.7909e7}] [near [dict get $d gm] 23.04 1e-3]
+} -result {1 1}
+
+test zero-2d {a margin that no zero reaches: the pair without a zero, with its smaller margin} -body {
+    set d [mapli::fit::loop_fit 29646.0 3.5378e6 59.835 1.7909e7 40.0]
+    list [dict get $d fz] [expr {[dict get $d gm] < 40.0}] [near [dict get $d fn] 1.7909e7 1e-2]
+} -result {0 1 1}
+
 test zero-3 {a garbled gain margin fails} -body {
     mapli::fit::loop_fit 65000.0 2e6 60 1e7 x12
 } -returnCodes error -match glob -result {*GM must be a number*}
