@@ -227,5 +227,50 @@ op
 let s = 1000*(v(OUT) - v(INP) - $o0v)
 echo "sens_m301 = $&s"
 alter @n.xa.xm301.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmg.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mg = $&s"
+alter @n.xa.xmg.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmx1.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mx1 = $&s"
+alter @n.xa.xmx1.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmx2.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mx2 = $&s"
+alter @n.xa.xmx2.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmxs.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mxs = $&s"
+alter @n.xa.xmxs.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmq1.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mq1 = $&s"
+alter @n.xa.xmq1.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmq2.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mq2 = $&s"
+alter @n.xa.xmq2.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmql1.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mql1 = $&s"
+alter @n.xa.xmql1.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmql2.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mql2 = $&s"
+alter @n.xa.xmql2.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmqt.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mqt = $&s"
+alter @n.xa.xmqt.nsg13_lv_pmos[delvto]=0
 .endc
 .end

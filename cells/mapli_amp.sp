@@ -56,15 +56,19 @@ XMa V1 VBPC A VDD sg13_lv_pmos w=64u l=1.5u ng=8
 XMc2c V1 NG C2 VSS sg13_lv_nmos w=128u l=8u ng=16
 XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
 * Replica at half current (~11 uA): Mcb1 copies Mc1 (same PG), Mab copies Ma (same VBPC), so
-* the replica carries what Mc1 injects; Mcb2c (diode, sets NG) over Mcb2 (diode, sets RC).
+* the replica carries what Mc1 injects; Mcb2c (gate NG) over Mcb2 (diode, sets RC). Mab's and
+* Mcb2c's drains sit on RV, held at a copy of V1 by the replica loop below (not on NG, two NMOS
+* Vgs, as before: V1 - NG ran from -0.13 V at ss_cold to +0.26 V at ff_hot, and through Mc2c's
+* and Ma's drain dependence it left 0.58 mV of offset at ff_hot, extracted).
 * Mab at Ma's W/L (21.3) at half Ma's current, so that RA = A and Mcb1 sits at Mc1's Vds: at
 * L = 2 um with Ma at 1.5 um it had W/L 16, RA 13-24 mV above A, and Mc1 gave 33-63 nA more
 * than twice Mcb1 (up to -0.8 mV). L = 2 um, not Ma's 1.5 um: at 1.5 um the replica cost
 * the loop 4 deg of phase margin at ss_hot, 150 pF (doc/failures.rst 29, 30).
 * Mc2 returns 2 x the replica's current; its error is referred to the input through gm1.
 XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=12
-XMab NG VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5
-XMcb2c NG NG RC VSS sg13_lv_nmos w=64u l=8u ng=8
+XMab RV VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5
+* Mcb2c: 7 of Mc2c's 8 um fingers for half its current less Mg's 1/8 (same density)
+XMcb2c RV NG RC VSS sg13_lv_nmos w=56u l=8u ng=7
 XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 * Ca: OUT to Ma's source. GBW = gm1/Ca; eq. 5 of the compensation paper at CL = 150 pF gave
 * ~3-5 pF; 7 pF (1.5 fF/um2 x 68.3 um x 68.3 um) holds the phase margin at 150 pF at ff_hot
@@ -150,4 +154,25 @@ XM501 OUT V1 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6
 * at OUT = 0.15 V and 125 C its gm/gds stays ~6 (L = 1 um: ~3), which holds dc_gain there,
 * and its threshold keeps V2 (M202's drain) ~0.32 V at ff_hot; gm3 ~ 0.9 mS
 XM301 OUT V2 VSS VSS sg13_lv_nmos w=24u l=0.15u ng=6
+
+* ---- Replica loop: RV held at a copy of V1 (the devices stand last so that the mismatch draws
+* of the devices above stay as they were) --------------------------------------------------
+* Mg: common gate from RV into RC, 1/8 of the replica (one 8 um finger at Mcb2c's density); it
+* keeps RV low-impedance and returns its current to Mcb2, which so carries the whole replica
+XMg RC V1G RV RV sg13_lv_pmos w=8u l=2u
+* V1C = VDD - Vsg of an M200 copy near M200's density (W tuned to the leg's current over the
+* five corners: V1C within 5-25 mV of V1); V1G one Mg copy (4 fingers at 4 x Mg's current)
+* below; the leg's sink copies Mrs (half the replica current)
+XMx1 V1C V1C VDD VDD sg13_lv_pmos w=2.2u l=0.5u
+XMx2 V1G V1G V1C V1C sg13_lv_pmos w=32u l=2u ng=4
+XMxs V1G VBN VSS VSS sg13_lv_nmos w=4u l=2u
+* OTA: RV against V1C, output NG (n-well on SQ, NMOS mirror at L = 8 um). Slow on purpose: a
+* 0.2-0.6 uA tail puts the loop's crossover at 0.5-1.1 MHz (48-55 dB); with one VBP unit
+* (2.5 uA, ~3 MHz) the main loop lost 5-17 deg at 150 pF (42.0 deg at ff_hot), with half this
+* tail the fall step settled 0.1-0.27 us later (NG dragged by C2 through Mc2c's Cgs)
+XMq1 DQ RV SQ SQ sg13_lv_pmos w=8u l=2u ng=2
+XMq2 NG V1C SQ SQ sg13_lv_pmos w=8u l=2u ng=2
+XMql1 DQ DQ VSS VSS sg13_lv_nmos w=4u l=8u
+XMql2 NG DQ VSS VSS sg13_lv_nmos w=4u l=8u
+XMqt SQ VBP VDD VDD sg13_lv_pmos w=2u l=8u
 .ends mapli_amp
