@@ -160,12 +160,14 @@ XM301 OUT V2 VSS VSS sg13_lv_nmos w=24u l=0.15u ng=6
 * Mg: common gate from RV into RC, 1/8 of the replica (one 8 um finger at Mcb2c's density); it
 * keeps RV low-impedance and returns its current to Mcb2, which so carries the whole replica
 XMg RC V1G RV RV sg13_lv_pmos w=8u l=2u
-* V1C = VDD - Vsg of an M200 copy near M200's density (W tuned to the leg's current over the
-* five corners: V1C within 5-25 mV of V1); V1G one Mg copy (4 fingers at 4 x Mg's current)
-* below; the leg's sink copies Mrs (half the replica current)
-XMx1 V1C V1C VDD VDD sg13_lv_pmos w=2.2u l=0.5u
-XMx2 V1G V1G V1C V1C sg13_lv_pmos w=32u l=2u ng=4
-XMxs V1G VBN VSS VSS sg13_lv_nmos w=4u l=2u
+* V1C = VDD - Vsg of an M200 copy near M200's density: 1.2 um (the narrowest finger that takes
+* two bars) at the leg's 2.5 uA (one VBN unit): systematic offset 0.03-0.10 mV over the five
+* corners, extracted. V1G: an Mg copy at twice Mg's
+* current (2 fingers) below it. Two VBN units here (5 uA, Mx1 2.2 um, Mx2 4 fingers) gave the
+* same offset but 191.4 uA of supply current at tt, against the 190 uA aim
+XMx1 V1C V1C VDD VDD sg13_lv_pmos w=1.2u l=0.5u
+XMx2 V1G V1G V1C V1C sg13_lv_pmos w=16u l=2u ng=2
+XMxs V1G VBN VSS VSS sg13_lv_nmos w=2u l=2u
 * OTA: RV against V1C, output NG (n-well on SQ, NMOS mirror at L = 8 um). Slow on purpose: a
 * 0.2-0.6 uA tail puts the loop's crossover at 0.5-1.1 MHz (48-55 dB); with one VBP unit
 * (2.5 uA, ~3 MHz) the main loop lost 5-17 deg at 150 pF (42.0 deg at ff_hot), with half this

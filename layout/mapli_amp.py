@@ -168,7 +168,7 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           [dummies(5, 2, "S1"), ("well", "VDD"),
            unit("M101", 24, 2, "S1", "VBP", "VDD", 3), unit("Msb", 8, 2, "SN", "VBP", "VDD"),
            unit("M410", 4, 2, "K", "VBP", "VDD"), unit("Mqt", 2, 8, "SQ", "VBP", "VDD"),
-           unit("Mx1", 2.2, 0.5, "V1C", "V1C", "VDD"), dummies(4, 2, "VDD")] +
+           unit("Mx1", 1.2, 0.5, "V1C", "V1C", "VDD"), dummies(4, 2, "VDD")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
           [dummies(4, 2, "VDD"),
            unit("M110", 16, 2, "X1", "VBPC", "Y1", 2), unit("M111", 16, 2, "V1", "VBPC", "Y2", 2),
@@ -184,7 +184,7 @@ P_FAR = ([("well", "VDD"), dummies(8, 4, "VDD")] + [MC1, MC1, MCB1, MCP, MCB1, M
           # the replica loop (V1's copy at RV): the OTA's pair, V1G's diode and Mg, each well
           # on its own net (sources at their wells); Mqt and Mx1 stand in P_NEAR's VDD well
           ("well", "SQ"), unit("Mq1", 8, 2, "DQ", "RV", "SQ", 2), unit("Mq2", 8, 2, "NG", "V1C", "SQ", 2),
-          ("well", "V1C"), unit("Mx2", 32, 2, "V1G", "V1G", "V1C", 4),
+          ("well", "V1C"), unit("Mx2", 16, 2, "V1G", "V1G", "V1C", 2),
           ("well", "RV"), ("gap", 2), unit("Mg", 8, 2, "RC", "V1G", "RV")])
 M104, M105 = unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2)
 N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 12.8, 8, "SN", "SN", "VSS", 2), M105, M104,
@@ -202,7 +202,7 @@ N_MID = ([unit("M405", 16, 4, "VDD", "V4", "S4A", 2), unit("M406", 16, 4, "VB4A"
           ("Rda", "rppd", 0.5, 1, 0, "S4A", "S4"), ("Rdb", "rppd", 0.5, 1, 0, "S4B", "S4"),
           ("Rlb", "rppd", 0.5, 0.5, 0, "VB4A", "VB4"),
           dummies(8, 8, "VSS"), MC2, MCB2, MC2, dummies(8, 8, "VSS"),
-          unit("Mxs", 4, 2, "V1G", "VBN", "VSS"),
+          unit("Mxs", 2, 2, "V1G", "VBN", "VSS"),
           unit("Mql1", 4, 8, "DQ", "DQ", "VSS"), unit("Mql2", 4, 8, "NG", "DQ", "VSS")])
 MC2C, MCB2C = unit("Mc2c", 64, 8, "V1", "NG", "C2", 8), unit("Mcb2c", 56, 8, "RV", "NG", "RC", 7)
 N_FAR = [dummies(8, 8, "VSS"), MC2C, MCB2C, MC2C, dummies(8, 8, "VSS")]
