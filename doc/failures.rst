@@ -586,3 +586,69 @@ devices' ids, vds and vdss printed.
     done: tying the damping stage's load to a copy of M401's current; a copy that follows V2
     at the loop's frequencies subtracts from gm4 itself, so it needs a filter below the
     crossover.
+56. Bandwidth (ugbw_2mhz, S22), attempt 1: the tail step of S22 alone, M101 five units
+    (12.5 uA), Ca 7 pF, the class-AB current kept. Extracted, 20-150 pF, vin 0.15-0.45: ugbw
+    (100 pF) 1.82 MHz at ss_cold and 1.94 MHz at ss_hot (1.51 and 1.70 before); phase margin
+    44.8 deg at ff_hot, 150 pF (49.6 before), 47.6 deg at ff_hot_lv; gain margin 9.5 dB at tt,
+    150 pF (12.3 before). Six units on the schematic: 2.08 MHz at ss_cold but 43.1 deg at
+    ff_hot and 9.1 dB at ss_cold, 100 pF. Cause: at ss_cold the tail carries least (5.9 uA
+    with four units) and the pair is weakly inverted (gm/Id 26 /V), so GBW there follows the
+    tail; at ff_hot the tail carries 18 uA and the crossover moves toward the nondominant pair.
+    The gain margin fell because the cascode branch dropped from 5 to 2.5 uA with the sinks
+    left at 10 uA. Dropped: both margins broken, 2 MHz not reached.
+57. Attempt 2, kept: room for the phase margin from the NMOS cascodes M106/M107, whose
+    16 x 4 um gates put about 0.34 pF on F1/F2, a pole near the crossover with the cascode's
+    gm. At 8 x 2 um (the same W/L), with four tail units (schematic): ff_hot 47.6 -> 50.7 deg,
+    ss_cold's gain margin 13.7 -> 16.0 dB. With that room: tail six units (15 uA); folding
+    sinks 12.5 uA (Msd 12.8 um, 2.5:1), so that the cascode branch stays at 5 uA; Cb 5 -> 7 pF
+    (about +1.5 deg at ff_hot; Cb is now Ca's size, no longer below it). Extracted: ugbw
+    2.03 MHz at ss_cold, 2.10 MHz at ss_hot; phase margin 48.4 deg at ff_hot, 150 pF, 51.4 deg
+    at ff_hot_lv; gain margin 11.5 dB worst (ss_cold, 20 pF, vin 0.45); dc_gain 84.5 dB;
+    local_loop_pm 80.9 deg; offset_sigma 1.10 mV; dac_idd 185.6 uA at tt (179.1 before);
+    settling at most 1.28 us (five corners, 20/100/150 pF); area 27,413 um2. The falling step's
+    undershoot grew (ss_cold 150 pF 25 -> 87 mV; ss_hot 150 pF 75 -> 105 mV); no row holds it.
+    Tried on the way (schematic): Ca 6 pF in place of the tail (-6.3 deg at ff_hot for +15 %
+    GBW); Ma's leg +25 % (ff_hot 41.3 deg); M501 seven units (+4 deg, about +10 uA); Mc2c and
+    Mcb2c at half W and L (+2.5 % ugbw, +1 deg, offset worse); M110/M111 8 x 1 um (gain
+    margin 5 dB at 20 pF); M401 at two thirds (27 deg at ff_hot_lv); NMOS cascodes 4 x 1 um
+    (dc_gain 80.4 dB). A tail fed from VBN would not spread less (VBN spans 2.66:1 over the
+    corners, VBP 3.02:1).
+58. Attempt 3: attempt 2 with the sinks at 15 uA (Msb 6 um, Msd 8 um, 4:1) and Ca 6.6 pF.
+    Extracted: ugbw 2.09 / 2.04 MHz (ss_cold / ss_hot), phase margin 50.0 deg at ff_hot and
+    54.1 deg at ff_hot_lv; but dc_gain 76.3 dB at ff_hot_lv, vin 0.15 (the sinks in triode
+    there: Vds 0.233 V against Vdsat 0.273 V) and gain margin 8.5 dB at ss_cold, 20 pF.
+    Dropped; 57 is kept.
+59. Systematic offset (S6, S19), attempt 4 (after 29-31): the replica return held at a copy of
+    V1. An ideal stand-in first found the cause: with the drains of the replica's Mab and
+    Mcb2c forced to V1 the offset fell to about 0.035 mV at every corner; both error terms (Mc2's,
+    C2 - RC, and Mc1's, A - RA, the latter -0.25 mV at ss_hot) come from those drains sitting
+    at NG rather than at V1. Circuit: Mab and Mcb2c (7 of Mc2c's 8 um fingers) drain to a new
+    node RV; Mg, a PMOS common gate (8/2 um), takes 1/8 of the replica from RV into RC, so RV
+    is low-impedance and Mcb2 still carries the whole replica; V1C from an M200 copy (Mx1),
+    V1G (Mg's gate) from an Mg copy (Mx2), the leg's sink a VBN copy; an OTA (PMOS pair,
+    NMOS mirror) compares RV with V1C and drives NG. The new devices stand last in the
+    subcircuit so that the schematic's mismatch draws of the others stay as they were (in the
+    middle of the netlist the draws reshuffled: 1.46 mV at seed 1, as in 31); equal finger
+    widths for Mg/Mx2 and Mcb2c/Mc2c (the kit's PSP gives an 8 um and a 32 um single finger
+    current densities up to 8 times apart at low density). First form, the OTA's tail one
+    VBP unit (about 2.5 uA): schematic 0.08 / 0.11 / 0.09 / 0.04 / 0.03 mV (tt / ss_cold /
+    ss_hot / ff_hot / ff_hot_lv), but the replica loop crossed at about 3.4 MHz, inside the
+    main loop's band: phase margin at 150 pF 42.0 deg (ff_hot), 43.1 (ss_hot), 44.7
+    (ff_hot_lv). Dropped.
+60. Attempt 5: a slow OTA, tail 1/8 um (0.11-0.33 uA). Schematic 0.05 / 0.10 / 0.01 / -0.14 /
+    -0.15 mV; phase margin at least 50.1 deg, gain margin 11.2 dB, dc_gain 83.0 dB; the
+    sensitivity table's root sum of squares 1.41 mV as before. But the falling step settled
+    0.1-0.27 us later (ss_cold 150 pF 1.44 us against 1.34): C2 drags NG through Mc2c's
+    5.2 pF of Cgs, which disturbs Mcb2c, RV swings and the slow OTA integrates it. 5-15 pF on
+    NG restored the settling but left the gain margin at 9.5 dB (tt, 150 pF); half or a quarter
+    of the OTA's current settled worse, and at 50-90 nA the ss_cold operating point railed;
+    Mg at a quarter of the replica gave 0.38 mV at ss_hot. Dropped.
+61. Attempt 6, kept: the OTA's tail 2/8 um (0.21-0.62 uA): the replica loop has 48-55 dB of
+    gain and crosses at 0.5-1.1 MHz, its phase margin at least 68 deg at 20 pF. Merged with 57,
+    and with the V1 copy leg at one VBN unit (Mx1 1.2 um, Mx2 two fingers; at two units the
+    supply current was 191.4 uA at tt, over the 190 uA aim): systematic offset 0.070 / 0.095 /
+    0.026 / -0.074 / -0.098 mV (tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, extracted),
+    against 0.15 / -0.24 / -0.46 / 0.58 / 0.04 before; phase margin 51.6 deg worst (ff_hot,
+    150 pF), gain margin 12.1 dB worst (ss_cold, 20 pF), ugbw 2.05 MHz (ss_cold), dc_gain
+    84.5 dB, local_loop_pm 81.0 deg, dac_idd 188.3 uA (all extracted, five corners). Area
+    29,243 um2 (26,638 um2 before 57 and this).
