@@ -652,3 +652,94 @@ devices' ids, vds and vdss printed.
     150 pF), gain margin 12.1 dB worst (ss_cold, 20 pF), ugbw 2.05 MHz (ss_cold), dc_gain
     84.5 dB, local_loop_pm 81.0 deg, dac_idd 188.3 uA (all extracted, five corners). Area
     29,243 um2 (26,638 um2 before 57 and this).
+
+Recovery, second pass (mapli_amp, design review S18, S21)
+---------------------------------------------------------
+
+Figures from dac_settle on the schematic (``signoff sim signoff/mapli.toml dac_settle
+--schematic``), on the amplifier of commit a331832 (failure 55's fix, before 57 and 61; settle_us to 0.59 mV, the rising and falling steps' figures as rise / fall),
+with the node voltages and device currents of the same decks saved for the waveforms. Before
+this pass, schematic: tt 100 pF 1.118 us (rise 1.118, fall 0.808), ss_hot 150 pF 1.383 us (rise
+1.194, fall 1.383); over the five corners and 20 / 100 / 150 pF worst 1.383 us (ss_hot 150 pF),
+v4_out_us worst 0.544 us (ss_cold 150 pF).
+
+62. Cause of S18's tail, from the waveforms: not the re-closing alone. On the rising step
+    I(M401) falls from 28 uA to ~4 uA in ~50 ns (tt; 47 uA in ~130 ns at ss_hot), while the
+    load follows only through the local loop; M413 opened at the fixed threshold (1.5 units,
+    ~3.75 uA at tt) after the load had run 15-22 uA above I(M401) for ~0.1 us. That pumped
+    1.4-1.7 pC into Cb: V4 - V2 went from 0.125 to 0.40 V at tt (0.07 to 0.41 V at ss_hot),
+    against a final 0.22 V (0.19 V). After the switch re-closed the local loop, weak at code
+    255 (M402b 0.5-3 uA), drained that charge over ~0.5 us: 2-10 uA through Cb into V2, the
+    1.5-1.7 mV tail at OUT. Attempt 1 (63): cut the load relative to M401's own recent
+    current. Attempt 2: at the switch's re-closing, the load restarted from a copy of M401's
+    current through the loop's diode: a PMOS switch gated by K (filtered, ~50 ns) in series with
+    M406's drain, and an NMOS copy of I(M401)/12 (gate V2) into VB4A through an NMOS diode,
+    with a PMOS mirror of the averaged current on the same node so that the copy also fed the
+    load forward when I(M401) ran 1.5-3 times above its average. With the copy the re-closing
+    lost its snap: K hovered at 0.5-1.0 V for 0.2-0.4 us with M413 half on, the copy short of
+    I(M401), V4 drained by 2-5 uA, then the pair came back with V4 off its target and a
+    35-55 uA load pulse: tt 100 pF 1.59 us (K 0.4 us at 1 V); with the series switch 4/0.5 um
+    the pair's current was capped at ~3 uA by its 0.5 V of Vsg (VB4A at 0.6 V, ss_hot) and V4
+    stayed at 0.28 V after the falling step (no settle); with it 40/0.15 um and the average
+    over 0.18 us, 1.128 / 1.189 us rise (tt 100 / ss_hot 150 pF), 1.356 us fall; with the
+    forward feed 0.909 us rise at tt, 1.43 us fall at ss_hot. Attempt 3: a controlled slope at
+    re-closing: a second switch in series with M413 on K itself (fast to open) and M413 on K
+    through an RC of 45-90 ns (slow to close): ss_hot 150 pF rise 1.32-1.41 us against 1.11 us
+    with attempt 1 alone, since V4 drained over M401's current while the load ramped in.
+63. Attempt 1 as completed: the switch's threshold relative to M401's own averaged current, and the load
+    restarted from a copy of M401's current (on the amplifier of commit a331832, before 57 and 61: M409-M414). M411 (half a
+    finger of M401, cascoded by M411c at VBNC so that it sits at M401's Vds) copies I(M401)/6
+    into the PMOS diode M412 (KR); M410r, 2 x M412 through Rf (rhigh, ~0.5 MOhm) and Cf
+    (1 pF), pulls K up with I(M401)/3 averaged over ~0.5 us against M409's 2/3 I(M401);
+    M410 is now a quarter unit that only holds K up when nothing flows. K crosses VDD/2 45 ns
+    earlier than before (I(M401) at 4.3 uA at tt, 12 uA at ss_hot, against 1.0 and 2.6 uA),
+    with V4 - V2 at 0.22-0.25 V against 0.38 V. M414 (6 x M412, gate KR, unfiltered) feeds YL
+    with a copy of
+    I(M401): with M413 closed it only shares M413's current (YL a few mV below VDD; amp_ac and
+    local_loop unchanged, see below); with M413 open the load is min(M402a + M402b, I(M401)).
+    Without M414 (the relative cut alone) the 20 pF steps failed: M401 does not turn off
+    there, it sat at 5 uA below half its average, the switch stayed open ~0.5 us while M401
+    drained V4, and the load came back as a 70 uA pulse: tt 20 pF 1.40 us (overshoot 60 mV,
+    v4_out_us 0.67), ss_cold 20 pF 2.00 us (v4_out_us 1.35). Without the cascode M411c, M411's
+    drain at KR gave a copy up to 5 times I(M401) in the hold (short-channel DIBL at 0.15 um):
+    ss_hot 150 pF rise 1.157 us. A bleed of a quarter unit at KR (less copy at low current)
+    made it worse (ss_hot 150 pF rise 1.215, ss_cold 150 pF 1.238 us). Left in the kept form:
+    in the hold M414 still gives ~1.3 uA with M401 off (tt), because Rf charges Cf from KR
+    through M412 (KR rises when M411 stops, KF lags), so V4 - V2 creeps from 0.22 to 0.33 V
+    (tt) and 0.50-0.56 V (ff_hot_lv); a separate diode leg for the average (M416/M416c/M417, a
+    second half finger, +3.3 uA at code 128) removes it: rise 0.676 / 1.132 / 0.890 us at tt
+    100 pF / ss_hot 150 pF / ff_hot_lv 150 pF (0.662 / 1.163 / 0.954 without), three runs only,
+    not kept since the falling step sets settle_us there. Figures, five corners,
+    20 / 100 / 150 pF, settle_us (rise / fall), before -> after:
+    tt 0.737 / 1.118 / 1.101 -> 0.740 / 0.800 / 0.839 (rise 0.740 / 0.662 / 0.647);
+    ss_cold 0.931 / 1.301 / 1.336 -> 0.946 / 1.083 / 1.169 (rise 0.946 / 0.899 / 0.938);
+    ss_hot 0.747 / 1.175 / 1.383 -> 0.747 / 0.999 / 1.387 (rise 0.747 / 0.695 / 1.163);
+    ff_hot 0.459 / 0.820 / 0.906 -> 0.458 / 0.498 / 0.880 (rise 0.445 / 0.498 / 0.776);
+    ff_hot_lv 0.466 / 0.828 / 0.907 -> 0.463 / 0.766 / 0.954 (rise 0.408 / 0.713 / 0.954).
+    v4_out_us worst 0.535 us (ss_cold 150 pF; 0.544 before). amp_ac and local_loop at the
+    five corners (schematic): phase margin worst 47.44 deg (ff_hot 150 pF, vin 0.3; 47.64
+    before), gain margin worst 11.47 dB (11.44), local_loop_pm worst 74.24 deg (74.26), dc_gain
+    and ugbw unchanged to 0.01 dB and 0.01 MHz. dac_idd at tt 184.9 uA (179.1 before;
+    M410r and M411 carry I(M401)/3 and /6). dac_func at tt 0.135 LSB, amp_offset without
+    mismatch at the five corners and function_walk (0.135 / 0.407 LSB, tt / ss_cold)
+    unchanged; the walk's slowest step (runs/walk.toml, schematic) 0.798 us at tt (rise 0.772;
+    1.059 before) and 1.081 us at ss_cold (rise 0.831; 1.252 before); bias_startup 1.47 /
+    2.11 us at tt / ss_cold (1.11 / 1.97 before; limit 10 us). Still short
+    of S18's aims: the rising step meets 0.8 us except at ss_cold (0.90-0.95 us), ss_hot
+    150 pF (1.16 us, the main loop's own 45 mV overshoot and a +3 mV return after the switch
+    re-closes with V4 below its target) and ff_hot_lv 150 pF (0.95 us; 0.82 before: I(M401)
+    falls from 60 uA in ~50 ns, faster than K rises, and the copy in the hold runs above
+    I(M401): V4 - V2 0.56 V against 0.29 V final); the falling step,
+    untouched, now sets settle_us at most corners (ss_hot 150 pF 1.39 us: V2's rise is held by
+    Cb's Miller charge while the load lags M401's rise to 120 uA, then the main loop rings).
+    Not drawn: layout/mapli_amp.py has none of M410r-M414, M411c, Rf, Cf (Cf 26 x 26 um MIM,
+    Rf 160 um of rhigh).
+64. Not merged. 63's circuit was made on the amplifier before the bandwidth step (57) and the
+    replica loop (61), which landed first. It adds about 5.8 uA at tt (184.9 against 179.1 uA
+    on its base), and the merged amplifier already draws 188.3 uA against the 190 uA aim; it
+    leaves the worst settle_us where it was (1.387 us, ss_hot 150 pF, the falling step); and
+    its Cf (a 26 x 26 um MIM) and Rf (160 um of rhigh) are not drawn, on a block already over
+    its area aim. S18's 0.8 us stays open (signoff/pending, recovery_aims) with 63 as the
+    direction for the rising step: the load cut relative to M401's own averaged current and
+    restarted from a copy of it, at a supply current that the aim leaves room for. The falling
+    step needs its own mend: the load must follow M401's rise to 120 uA (ss_hot 150 pF).

@@ -7,6 +7,7 @@ WALK_CORNERS ?= tt ss_cold ss_hot ff_hot
 TIGHT_CORNERS ?= tt ss_cold ss_hot ff_hot
 TIGHT_LOADS   ?= 20p,100p,150p
 CROSSING_BENCHES ?= bias_startup amp_ac local_loop dac_settle dac_inl
+CROSSING_JOBS    ?= 2
 
 FAULT_LOGIC_DIR   ?= build/fault_logic
 FAULT_LOGIC_PATCH ?= tests/faults/odd_rows_not_reversed.patch
@@ -70,7 +71,7 @@ build/tight/%.log: logic layout build/tight/dac_settle.sp benches/tran_options_t
 
 # each block's shortest bench at the crossing corners of runs/crossings.toml
 crossings: logic layout
-	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j 2 --out build/crossings
+	$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out build/crossings
 
 # the tap array's taps_inl on its extraction at tt and the crossing corners (runs/taps_crossings.toml)
 taps-crossings: build/layout/mapli_taps.gds
