@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design; the findings R1..R9 and their fixes are carried into the
 circuits and benches below. S1 is a later case on the start-up bench; S2..S10 come from the
 review of the first landing; S11..S12 from the model's; S13..S19 from the review of the model,
-logic and datasheet landing. "Covered by" names the bench or row that runs the case; the
+logic and datasheet landing; S20-S30 from the reviews of the drawn blocks and of the plan for
+the macro, the five corners and the 3.3 V variant. "Covered by" names the bench or row that runs the case; the
 status is that of the runs recorded in README.md (the amplifier, bias cell and tap array from
 their extracted layouts, the logic as its synthesised netlist).
 
@@ -266,17 +267,23 @@ their extracted layouts, the logic as its synthesised netlist).
        re-closes), not by the loop: 1.19 us at tt, 100 pF, where the loop alone would give
        about 0.55 us.
      - moderate
-     - Not mended yet; the mend is in the amplifier (V4's recovery inside the loop's
-       settling time, aim 0.8 us at every corner and load).
-     - dac_settle's settle_us and v4_out_us; settling_load_ends. Open: signoff/pending,
-       recovery_aims.
+     - Cause traced (doc/failures.rst 62): before the switch opens the load runs 15-22 uA
+       above M401's falling current for about 0.1 us and pumps 1.4-1.7 pC into Cb, which the
+       weak local loop drains over 0.5 us. A switch cut relative to M401's own averaged
+       current with the load restarted from a copy of it brought the rising step at tt,
+       100 pF from 1.12 to 0.66 us on the schematic (63), but not the worst case (the falling
+       step at ss_hot, 150 pF, 1.39 us) and at 5.8 uA more than the supply-current aim leaves;
+       not merged (64). Aim 0.8 us not met.
+     - dac_settle's settle_us and v4_out_us at the five corners; settling_load_ends. Open:
+       signoff/pending, recovery_aims.
    * - S19
      - function_corners (0.76 LSB at ff_hot) and the walk's worst error are led by the
        systematic offset (0.75 mV at ff_hot), leaving 0.24 LSB before any mismatch.
      - moderate
-     - Not mended yet: S6's 0.4 mV aim, in the amplifier.
-     - amp_offset without mismatch; function_corners; make walk. Open: signoff/pending,
-       offset_aims.
+     - The replica return held at a copy of V1 (doc/failures.rst 59-61): the replica's drains
+       on RV, which a slow OTA holds at V1C, an M200 copy; systematic offset 0.03-0.10 mV at
+       the five corners (extracted), against 0.58 mV at ff_hot before. Met.
+     - amp_offset without mismatch at the five corners; function_corners in CI.
    * - S20
      - Wake-up from power-down: releasing the buffer's pulls with PD lets M501 drive OUT to
        VDD while VBPC is still on its way down (0.6-0.9 V above full scale, about 3.8 us).
@@ -284,6 +291,34 @@ their extracted layouts, the logic as its synthesised netlist).
      - Planned with the power-down mode (architecture.md, "Power-down mode"): the pulls
        released by a bias-ready flag from mapli_bias, not by PD. Not built yet.
      - Planned: dac_pd's wake-up row and OUT's peak. Open: signoff/pending, power_down.
+   * - S21
+     - Holding the local loop while the load is cut fails: VB4 is a diode node, M402b fades
+       within the hold, and a true hold would restore 6 uA more than M401 then carries.
+     - serious
+     - No hold. The recovery attempts (doc/failures.rst 62-64) restart the load from a copy of
+       M401's own current; attempt 2 gated the pair's diode by K with a copy of I(M401) fed
+       into it, and lost the switch's snap (1.59 us at tt). Not merged (64).
+     - dac_settle's settle_us and v4_out_us at the five corners and loads. Open with S18:
+       signoff/pending, recovery_aims.
+   * - S22
+     - Bandwidth bought with class-AB current: the pair moderately inverted, a 12.5 uA tail
+       gives about 1.96 MHz; with the class-AB current cut the phase margin at ff_hot, 150 pF
+       falls to 44-47.5 deg.
+     - serious
+     - The class-AB current kept; the tail at 15 uA (six units) with the folding sinks at
+       12.5 uA, the NMOS cascodes at 8/2 um (their gate capacitance on F1/F2 had set a pole
+       near the crossover) and Cb at 7 pF (doc/failures.rst 56-58). Five units alone gave
+       1.94 MHz at ss_hot and 44.8 deg at ff_hot (56).
+     - ugbw_2mhz (stretch) met at the five corners; phase_margin and gain_margin at ff_hot
+       and ss_hot, 150 pF; supply_current and dac_idd (188 uA at tt, aim 190).
+   * - S23
+     - ff, 1.08 V, 125 C, 150 pF, input 0.45 V: phase margin 27-28 deg, gain margin 8.3-8.7 dB;
+       the four locked corners did not reach that point.
+     - serious
+     - The fifth locked corner ff_hot_lv. Cause: V4 at VM (0.45 VDD) plus the local loop's
+       imbalance left the cascode M402c in triode there; VM at 0.38 VDD (doc/failures.rst 55).
+     - phase_margin and gain_margin at ff_hot_lv in CI; make crossings (doc/crossings.rst).
+       Met.
    * - S24
      - A plain deck as an SoC team writes one (single-segment 1 ns logic edges, trapezoidal
        integration) still stops with 'Timestep too small' in a whole-DAC transient at
@@ -294,6 +329,16 @@ their extracted layouts, the logic as its synthesised netlist).
        the cause stays in doc/failures.rst (51-53).
      - The datasheet's simulation notes; make walk and make prbs (doc/long_runs.rst, the four
        earlier corners; not rerun at ff_hot_lv).
+   * - S25
+     - The 13 uA tail raises the crossover toward the undamped pair of S23; the damping
+       stage's current follows the bias and the load; the model cannot show the flat stretch.
+     - serious
+     - Each bandwidth step was taken only while ff_hot and ff_hot_lv held 45 deg (aim 50) and
+       10 dB at 150 pF on the extraction (56-58); the damping stage's bias was not tied to
+       M401's current (a copy that follows V2 at the loop's frequencies subtracts from gm4;
+       55). The model's loop fit was mended for the fast corners' loops (a zero searched above
+       the lowest frequency that leaves a damped pair, or none).
+     - phase_margin, gain_margin at both fast corners; model_settling at ff_hot_lv in CI.
    * - S26
      - Power-down across supply domains: PD and the bias-ready flag are in no port list, and a
        PMOS pull gated at VDDD's level is not off with VDD at 1.32 V and VDDD at 1.08 V.
@@ -319,6 +364,15 @@ their extracted layouts, the logic as its synthesised netlist).
        (signoff/mapli33.limits.toml, copied); the variant is not built yet.
      - Planned: those rows at the five corners in signoff/mapli33.toml. Open:
        signoff/pending, mapli33.
+   * - S29
+     - CPU: the fifth corner, dac_pd, the flat macro and the 3.3 V variant take CI from about
+       6,800 to 18,000-24,000 CPU-s, 45-60 minutes, with dac_inl at ss_cold the longest run.
+     - serious
+     - Each bench's time at the five corners is in README.md from the CI run. dac_inl still
+       falls back to gmin stepping (S16). dac_pd as one transient a corner, the macro held to
+       its one row and the variant's composed INL are planned with that work.
+     - CI's time and each bench's time in README.md. Open: signoff/pending,
+       dac_inl_convergence (and the planned work's rows).
    * - S30
      - No figure says how noisy OUT is (held-out run: 294 uV rms from 10 Hz to 10 MHz at tt,
        flicker-led below about 10 kHz; the per-device attribution not settled).
