@@ -743,3 +743,18 @@ v4_out_us worst 0.544 us (ss_cold 150 pF).
     direction for the rising step: the load cut relative to M401's own averaged current and
     restarted from a copy of it, at a supply current that the aim leaves room for. The falling
     step needs its own mend: the load must follow M401's rise to 120 uA (ss_hot 150 pF).
+
+Start-up with the replica loop (mapli_bias loaded by mapli_amp)
+---------------------------------------------------------------
+
+65. bias_startup's start_us (the bias cell's supply current back within 2 % of its operating
+    point after a 1 us ramp) rose from 1.19 / 2.29 us (tt / ss_cold, CI run of b20e058) to
+    3.95 / 5.91 us with the amplifier of 57 and 61 (``signoff sim signoff/mapli.toml
+    bias_startup --corner tt,ss_cold``, extracted), and to 3.7-5.3 us at the crossings; 1.75 us
+    at most with 57 alone. The waveform of the cell's current: at its value by about 2.7 us,
+    then a dip of more than 2 % at about 4.5 us (tt) and 6.3-6.9 us (ss_cold): the replica
+    loop's OTA, on a 0.2-0.6 uA tail, comes up last, and its output NG (Mc2c's and Mcb2c's
+    gates, about 10 pF) swings the amplifier's inner nodes, which kick the bias lines through
+    the devices' gate-drain capacitance. Within the 10 us limit and not mended here; the
+    power-down mode's wake-up (at most 5 us, planned) will see the same late settling and
+    needs the OTA's start either faster or held near its operating point.
