@@ -179,7 +179,10 @@ proc mapli::plots::inl {rundir label} {
         set d [file join $base $c]
         set inl($c) [mapli::plot::inl_curve [mapli::meas::read_rows [file join $d inl.txt] 2]]
         set dnl($c) [mapli::plot::dnl_curve $inl($c)]
+        # dac_inl is a command bench (scripts/dac_inl.tcl): its figures are in command.log;
+        # post.log where a deck's post script printed them
         set post [file join $d post.log]
+        if {![file isfile $post]} { set post [file join $d command.log] }
         set mi($c) [mapli::plot::max_abs $inl($c)]
         set md($c) [mapli::plot::max_abs $dnl($c)]
         agree $mi($c) [mapli::plot::log_figure $post inl_lsb] "$post: inl_lsb"

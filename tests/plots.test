@@ -342,7 +342,9 @@ proc synthetic_run {dir} {
         set d [file join $dir dac_inl $c]
         cells $d
         write_rows [file join $d inl.txt] [bow_rows $a]
-        post [file join $d post.log] [mapli::meas::inl_figures [bow_rows $a]]
+        # ss_cold's figures in command.log, as the command bench dac_inl prints them
+        post [file join $d [expr {$c eq "ss_cold" ? "command.log" : "post.log"}]] \
+            [mapli::meas::inl_figures [bow_rows $a]]
     }
     # amp_offset: five samples
     set i 0
