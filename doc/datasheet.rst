@@ -8,23 +8,13 @@ buffer with dual-loop parallel compensation drives the tap onto OUT, for loads o
 parallel with 25 kOhm to ground.
 
 Every figure below names the run that made it and what that run simulated: **extracted** (the
-buffer amplifier mapli_amp from its drawn layout, Magic, capacitance only, with the other blocks
-as schematics: hand-written SPICE, the logic as synthesised standard-cell transistors),
-**schematic**, or **model** (model/mapli_dac.va). "CI run" is ``make test`` (.ci/run) on a
-clean clone of commit 93e790c, 2026-12-25, whose ``signoff run signoff/mapli.toml`` simulated
-the extracted amplifier at the four corners of the specification (tt: 1.2 V, 27 C; ss_cold:
-1.08 V, -40 C; ss_hot: 1.08 V, 125 C; ff_hot: 1.32 V, 125 C). Limits are the specification's
-(signoff/mapli.limits.toml); README.md's table holds every row at every corner.
-
-The table below is still that of the CI run of 93e790c. The CI run of b20e058 (README.md's
-table) simulates the bias cell and the tap array from their extraction too, with the bias
-cell's M2 drawn as four units (doc/failures.rst 45) and the INL benches' own 1 TOhm shunt
-(S15); its figures (min / typ / max over the corners): endpoint INL 0.019 / 0.033 / 0.148 LSB
-(max at ff_hot, the selected row's gate leakage), DNL up to 0.088 LSB, full-scale settling
-0.80 / 1.24 / 1.27 us, worst settled error of the clocked codes 0.106 (tt) to 0.617 LSB
-(ff_hot), unity-gain bandwidth 1.51 MHz at least (ss_cold), phase margin 49.9 deg at least
-(ff_hot, 150 pF), supply current 179.65 uA at tt, bias start-up 2.29 us at most (ss_cold, 1 us
-ramp), model settling within 0.17 %.
+three analog blocks, mapli_amp, mapli_bias and mapli_taps, from their drawn layouts, Magic,
+capacitance only, with the logic as synthesised standard-cell transistors), **schematic**, or
+**model** (model/mapli_dac.va). "CI run" is ``make test`` (.ci/run) on a clean clone of commit
+6c9102f, 2026-12-26, whose ``signoff run signoff/mapli.toml`` simulated the whole DAC at the
+five corners of the specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ss_hot: 1.08 V,
+125 C; ff_hot: 1.32 V, 125 C; ff_hot_lv: ff, 1.08 V, 125 C, fast passives). Limits are the
+specification's (signoff/mapli.limits.toml); README.md's table holds every row at every corner.
 
 Pins
 ----
@@ -50,54 +40,57 @@ OUT        output     VREFL + code / 256 (VREFH - VREFL) + offset, into 20-150 p
 Characteristics
 ---------------
 
-VREFH = 0.45 V and VREFL = 0.15 V (1 LSB = 1.17 mV), load 100 pF || 25 kOhm unless stated.
-Min and max are over the four corners (and the loads and input levels stated); typ is tt.
+VREFH = 0.45 V and VREFL = 0.15 V (1 LSB = 1.17 mV), load 100 pF || 25 kOhm unless stated. One
+column a corner; each figure is the worst over the loads and input levels stated. Source: the CI
+run of 6c9102f, extracted, unless the last column says otherwise.
 
-======================================  ========  ========  ========  ======  ====================================================
-parameter                               min       typ       max       unit    run (source)
-======================================  ========  ========  ========  ======  ====================================================
-resolution                                        8                   bit
-output, code 0 and code 255             0.150               0.449     V       VREFL and VREFL + 255/256 (VREFH - VREFL), ideal
-endpoint INL, all codes                           0.120     0.201     LSB     dac_inl, CI run (extracted); max at ss_cold;
-                                                                              includes up to 0.17 LSB from the simulation's rshunt
-                                                                              (doc/failures.rst 37)
-DNL, all codes                                    0.030     0.087     LSB     dac_inl, CI run (extracted); max at ff_hot
-string INL from rhigh mismatch                    0.175     0.455     LSB     make mismatch-inl, 1000 samples, seed 20261225 (model's
-                                                                              string equation, kit's mismatch figure); typ: mean of
-                                                                              the samples' worst code, max: worst sample; mean +
-                                                                              3 sigma 0.339 LSB; no sample over 0.5 LSB
-worst settled error, clocked codes                0.103     0.760     LSB     dac_func, CI run (extracted); max at ff_hot
-full-scale settling to 0.59 mV          0.98      1.19      1.26      us      dac_settle, both steps, CI run (extracted)
-settling, 20 pF and 150 pF              0.51      0.78 /    1.24      us      dac_settle, CI run (extracted); typ at 20 / 150 pF
-                                                  1.13
-slew rate, up / down                    1.14 /    1.74 /    2.99 /    V/us    model bench's amplifier step (amp.sp), CI run
-                                        1.55      2.02      2.39              (extracted)
-overshoot after a full-scale step                 3.1       26.1      mV      dac_settle, CI run (extracted); 150 pF: 42.8 mV
-                                                                              (ss_hot)
-offset, systematic                      -0.30     0.15      0.75      mV      amp_offset --samples 0 (extracted)
-offset, sigma                                     1.26                mV      amp_offset, 50 samples, tt, CI run (extracted)
-open-loop DC gain                       85.2      96.3      98.0      dB      amp_ac, vin 0.15-0.45 V, CI run (extracted)
-unity-gain bandwidth                    1.69      1.98      2.55      MHz     amp_ac, vin 0.15-0.45 V, CI run (extracted)
-phase margin, 20-150 pF                 55.9      77.2      92.1      deg     amp_ac, vin 0.15-0.45 V, CI run (extracted); typ at
-                                                                              100 pF, vin 0.3 V
-gain margin, 20-150 pF                  12.1      12.9      20.3      dB      amp_ac, vin 0.15-0.45 V, CI run (extracted); typ at
-                                                                              100 pF, vin 0.3 V
-local bias loop phase margin            77.3      82.3      82.3      deg     local_loop, CI run (extracted)
-supply current, code 128                          181                 uA      dac_idd, CI run (extracted); VDD and VDDD, less the
-                                                                              load and the references
-bias start-up after a 1 us ramp         0.98      1.08      2.21      us      bias_startup, CI run (extracted)
-THD, 10 kHz full-scale sine             -74.4     -71.1     -67.0     dBc     model bench, CI run (model)
-model's settling against transistors    0.009     0.009     0.23      %       model bench, CI run (model and extracted)
-logic clock period                                20                  ns      logic_flow, CI run: 5 % derate, setup slack 7.80 ns
-                                                                              (slow), hold slack 0.149 ns (fast), routed, 0
-                                                                              violations
-======================================  ========  ========  ========  ======  ====================================================
+==================================  ========  ========  ========  ========  =========  ======  ==============================================
+parameter                           tt        ss_cold   ss_hot    ff_hot    ff_hot_lv  unit    bench (source)
+==================================  ========  ========  ========  ========  =========  ======  ==============================================
+resolution                          8                                                  bit
+output, code 0                      0.150                                              V       VREFL, ideal
+output, code 255                    0.449                                              V       VREFL + 255/256 (VREFH - VREFL), ideal
+endpoint INL, all codes             0.030     0.023     0.034     0.163     0.098      LSB     dac_inl (the string's own shunt, 1 TOhm)
+DNL, all codes                      0.031     0.022     0.015     0.088     0.073      LSB     dac_inl
+worst settled error, clocked codes  0.107     0.157     0.168     0.149     0.279      LSB     dac_func
+full-scale settling to 0.59 mV      0.98      1.30      1.15      0.90      0.90       us      dac_settle, both steps, 100 pF
+settling, 20 pF                     0.63      0.76      0.86      0.53      0.60       us      dac_settle
+settling, 150 pF                    1.07      1.41      1.34      0.97      0.98       us      dac_settle
+V4 in its window, 100 / 150 pF      0.36 /    0.54 /    0.37 /    0.26 /    0.28 /     us      dac_settle (the damping stage's node, S2)
+                                    0.46      0.68      0.49      0.34      0.36
+overshoot / undershoot, 100 pF      10 / 92   3 / 82    32 / 83   10 / 93   20 / 90    mV      dac_settle; 150 pF: up to 38 / 112 mV
+slew rate, up / down                2.30 /    1.33 /    1.98 /    4.53 /    3.04 /     V/us    model bench's amplifier step (amp.sp)
+                                    1.85      1.23      1.74      2.50      2.40
+offset, systematic                  0.070     0.095     0.026     -0.074    -0.098     mV      amp_offset --samples 0, on the netlists of
+                                                                                               e813466 (outside CI)
+offset, sigma                       1.22                                               mV      amp_offset, 50 fixed-seed samples
+open-loop DC gain                   95.9      97.5      85.7      85.4      84.5       dB      amp_ac, vin 0.15-0.45 V
+unity-gain bandwidth                2.56      2.05      2.07      3.37      3.32       MHz     amp_ac, vin 0.15-0.45 V
+phase margin, 20-150 pF             74.3      76.8      61.4      51.6      54.6       deg     amp_ac, vin 0.15-0.45 V
+gain margin, 20-150 pF              12.9      12.1      15.5      18.6      17.7       dB      amp_ac, vin 0.15-0.45 V
+local bias loop phase margin        87.8      91.8      81.0      81.1      82.3       deg     local_loop
+supply current, code 128            188.3                                              uA      dac_idd; VDD and VDDD, less the load and the
+                                                                                               references
+bias start-up after a 1 us ramp     3.95      5.91      4.44      3.40      3.65       us      bias_startup (doc/failures.rst 65)
+THD, 10 kHz full-scale sine         -74.0     -69.5     -71.3     -76.1     -76.3      dBc     model bench (model)
+model's settling against            0.40      0.15      0.009     0.80      1.48       %       model bench (model and extracted)
+transistors
+string INL from rhigh mismatch      0.455                                              LSB     make mismatch-inl, 1000 samples, seed
+                                                                                               20261225 (model's string equation, kit's
+                                                                                               mismatch figure): worst sample; mean of the
+                                                                                               samples' worst code 0.175, mean + 3 sigma
+                                                                                               0.339 LSB
+logic clock period                  20                                                 ns      logic_flow: 5 % derate, setup slack 7.80 ns
+                                                                                               (slow), hold slack 0.149 ns (fast), routed,
+                                                                                               0 violations
+==================================  ========  ========  ========  ========  =========  ======  ==============================================
 
 Figures of merit at tt (amp_ac's unity-gain bandwidth, the model bench's slew rates and dac_idd's
-current, CI run, extracted): FOM_S = GBW CL / P = 1.98 MHz x 100 pF / (1.2 V x 181 uA) =
-0.91 MHz pF / uW; FOM_L = SR CL / P, with SR the mean of 1.74 V/us up and 2.02 V/us down, =
-1.88 V/us x 100 pF / 217 uW = 0.87 (V/us) pF / uW. P is the whole DAC's at mid-scale (bias cell,
-buffer and logic), not the buffer's alone.
+current, CI run, extracted): FOM_S = GBW CL / P = 2.56 MHz x 100 pF / (1.2 V x 188.3 uA) =
+1.13 MHz pF / uW; FOM_L = SR CL / P, with SR the mean of 2.30 V/us up and 1.85 V/us down, =
+2.08 V/us x 100 pF / 226 uW = 0.92 (V/us) pF / uW (0.91 and 0.87 before the five-corner pass,
+CI run of 93e790c). P is the whole DAC's at mid-scale (bias cell, buffer and logic), not the
+buffer's alone.
 
 Plots
 -----
@@ -109,10 +102,18 @@ bench, the corner, what the run simulated and the run.
 
 Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm, extracted): code 255 is
 clocked in at 1 us and code 0 at 6 us; V4, the damping stage's node, on the right axis with
-its window. Settled to 0.59 mV in 1.19 us (rise) and 0.87 us (fall). After the rising step's
-slew the output is within 0.1 mV by 0.5 us, then dips by 1.4 mV near 1.9 us when the damping
-stage's load switch re-closes and its local loop re-centres V4 (design review S2); that dip
-sets the settling time.
+its window. Settled to 0.59 mV in 0.89 us (rise) and 0.98 us (fall); V4 back in its window
+0.36 us after the edge.
+
+.. image:: img/settle_error.png
+
+The settling error, the size of OUT - its final value, against the time after each clock edge on a log scale
+(dac_settle, 100 pF || 25 kOhm, extracted), at tt and at the corner whose steps settle last,
+ss_cold (1.30 us, the falling step). The first 0.3 us are the slew; the bump near 0.5-0.8 us
+that keeps the error above 0.59 mV is the damping stage's recovery (design review S18; the
+rising step's cause in doc/failures.rst 62): the load switch re-closes and the local loop
+re-centres V4, which Cb couples into V2 and OUT. The loop alone would be within half an LSB by
+about 0.55 us at tt.
 
 .. image:: img/loop_tt.png
 
@@ -120,11 +121,9 @@ Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V, extracted) at 20, 
 
 .. image:: img/inl_dnl.png
 
-Endpoint INL and DNL over all codes through the synthesised decoder (dac_inl, extracted), at tt
-and at the worst corner, ss_cold. The bow with its bottom near mid-scale is mostly the
-simulation's: the 10 GOhm from every node to ground that the configuration adds (rshunt) draws
-current from every tap; with 1 TOhm the same bench gives 0.026 LSB at tt and 0.027 LSB at
-ss_cold (doc/failures.rst 37).
+Endpoint INL and DNL over all codes through the synthesised decoder (dac_inl, extracted, the
+string's own 1 TOhm shunt), at tt (0.030 LSB) and at the worst corner, ff_hot (0.163 LSB): there
+the selected row's gate leakage into the string bows the curve (doc/cells.rst, mapli_taps).
 
 .. image:: img/offset_tt.png
 
@@ -132,7 +131,10 @@ Input offset of the buffer over 50 fixed-seed mismatch samples (amp_offset, tt, 
 
 .. image:: img/startup.png
 
-Start-up of the bias cell after a 1 us supply ramp (bias_startup, tt and ss_cold, extracted).
+Start-up of the bias cell after a 1 us supply ramp (bias_startup, tt and ss_cold, extracted):
+the cell's current is at its value by about 2.7 us; the later dip (4.5 us at tt, 6.3-6.9 us at
+ss_cold) is the amplifier's replica loop coming up last and kicking the bias lines, and it sets
+start_us (3.95 and 5.91 us; doc/failures.rst 65).
 
 .. image:: img/thd_model_tt.png
 
@@ -192,11 +194,17 @@ recovery                    a bump a (4 h (1 - h))^k of input-referred error as 
                             settles when the amplifier's own step does (amp.sp)
 ==========================  ============================================================================
 
-The model bench (CI run) at tt / ss_cold / ss_hot / ff_hot: fitted GBW 1.98 / 1.77 / 1.76 /
-2.55 MHz; full-scale settling 1.189 / 0.897 / 1.259 / 1.014 us on the model against 1.190 /
-0.895 / 1.261 / 1.015 us on transistors (settle_error_pct 0.009 / 0.23 / 0.12 / 0.11 %); the
-model without its recovery settles in 0.48 / 0.60 / 0.58 / 0.30 us; THD -71.1 / -67.0 / -70.6 /
--74.4 dBc. The recovery is fitted to the amplifier's own step, so the settling row compares the
+The model bench (CI run of 6c9102f) at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv: fitted GBW
+2.60 / 2.08 / 2.13 / 3.55 / 3.56 MHz; nondominant pair 11.2 / 9.4 / 10.7 / 13.7 / 11.9 MHz with
+damping 0.41 / 0.38 / 0.79 / 1.02 / 0.82 (a zero at 35.5 / 19.7 / none / 89.8 / 47.7 MHz);
+full-scale settling 0.882 / 0.898 / 1.089 / 0.727 / 0.775 us on the model against 0.885 /
+0.897 / 1.089 / 0.722 / 0.786 us on transistors (settle_error_pct 0.40 / 0.15 / 0.009 / 0.80 /
+1.48 %); the model without its recovery settles in 0.42 / 0.58 / 0.37 / 0.23 / 0.23 us; THD
+-74.0 / -69.5 / -71.3 / -76.1 / -76.3 dBc. At ff_hot_lv the loop's flat stretch of design
+review S23 is gone (doc/failures.rst 55), and an integrator with one damped pair fits its step
+within 1.5 %; the fit's zero search was mended for the fast corners' loops (a zero searched
+only where a damped pair is left, or none where no zero reaches the loop's gain margin). The
+recovery is fitted to the amplifier's own step, so the settling row compares the
 assembled model (string, tap, logic and the fitted amplifier) with the whole DAC on transistors,
 not a prediction of the amplifier's large-signal recovery from its small-signal figures
 (doc/failures.rst 41).
@@ -209,7 +217,10 @@ GBW 2.03 / 1.82 / 1.85 / 2.83 MHz (without the fault 1.98 / 1.77 / 1.76 / 2.55),
 0.76 (0.61 / 0.54 / 0.51 / 0.86) with a zero at 41.5 / 23.7 / 9.6 / 52.7 MHz for gain margins
 of 7.4 / 7.9 / 10.0 / 18.6 dB; the model's full-scale settling 1.203 / 0.909 / 1.178 /
 0.880 us (1.189 / 0.897 / 1.259 / 1.014) against the transistors' 1.201 / 0.909 / 1.184 /
-0.874 us (settle_error_pct 0.16 / 0.07 / 0.52 / 0.75 %). In CI the fault fails phase_margin.
+0.874 us (settle_error_pct 0.16 / 0.07 / 0.52 / 0.75 %). make fault-model has not been run
+again on the amplifier of the five-corner pass (doc/failures.rst 55-61). In the CI run of
+6c9102f the fault fails phase_margin: 12.4 deg (ss_cold, 20 pF, vin 0.45); cb_to_v1 16.8 deg
+(ff_hot, 150 pF, vin 0.45).
 
 Buffer amplifier (mapli_amp)
 ----------------------------
@@ -219,9 +230,13 @@ Dual-Loop Parallel Compensation" (Lee, Leung, Mok), Fig. 4: a folded PMOS input 
 active capacitive feedback through the common-gate Ma and Ca (Ava), the non-inverting stage
 M200 (Av2), the damping-factor stage M401 with Cb and a local bias loop (Av4), and the class-AB
 push-pull output M301/M501 (Av3/Av5). V1 and V2 move in phase; V1 to OUT inverts; INN sits on
-the mirror's diode side.
+the mirror's diode side. A replica loop (a slow OTA on the cascode gate NG, doc/failures.rst
+59-61) holds the replica return's drains at V1C, a copy of V1, so that the return Mc2 sits
+where its replica does at every corner (design review S19). The damping stage's local loop
+holds V4 near VM = 0.38 VDD (failure 55).
 
-Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.9 to 3.8 uA over the corners); VBN is
+Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.5 to 4.6 uA over the corners;
+doc/cells.rst); VBN is
 an NMOS unit of w = 2 um, l = 2 um and VBP a PMOS unit of w = 4 um, l = 2 um; VBNC and VBPC hold
 a unit's drain 0.19 V and 0.21 V from its rail at tt through a cascode of w = 2 um, l = 1 um (NMOS) or w = 4 um,
 l = 1 um (PMOS) at IU. Every device on those lines keeps the unit's W/L per uA, units repeated
@@ -237,24 +252,24 @@ PCells with the shared primitives of layout/prims.py (``make layout``); every DA
 simulates their extraction (Magic, capacitance only). The logic stays the synthesised
 standard-cell netlist. Figures from ``signoff run`` on each block's configuration
 (signoff/mapli_amp.toml, mapli_bias.toml, mapli_taps.toml; README.md's run) and ``make rules``
-(scripts/rules.py on each block's GDS, 2026-12-25):
+(scripts/rules.py on each block's GDS), both in the CI run of 6c9102f, 2026-12-26:
 
-===========================  ==============  ==============  ==============  =====================
-item                         mapli_amp       mapli_bias      mapli_taps      note
-===========================  ==============  ==============  ==============  =====================
-area                         26,638 um2      1,694 um2       23,706 um2      aims 25,000 / 3,000 /
-                                                                             25,000 um2
-size                         364.2 x 73.1 um 78.5 x 21.6 um  266.2 x 89.0 um
-kit DRC (KLayout deck)       0 errors        0 errors        0 errors        antenna, density not
-                                                                             run
-LVS (Magic, netgen)          match           match           match
-extracted wiring capacitance 1,456 fF        126 fF          2,150 fF        signoff's pex figure
-LU.b, worst N+ point to tie  9.58 um         1.89 um         1.92 um         limit 20 um
-wide-metal spacing           0 violations    0 violations    0 violations    both lines wide or
-                                                                             not
-least space beside wide      M1 0.26, M4     M4 0.43 um      none under      up to twice each
-metal                        0.40 um                         twice a limit   limit
-===========================  ==============  ==============  ==============  =====================
+===========================  ================  ================  ================  =====================
+item                         mapli_amp         mapli_bias        mapli_taps        note
+===========================  ================  ================  ================  =====================
+area                         29,243 um2        1,694 um2         23,706 um2        aims 25,000 / 3,000 /
+                                                                                   25,000 um2
+size                         389.1 x 75.2 um   78.5 x 21.6 um    266.2 x 89.0 um
+kit DRC (KLayout deck)       0 errors          0 errors          0 errors          antenna, density not
+                                                                                   run
+LVS (Magic, netgen)          match             match             match
+wiring capacitance           1,640 fF          126 fF            2,150 fF          signoff's pex figure
+LU.b, worst N+ point to tie  9.61 um           1.89 um           1.92 um           limit 20 um
+wide-metal spacing           0 violations      0 violations      0 violations      both lines wide or
+                                                                                   not
+least space beside wide      M1 0.26, M4       M4 0.43 um        none under        up to twice each
+metal                        0.40 um                             twice a limit     limit
+===========================  ================  ================  ================  =====================
 
 mapli_amp
 ~~~~~~~~~
@@ -295,47 +310,49 @@ Offset budget (R2)
 ------------------
 
 Input offset per +1 mV of threshold on each device of mapli_amp (``signoff sim
-signoff/mapli.toml amp_sens --corner tt --schematic``, 2026-12-25, on the deck that
-scripts/gen_amp_sens.tcl types out from the cell as it is; schematic, tt) times the device's
-sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um NMOS and 2.2 mV um PMOS: the sigma with which the
-kit's statistical models draw each device's threshold (a pair's difference has sqrt(2) times
-it). Table by ``tclsh scripts/sens_table.tcl`` on that run's log; the devices below 0.01 mV are
-left out. Its root sum of squares is 1.41 mV, at the plan's budget of 1.4 mV and within the
-2.0 mV limit; the 50-sample mismatch run of the locked row (offset_sigma, CI run, extracted)
-gives 1.26 mV, and 50 samples carry about 10 % of error.
+signoff/mapli.toml amp_sens --corner tt --schematic``, 2026-12-26, on the deck that
+scripts/gen_amp_sens.tcl types out from the cell of commit e813466; schematic, tt) times the
+device's sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um NMOS and 2.2 mV um PMOS: the sigma with
+which the kit's statistical models draw each device's threshold (a pair's difference has
+sqrt(2) times it). Table by ``tclsh scripts/sens_table.tcl`` on that run's log; the devices
+below 0.01 mV are left out (the replica loop's devices, doc/failures.rst 61, among them). Its
+root sum of squares is 1.14 mV (1.41 mV before the 15 uA tail raised gm1), within the plan's
+budget of 1.4 mV and the 2.0 mV limit; the 50-sample mismatch run of the locked row
+(offset_sigma, CI run of 6c9102f, extracted) gives 1.22 mV, and 50 samples carry about 10 % of
+error.
 
 ======== ==== ======== ======== ============ ============ ==============
 device   type W (um)   L (um)   mV per mV    sigma Vth    contribution
                                               (mV)         (mV)
 ======== ==== ======== ======== ============ ============ ==============
-MCB2     n    32       8        3.542        0.244        0.863
-MC2      n    64       8        -3.517       0.172        0.606
-MCB1     p    96       4        -4.046       0.112        0.454
-M105     n    32       8        -1.467       0.244        0.358
-M104     n    32       8        1.465        0.244        0.357
-MC1      p    192      4        4.048        0.079        0.321
-M109     p    8        2        0.559        0.550        0.307
-M108     p    8        2        -0.558       0.550        0.307
+MCB2     n    32       8        2.711        0.244        0.661
+MC2      n    64       8        -2.690       0.172        0.464
+MCB1     p    96       4        -3.103       0.112        0.348
+M105     n    32       8        -1.327       0.244        0.323
+M104     n    32       8        1.323        0.244        0.323
+M109     p    8        2        0.451        0.550        0.248
+M108     p    8        2        -0.450       0.550        0.248
 M103     p    40       2        1.005        0.246        0.247
 M102     p    40       2        -1.005       0.246        0.247
-M107     n    16       4        -0.035       0.487        0.017
-M106     n    16       4        0.035        0.487        0.017
-MCB2C    n    64       8        0.070        0.172        0.012
+MC1      p    192      4        3.096        0.079        0.246
+M107     n    8        2        -0.034       0.975        0.033
+M106     n    8        2        0.034        0.975        0.033
+MCB2C    n    56       8        0.055        0.184        0.010
 ======== ==== ======== ======== ============ ============ ==============
 
 Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset
---corner tt,ss_cold,ss_hot,ff_hot --samples 0``, 2026-12-25): on the extracted amplifier
-0.15 mV tt, -0.30 mV ss_cold, -0.29 mV ss_hot, 0.75 mV ff_hot; on the schematic (``--schematic``)
-0.18, -0.26, -0.25 and 0.78 mV. The ff_hot figure is above the 0.4 mV the plan aims at
-(signoff/pending, offset_aims): Mc2c's drain is V1, which follows VDD, and Mcb2c's (the
-replica's) is NG, two NMOS Vgs above VSS; V1 - NG is 0.31 V at ff_hot, and the Vgs of Mc2c
-moves with it by ~2 % of its Vds even at L = 8 um, so C2 sits 6.5 mV above RC and Mc2 returns
-56 nA more than twice the replica's current; Ma, at the edge of saturation there (A 4.6 mV
-above RA), brings 13 nA less: in all 71 nA more leaves V1 than Ma brings (operating point of the
-same deck, schematic, before M402a went to two units). A regulated cascode on Mc2c that held C2
-at RC gave 0.02-0.31 mV at every corner but broke the loop's phase and gain margins
-(doc/failures.rst 31), so it is not in this cut. function_corners still holds: dac_func worst
-error 0.10 / 0.50 / 0.44 / 0.76 LSB (tt / ss_cold / ss_hot / ff_hot, README.md's run).
+--samples 0`` on the extracted amplifier of commit e813466's netlists, 2026-12-26): 0.070 /
+0.095 / 0.026 / -0.074 / -0.098 mV at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, below the
+0.4 mV the plan aims at (design review S6, S19). Before the replica loop the return Mc2c's
+drain was V1, which follows VDD, and its replica's (Mcb2c) was NG, two NMOS Vgs above VSS; V1 -
+NG ran from -0.16 V (ss_cold) to +0.31 V (ff_hot), and Mc2 returned up to 56 nA more than twice
+the replica's current: 0.58 mV at ff_hot, -0.46 mV at ss_hot (doc/failures.rst 29-31). The
+replica's drains now sit on RV, which the OTA holds at V1C, an M200 copy within a few mV of V1
+(operating points at code 255, 150 pF, schematic: V1 0.537 / 0.512 / 0.819 / 0.579 V against
+RV 0.562 / 0.564 / 0.851 / 0.621 V at ss_cold / ss_hot / ff_hot / ff_hot_lv; the OTA's own
+offset and Mg's drop set the difference). function_corners: dac_func's worst error 0.107 /
+0.157 / 0.168 / 0.149 / 0.279 LSB (tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, CI run), against
+0.76 LSB at ff_hot before.
 
 Switches and string
 -------------------
@@ -387,24 +404,30 @@ moved to another D bit.
 Known limits of this cut
 ------------------------
 
-- ugbw_2mhz (stretch): 1.69 MHz at ss_hot, vin 0.15 V (extracted amplifier).
-- After a full-scale step V4 is out of its window for up to 0.55 us (ss_hot, 150 pF; the aim
-  is 0.5 us); settling meets 1.5 us at every corner and load (1.26 us worst).
-- Systematic offset 0.75 mV at ff_hot (aim 0.4 mV); offset sigma 1.26 mV (tt, 50 samples,
-  extracted amplifier), within the 1.4 mV budget.
-- Drawn area 26,638 um2 against the plan's 25,000 um2.
-- The damping stage's cascode M402c works below its Vdsat at the hot corners with 1.08 V
-  (ss_hot, and the fast, hot crossings; doc/failures.rst 35), so V4's resistance is lower
-  there; every row holds at those corners.
+- Settling: 1.41 us at worst (ss_cold, 150 pF, the falling step), against S18's aim of 0.8 us;
+  the damping stage's recovery, not the loop, sets it (doc/failures.rst 62-64). After a
+  full-scale step V4 is out of its window for up to 0.68 us (ss_cold, 150 pF; aim 0.5 us).
+  The falling step undershoots the code-0 level by 82-93 mV at 100 pF and up to 112 mV at
+  150 pF, more than before the 15 uA tail (doc/failures.rst 57).
+- The stretch bandwidth is met with little room: 2.05 MHz at ss_cold (vin 0.15 V), 2.07 MHz at
+  ss_hot; the phase margin's worst, 51.6 deg at ff_hot, 150 pF, is 1.6 deg above the 50 deg
+  aimed at.
+- The bias cell's start-up figure (5.91 us at ss_cold, 1 us ramp) is set by the amplifier's
+  replica loop coming up last, not by the cell (doc/failures.rst 65).
+- Drawn area 29,243 um2 against the plan's 25,000 um2.
+- M402c, the damping stage's PMOS cascode, is still near its Vdsat at the hot corners with
+  1.08 V at code 255 (V4 0.60 V at ff_hot_lv; doc/failures.rst 55), where V4's window is
+  0.49-0.60 V; the phase margin there is 54.6 deg.
 - Whole-DAC transients: with each 1 ns logic edge as one PWL segment, ngspice crossed it in a few
   long steps, Newton iterates in the standard cells ran away (the kit's PSP103 has no junction
   voltage limiting) and a run could stop with "Timestep too small" (design review S10, S13;
   doc/failures.rst 36, 43, 51-53). Every DAC deck now writes each edge as ten 0.1 ns steps
   and takes gear, reltol 1e-4 and KLU from benches/tran_options.sp; with it every run of
-  dac_settle, dac_func, dac_idd, make prbs and make walk at the four corners reached its end
-  (doc/long_runs.rst), and the settling figures moved by at most 0.003 us at tighter
-  tolerances.
+  dac_settle, dac_func and dac_idd at the five corners (CI) and of make prbs and make walk at
+  the four earlier corners reached its end (doc/long_runs.rst; the long runs were not repeated
+  on the amplifier of the five-corner pass), and the settling figures moved by at most
+  0.003 us at tighter tolerances.
 - The model's large-signal recovery is fitted to the amplifier's own step at each corner, not
-  predicted (Model, above); its loop fit holds the gain margin of amp_ac's loop where a pair
-  alone gives less, and is otherwise up to 3.8 dB more stable than the transistors (tt: 16.7
-  against 12.9 dB).
+  predicted (Model, above); its loop fit matches amp_ac's gain margin at tt, ss_cold, ff_hot
+  and ff_hot_lv and is 2.0 dB more stable at ss_hot (17.9 against 15.9 dB; the pair alone
+  there, no zero), CI run of 6c9102f.
