@@ -65,7 +65,8 @@ Make targets
 | make crossings     | bias_startup, amp_ac, local_loop,         | build/crossings/spec/table.md,  |
 |                    | dac_settle and dac_inl (CROSSING_BENCHES) | the table of doc/crossings.rst  |
 |                    | at the crossing corners of                |                                 |
-|                    | runs/crossings.toml, two at a time        |                                 |
+|                    | runs/crossings.toml, CROSSING_JOBS (2) at |                                 |
+|                    | a time                                    |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make               | taps_inl on the extracted tap array at tt | build/taps_crossings/spec/      |
 | taps-crossings     | and the four crossing corners of          | table.md; about 30 s            |
