@@ -657,7 +657,8 @@ Recovery, second pass (mapli_amp, design review S18, S21)
 ---------------------------------------------------------
 
 Figures from dac_settle on the schematic (``signoff sim signoff/mapli.toml dac_settle
---schematic``), on the amplifier of commit a331832 (failure 55's fix, before 57 and 61; settle_us to 0.59 mV, the rising and falling steps' figures as rise / fall),
+--schematic``), on the amplifier of commit a331832 (failure 55's fix, before 57 and 61;
+settle_us to 0.59 mV, the rising and falling steps' figures as rise / fall),
 with the node voltages and device currents of the same decks saved for the waveforms. Before
 this pass, schematic: tt 100 pF 1.118 us (rise 1.118, fall 0.808), ss_hot 150 pF 1.383 us (rise
 1.194, fall 1.383); over the five corners and 20 / 100 / 150 pF worst 1.383 us (ss_hot 150 pF),
@@ -686,54 +687,51 @@ v4_out_us worst 0.544 us (ss_cold 150 pF).
     re-closing: a second switch in series with M413 on K itself (fast to open) and M413 on K
     through an RC of 45-90 ns (slow to close): ss_hot 150 pF rise 1.32-1.41 us against 1.11 us
     with attempt 1 alone, since V4 drained over M401's current while the load ramped in.
-63. Attempt 1 as completed: the switch's threshold relative to M401's own averaged current, and the load
-    restarted from a copy of M401's current (on the amplifier of commit a331832, before 57 and 61: M409-M414). M411 (half a
-    finger of M401, cascoded by M411c at VBNC so that it sits at M401's Vds) copies I(M401)/6
-    into the PMOS diode M412 (KR); M410r, 2 x M412 through Rf (rhigh, ~0.5 MOhm) and Cf
-    (1 pF), pulls K up with I(M401)/3 averaged over ~0.5 us against M409's 2/3 I(M401);
-    M410 is now a quarter unit that only holds K up when nothing flows. K crosses VDD/2 45 ns
-    earlier than before (I(M401) at 4.3 uA at tt, 12 uA at ss_hot, against 1.0 and 2.6 uA),
-    with V4 - V2 at 0.22-0.25 V against 0.38 V. M414 (6 x M412, gate KR, unfiltered) feeds YL
-    with a copy of
-    I(M401): with M413 closed it only shares M413's current (YL a few mV below VDD; amp_ac and
-    local_loop unchanged, see below); with M413 open the load is min(M402a + M402b, I(M401)).
-    Without M414 (the relative cut alone) the 20 pF steps failed: M401 does not turn off
-    there, it sat at 5 uA below half its average, the switch stayed open ~0.5 us while M401
-    drained V4, and the load came back as a 70 uA pulse: tt 20 pF 1.40 us (overshoot 60 mV,
-    v4_out_us 0.67), ss_cold 20 pF 2.00 us (v4_out_us 1.35). Without the cascode M411c, M411's
-    drain at KR gave a copy up to 5 times I(M401) in the hold (short-channel DIBL at 0.15 um):
-    ss_hot 150 pF rise 1.157 us. A bleed of a quarter unit at KR (less copy at low current)
-    made it worse (ss_hot 150 pF rise 1.215, ss_cold 150 pF 1.238 us). Left in the kept form:
-    in the hold M414 still gives ~1.3 uA with M401 off (tt), because Rf charges Cf from KR
-    through M412 (KR rises when M411 stops, KF lags), so V4 - V2 creeps from 0.22 to 0.33 V
-    (tt) and 0.50-0.56 V (ff_hot_lv); a separate diode leg for the average (M416/M416c/M417, a
-    second half finger, +3.3 uA at code 128) removes it: rise 0.676 / 1.132 / 0.890 us at tt
-    100 pF / ss_hot 150 pF / ff_hot_lv 150 pF (0.662 / 1.163 / 0.954 without), three runs only,
-    not kept since the falling step sets settle_us there. Figures, five corners,
-    20 / 100 / 150 pF, settle_us (rise / fall), before -> after:
-    tt 0.737 / 1.118 / 1.101 -> 0.740 / 0.800 / 0.839 (rise 0.740 / 0.662 / 0.647);
-    ss_cold 0.931 / 1.301 / 1.336 -> 0.946 / 1.083 / 1.169 (rise 0.946 / 0.899 / 0.938);
-    ss_hot 0.747 / 1.175 / 1.383 -> 0.747 / 0.999 / 1.387 (rise 0.747 / 0.695 / 1.163);
-    ff_hot 0.459 / 0.820 / 0.906 -> 0.458 / 0.498 / 0.880 (rise 0.445 / 0.498 / 0.776);
-    ff_hot_lv 0.466 / 0.828 / 0.907 -> 0.463 / 0.766 / 0.954 (rise 0.408 / 0.713 / 0.954).
-    v4_out_us worst 0.535 us (ss_cold 150 pF; 0.544 before). amp_ac and local_loop at the
-    five corners (schematic): phase margin worst 47.44 deg (ff_hot 150 pF, vin 0.3; 47.64
-    before), gain margin worst 11.47 dB (11.44), local_loop_pm worst 74.24 deg (74.26), dc_gain
-    and ugbw unchanged to 0.01 dB and 0.01 MHz. dac_idd at tt 184.9 uA (179.1 before;
-    M410r and M411 carry I(M401)/3 and /6). dac_func at tt 0.135 LSB, amp_offset without
-    mismatch at the five corners and function_walk (0.135 / 0.407 LSB, tt / ss_cold)
-    unchanged; the walk's slowest step (runs/walk.toml, schematic) 0.798 us at tt (rise 0.772;
-    1.059 before) and 1.081 us at ss_cold (rise 0.831; 1.252 before); bias_startup 1.47 /
-    2.11 us at tt / ss_cold (1.11 / 1.97 before; limit 10 us). Still short
-    of S18's aims: the rising step meets 0.8 us except at ss_cold (0.90-0.95 us), ss_hot
-    150 pF (1.16 us, the main loop's own 45 mV overshoot and a +3 mV return after the switch
-    re-closes with V4 below its target) and ff_hot_lv 150 pF (0.95 us; 0.82 before: I(M401)
-    falls from 60 uA in ~50 ns, faster than K rises, and the copy in the hold runs above
-    I(M401): V4 - V2 0.56 V against 0.29 V final); the falling step,
-    untouched, now sets settle_us at most corners (ss_hot 150 pF 1.39 us: V2's rise is held by
-    Cb's Miller charge while the load lags M401's rise to 120 uA, then the main loop rings).
-    Not drawn: layout/mapli_amp.py has none of M410r-M414, M411c, Rf, Cf (Cf 26 x 26 um MIM,
-    Rf 160 um of rhigh).
+63. Attempt 1 as completed: the switch's threshold relative to M401's own averaged current, and
+    the load restarted from a copy of M401's current (on the amplifier of commit a331832, before
+    57 and 61: M409-M414). M411 (half a finger of M401, cascoded by M411c at VBNC so that it
+    sits at M401's Vds) copies I(M401)/6 into the PMOS diode M412 (KR); M410r, 2 x M412 through
+    Rf (rhigh, ~0.5 MOhm) and Cf (1 pF), pulls K up with I(M401)/3 averaged over ~0.5 us against
+    M409's 2/3 I(M401); M410 is now a quarter unit that only holds K up when nothing flows. K
+    crosses VDD/2 45 ns earlier than before (I(M401) at 4.3 uA at tt, 12 uA at ss_hot, against
+    1.0 and 2.6 uA), with V4 - V2 at 0.22-0.25 V against 0.38 V. M414 (6 x M412, gate KR,
+    unfiltered) feeds YL with a copy of I(M401): with M413 closed it only shares M413's current
+    (YL a few mV below VDD; amp_ac and local_loop unchanged, see below); with M413 open the load
+    is min(M402a + M402b, I(M401)). Without M414 (the relative cut alone) the 20 pF steps
+    failed: M401 does not turn off there, it sat at 5 uA below half its average, the switch
+    stayed open ~0.5 us while M401 drained V4, and the load came back as a 70 uA pulse: tt 20 pF
+    1.40 us (overshoot 60 mV, v4_out_us 0.67), ss_cold 20 pF 2.00 us (v4_out_us 1.35). Without
+    the cascode M411c, M411's drain at KR gave a copy up to 5 times I(M401) in the hold
+    (short-channel DIBL at 0.15 um): ss_hot 150 pF rise 1.157 us. A bleed of a quarter unit at
+    KR (less copy at low current) made it worse (ss_hot 150 pF rise 1.215, ss_cold 150 pF 1.238
+    us). Left in the kept form: in the hold M414 still gives ~1.3 uA with M401 off (tt), because
+    Rf charges Cf from KR through M412 (KR rises when M411 stops, KF lags), so V4 - V2 creeps
+    from 0.22 to 0.33 V (tt) and 0.50-0.56 V (ff_hot_lv); a separate diode leg for the average
+    (M416/M416c/M417, a second half finger, +3.3 uA at code 128) removes it: rise 0.676 / 1.132
+    / 0.890 us at tt 100 pF / ss_hot 150 pF / ff_hot_lv 150 pF (0.662 / 1.163 / 0.954 without),
+    three runs only, not kept since the falling step sets settle_us there. Figures, five
+    corners, 20 / 100 / 150 pF, settle_us (rise / fall), before -> after: tt 0.737 / 1.118 /
+    1.101 -> 0.740 / 0.800 / 0.839 (rise 0.740 / 0.662 / 0.647); ss_cold 0.931 / 1.301 / 1.336
+    -> 0.946 / 1.083 / 1.169 (rise 0.946 / 0.899 / 0.938); ss_hot 0.747 / 1.175 / 1.383 -> 0.747
+    / 0.999 / 1.387 (rise 0.747 / 0.695 / 1.163); ff_hot 0.459 / 0.820 / 0.906 -> 0.458 / 0.498
+    / 0.880 (rise 0.445 / 0.498 / 0.776); ff_hot_lv 0.466 / 0.828 / 0.907 -> 0.463 / 0.766 /
+    0.954 (rise 0.408 / 0.713 / 0.954). v4_out_us worst 0.535 us (ss_cold 150 pF; 0.544 before).
+    amp_ac and local_loop at the five corners (schematic): phase margin worst 47.44 deg (ff_hot
+    150 pF, vin 0.3; 47.64 before), gain margin worst 11.47 dB (11.44), local_loop_pm worst
+    74.24 deg (74.26), dc_gain and ugbw unchanged to 0.01 dB and 0.01 MHz. dac_idd at tt 184.9
+    uA (179.1 before; M410r and M411 carry I(M401)/3 and /6). dac_func at tt 0.135 LSB,
+    amp_offset without mismatch at the five corners and function_walk (0.135 / 0.407 LSB, tt /
+    ss_cold) unchanged; the walk's slowest step (runs/walk.toml, schematic) 0.798 us at tt (rise
+    0.772; 1.059 before) and 1.081 us at ss_cold (rise 0.831; 1.252 before); bias_startup 1.47 /
+    2.11 us at tt / ss_cold (1.11 / 1.97 before; limit 10 us). Still short of S18's aims: the
+    rising step meets 0.8 us except at ss_cold (0.90-0.95 us), ss_hot 150 pF (1.16 us, the main
+    loop's own 45 mV overshoot and a +3 mV return after the switch re-closes with V4 below its
+    target) and ff_hot_lv 150 pF (0.95 us; 0.82 before: I(M401) falls from 60 uA in ~50 ns,
+    faster than K rises, and the copy in the hold runs above I(M401): V4 - V2 0.56 V against
+    0.29 V final); the falling step, untouched, now sets settle_us at most corners (ss_hot 150
+    pF 1.39 us: V2's rise is held by Cb's Miller charge while the load lags M401's rise to 120
+    uA, then the main loop rings). Not drawn: layout/mapli_amp.py has none of M410r-M414, M411c,
+    Rf, Cf (Cf 26 x 26 um MIM, Rf 160 um of rhigh).
 64. Not merged. 63's circuit was made on the amplifier before the bandwidth step (57) and the
     replica loop (61), which landed first. It adds about 5.8 uA at tt (184.9 against 179.1 uA
     on its base), and the merged amplifier already draws 188.3 uA against the 190 uA aim; it
@@ -758,3 +756,4 @@ Start-up with the replica loop (mapli_bias loaded by mapli_amp)
     the devices' gate-drain capacitance. Within the 10 us limit and not mended here; the
     power-down mode's wake-up (at most 5 us, planned) will see the same late settling and
     needs the OTA's start either faster or held near its operating point.
+
