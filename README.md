@@ -158,7 +158,9 @@ doc/failures.rst, the runs outside CI in doc/crossings.rst and doc/long_runs.rst
 scripts and cells in doc/benches.rst, doc/scripts.rst and doc/cells.rst.
 
 CI wall time: 1518 s (25 min 18 s) on 8 cores, ngspice one thread a run, with nothing else
-running: over the 25 minutes aimed at for five corners by 18 s. signoff run signoff/mapli.toml's
+running: over the 25 minutes aimed at for five corners by 18 s. A second clean-clone run, of
+commit 142d846 (the same netlists; documents changed), took 1469 s (24 min 29 s; spec check
+1338 s, faults 96 s, dac_inl at ss_cold 1,188 s) and gave the same table, verdicts and tests. signoff run signoff/mapli.toml's
 spec check took 1351 s and its faults 122 s; the three block configurations ran beside it (spec
 41, 70 and 47 s; drc 28, 28 and 37 s). Each bench's time in that run (the span of its run
 folder's files, so a run that waited for a core counts its wait; dac_inl's eight parts share a
