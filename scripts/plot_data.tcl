@@ -67,6 +67,16 @@ proc mapli::plot::settle_error {t v t_edge t_end floor} {
     return $rows
 }
 
+# step_dir T V T_EDGE T_END: "rise" or "fall", from the sign of final - V(T_EDGE), final as in
+# mapli::meas::settle_step (the time mean over the last 10 % of the window). Errors as
+# settle_error's: the window outside the data, a step under 1 uV.
+proc mapli::plot::step_dir {t v t_edge t_end} {
+    set t_avg [expr {$t_end - 0.1 * ($t_end - $t_edge)}]
+    set step [expr {[mapli::meas::time_mean $t $v $t_avg $t_end] - [mapli::meas::interp $t $v $t_edge]}]
+    if {abs($step) < 1e-6} { error "step_dir: no step at $t_edge ($step V)" }
+    return [expr {$step > 0 ? "rise" : "fall"}]
+}
+
 # worst_settle DIR NAMES: of the dac_settle run folders NAMES under DIR, the one whose post.log
 # gives the largest settle_us (the first of equal ones), as {name settle_us}. Error: no name, or
 # a folder whose post.log has no single settle_us.

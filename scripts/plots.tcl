@@ -152,8 +152,11 @@ proc mapli::plots::settle_error {rundir label} {
         agree [dict get $fig settle_us] [mapli::plot::log_figure [file join $d post.log] settle_us] \
             "[file join $d post.log]: settle_us"
         set tag [expr {$c eq $worst && $c ne "tt" ? "$c (worst corner)" : $c}]
-        foreach e $edges dir {rise fall} dash {1 2} {
+        foreach e $edges {
             lassign $e te tn
+            # the curve's direction from its own step, not from the edges' order
+            set dir [mapli::plot::step_dir $t $v $te $tn]
+            set dash [expr {$dir eq "rise" ? 1 : 2}]
             write $tmp/err_${c}_$dir.dat [mapli::plot::settle_error $t $v $te $tn 1e-3]
             set key [format "%s, %s: %.2f us" $tag $dir [dict get $fig settle_${dir}_us]]
             lappend plots "'$tmp/err_${c}_$dir.dat' u 1:2 w l lw [expr {$c eq "tt" ? 2 : 1}] dt $dash t [q $key]"

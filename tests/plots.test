@@ -515,6 +515,14 @@ test settle-error-window "a window beyond the data fails; no step fails" -body {
         [failure { mapli::plot::settle_error $t2 $v2 1e-6 4e-6 1e-3 }]
 } -match glob -result {{*not inside the data*} {*no step*}}
 
+test step-dir-both "a rising and a falling step each named by its own sign; no step fails" -body {
+    lassign [step_wave 0.15 0.45] t v
+    lassign [step_wave 0.45 0.15] t2 v2
+    lassign [step_wave 0.3 0.3] t3 v3
+    list [mapli::plot::step_dir $t $v 1e-6 4e-6] [mapli::plot::step_dir $t2 $v2 1e-6 4e-6] \
+        [failure { mapli::plot::step_dir $t3 $v3 1e-6 4e-6 }]
+} -match glob -result {rise fall {*no step*}}
+
 test worst-settle-both-orders "the slower run, in either order; a garbled log fails" -body {
     put [file join $tmp settle a post.log] "settle_us = 1.2\nv4_out_us = 0.3\n"
     put [file join $tmp settle b post.log] "settle_us = 0.9\n"
