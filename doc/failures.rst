@@ -757,3 +757,26 @@ Start-up with the replica loop (mapli_bias loaded by mapli_amp)
     power-down mode's wake-up (at most 5 us, planned) will see the same late settling and
     needs the OTA's start either faster or held near its operating point.
 
+
+Model fit and plots at five corners
+-----------------------------------
+
+66. The model bench stopped at ff_hot_lv (``signoff sim signoff/mapli.toml model --corner
+    ff_hot_lv``) with "pair_fit: no damped pair fits (zeta -6.3e-12)", leaving model_settling
+    and thd_model without a value there; after the 15 uA tail (57) it stopped at ff_hot as well.
+    Cause: scripts/model_fit.tcl's loop_fit fits the loop (GBW, phase margin, -180 deg
+    frequency) with a pair and, where the pair alone gives less gain margin than the
+    transistors' loop, searches a zero from FU / 2 up. At ff_hot_lv (100 pF) the pair alone
+    fell 0.09 dB short (17.56 against 17.64 dB), and a zero at FU / 2 leaves no damped pair,
+    so the search's low end raised the error; at ff_hot with the 15 uA tail the loop's gain
+    margin (23.0 dB) was beyond any zero. Fix: the search starts at the lowest zero from FU / 2
+    up (0.02 decade steps) that still leaves a damped pair, and where no zero reaches the
+    margin the pair without a zero is kept with its smaller margin. Tests zero-4 (ff_hot_lv's
+    figures at full precision: the rounded ones let the old search pass), zero-2c and zero-2d
+    (tests/model_fit.test). CI run of 6c9102f: model_settling 0.40 / 0.15 / 0.009 / 0.80 /
+    1.48 % at the five corners.
+67. ``make plots`` on the CI run's folders stopped with "dac_inl/ff_hot/post.log: missing
+    file": dac_inl became a command bench (scripts/dac_inl.tcl) when its sweep was split, so its
+    figures are in command.log, and the INL plot still read post.log; the datasheet's plots had
+    not been drawn since. Fix: the plot reads post.log where there is one, else command.log; the
+    plots test's ss_cold INL run writes command.log.
