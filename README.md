@@ -160,7 +160,9 @@ scripts and cells in doc/benches.rst, doc/scripts.rst and doc/cells.rst.
 CI wall time: 1518 s (25 min 18 s) on 8 cores, ngspice one thread a run, with nothing else
 running: over the 25 minutes aimed at for five corners by 18 s. A second clean-clone run, of
 commit 142d846 (the same netlists; documents changed), took 1469 s (24 min 29 s; spec check
-1338 s, faults 96 s, dac_inl at ss_cold 1,188 s) and gave the same table, verdicts and tests. signoff run signoff/mapli.toml's
+1338 s, faults 96 s, dac_inl at ss_cold 1,188 s) and gave the same table, verdicts and tests; a
+third, of 92f8cc2 (the settling plot's step direction and its test, documents), took 1440 s
+(24 min 0 s) with the same table and 374 tests passed. signoff run signoff/mapli.toml's
 spec check took 1351 s and its faults 122 s; the three block configurations ran beside it (spec
 41, 70 and 47 s; drc 28, 28 and 37 s). Each bench's time in that run (the span of its run
 folder's files, so a run that waited for a core counts its wait; dac_inl's eight parts share a
@@ -182,4 +184,4 @@ corner's figure; dac_settle's three loads are summed):
 
 The long pole is dac_inl at ss_cold, where ngspice falls back to gmin stepping 73 times
 (signoff/pending, dac_inl_convergence); its eight parts took 657-1,230 s each while every core
-was busy. The project's own tests: 373 passed, 0 failed.
+was busy. The project's own tests: 373 passed, 0 failed (374 from 92f8cc2 on).
