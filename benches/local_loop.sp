@@ -1,10 +1,11 @@
 local_loop: loop gain of the damping stage's local bias loop
+.param cload=100p
 Vdd VDD 0 {vdd}
 Xb VDD 0 VBP VBPC VBN VBNC mapli_bias
 Vin INP0 0 dc 0.15
 Rin INP0 INP 1k
 Xa VDD 0 INP OUT OUT VBP VBPC VBN VBNC mapli_amp
-CL OUT 0 100p
+CL OUT 0 {cload}
 RL OUT 0 25k
 * Middlebrook's double injection at the rppd Rlb, between the loop's diode (VB4A, return side)
 * and M402b's gate (VB4, forward side): 1 A out of VB4A and into VB4, then 1 A into VB4 alone

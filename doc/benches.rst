@@ -117,13 +117,14 @@ Two set-ups recur:
 |              |                                                        | codes_checked,           |
 |              |                                                        | worst_code, settle_us    |
 +--------------+--------------------------------------------------------+--------------------------+
-| local_loop   | Amplifier in unity gain, INP at 0.15 V, then at 0.45   | loop_lo.txt (0.15 V) and |
-|              | V. The damping stage's local bias loop is broken at    | loop_hi.txt (0.45 V), re |
-|              | the amplifier's rppd Rlb, between the loop's diode     | and im of v(VB4A) and    |
-|              | (VB4A, return side) and M402b's gate (VB4, forward     | v(VB4) in both runs, for |
-|              | side), by Middlebrook's double injection: Ipair drives | post_middlebrook.tcl:    |
-|              | 1 A out of VB4A and into VB4, then Iinj 1 A into VB4   | gain_db, crossover_mhz,  |
-|              | alone. AC from 1 Hz to 1 GHz.                          | pm_deg                   |
+| local_loop   | Amplifier in unity gain into cload || 25 kOhm (100 pF; | loop_lo.txt (0.15 V) and |
+|              | make crossings adds 150 pF), INP at 0.15 V, then at    | loop_hi.txt (0.45 V), re |
+|              | 0.45 V. The damping stage's local bias loop is broken  | and im of v(VB4A) and    |
+|              | at the amplifier's rppd Rlb, between the loop's diode  | v(VB4) in both runs, for |
+|              | (VB4A, return side) and M402b's gate (VB4, forward     | post_middlebrook.tcl:    |
+|              | side), by Middlebrook's double injection: Ipair drives | gain_db, crossover_mhz,  |
+|              | 1 A out of VB4A and into VB4, then Iinj 1 A into VB4   | pm_deg                   |
+|              | alone. AC from 1 Hz to 1 GHz.                          |                          |
 +--------------+--------------------------------------------------------+--------------------------+
 | logic_smoke  | build/logic/mapli_logic.spice (make logic); inputs     | smoke_dc_codes,          |
 |              | through 50 Ohm with 1 ns edges, each output loaded     | smoke_dc_failures,       |
