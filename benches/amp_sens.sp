@@ -272,5 +272,30 @@ op
 let s = 1000*(v(OUT) - v(INP) - $o0v)
 echo "sens_mqt = $&s"
 alter @n.xa.xmqt.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmcfp.nsg13_lv_pmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mcfp = $&s"
+alter @n.xa.xmcfp.nsg13_lv_pmos[delvto]=0
+alter @n.xa.xmcf1.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mcf1 = $&s"
+alter @n.xa.xmcf1.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmcf2.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mcf2 = $&s"
+alter @n.xa.xmcf2.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmcf3.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mcf3 = $&s"
+alter @n.xa.xmcf3.nsg13_lv_nmos[delvto]=0
+alter @n.xa.xmcf4.nsg13_lv_nmos[delvto]=1e-3
+op
+let s = 1000*(v(OUT) - v(INP) - $o0v)
+echo "sens_mcf4 = $&s"
+alter @n.xa.xmcf4.nsg13_lv_nmos[delvto]=0
 .endc
 .end

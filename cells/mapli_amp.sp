@@ -22,13 +22,13 @@ XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u
 XMsd SN SN VSS VSS sg13_lv_nmos w=12.8u l=8u ng=2
 XM104 F1 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
 XM105 F2 SN VSS VSS sg13_lv_nmos w=32u l=8u ng=4
-* NMOS cascodes at 5 uA (the VBNC reference density): hold F1/F2 at ~0.23 V (sinks' Vdsat
-* 0.17 V at tt, 0.25 V at ff_hot). L = 2 um at W/L 4: their gate capacitance on F1/F2 (0.34 pF
-* at 16 x 4 um) made a pole near the crossover with the cascode's gm; at 8 x 2 um the phase
-* margin at ff_hot, 150 pF rose by 3 deg and the gain margin at ss_cold by 2 dB (schematic);
-* at 4 x 1 um dc_gain fell to 80.4 dB (ff_hot, vin 0.15)
-XM106 X1 VBNC F1 VSS sg13_lv_nmos w=8u l=2u
-XM107 V1 VBNC F2 VSS sg13_lv_nmos w=8u l=2u
+* NMOS cascodes, 5 uA, gates on VCF (Mcf below): M107 and the sink M105 share V1's 0.47 V at
+* ss, 125 C, 1.08 V with bcs passives (the bias cell's highest current, 1.9 x tt's there), so
+* W/L 8: Vdsat 0.18 V there (0.22 V at W/L 4), where M107 is left just that and the gain
+* holds 84 dB. L = 1 um: 8 um2 of gate on F1/F2, where 16 x 2 um cost 1 dB of gain margin at
+* the cold corners (0.34 pF at 16 x 4 um had made a pole near the crossover)
+XM106 X1 VCF F1 VSS sg13_lv_nmos w=8u l=1u
+XM107 V1 VCF F2 VSS sg13_lv_nmos w=8u l=1u
 * PMOS low-voltage cascode mirror, 5 uA: mirror W/L 4 so that its Vdsat (0.18 V) stays below
 * the ~0.21 V that VBPC leaves it; cascodes at the VBPC reference density
 XM108 Y1 X1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2
@@ -51,10 +51,15 @@ XMc1 A PG VDD VDD sg13_lv_pmos w=192u l=4u ng=24
 * 20 pF; 13 dB now). L = 1 um gave 20 dB there but 9 dB at 150 pF.
 XMa V1 VBPC A VDD sg13_lv_pmos w=64u l=1.5u ng=8
 * Mc2: sinks from V1 what Ma injects; a self-biased cascode mirror copying the replica x2, so
-* that Mc2 and Mcb2 sit at equal Vds (C2 = RC) at every corner (R2). Mc2c at W/L 16 keeps its
-* Vds (V1 - C2, 0.2 V at ss_hot) above Vdsat; L = 8 um for output resistance at V1
-XMc2c V1 NG C2 VSS sg13_lv_nmos w=128u l=8u ng=16
-XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
+* that Mc2 and Mcb2 sit at equal Vds (C2 = RC) at every corner (R2). The stack must fit under
+* V1 = VDD - Vsg(M200): 0.47 V at ss, 125 C, 1.08 V with bcs passives, where it carries 42 uA.
+* Mc2 at W/L 16 (L = 8 um for matching) puts C2 = Vgs(Mcb2) at 0.29 V there (0.36 V at W/L 8),
+* and Mc2c at W/L 32 (L = 4 um, Vdsat 0.18 V) keeps its Vds above Vdsat: with Mc2c in triode
+* its gate NG and C2 loaded V1, and the phase margin at 150 pF fell to 21 deg there
+* (doc/failures.rst 68). Mc2c 1.5 times as wide at L = 8 um instead (more drain on V1) left
+* 10.2-10.4 dB of gain margin at the cold crossings (schematic)
+XMc2c V1 NG C2 VSS sg13_lv_nmos w=128u l=4u ng=16
+XMc2 C2 RC VSS VSS sg13_lv_nmos w=128u l=8u ng=16
 * Replica at half current (~11 uA): Mcb1 copies Mc1 (same PG), Mab copies Ma (same VBPC), so
 * the replica carries what Mc1 injects; Mcb2c (gate NG) over Mcb2 (diode, sets RC). Mab's and
 * Mcb2c's drains sit on RV, held at a copy of V1 by the replica loop below (not on NG, two NMOS
@@ -67,9 +72,10 @@ XMc2 C2 RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
 * Mc2 returns 2 x the replica's current; its error is referred to the input through gm1.
 XMcb1 RA PG VDD VDD sg13_lv_pmos w=96u l=4u ng=12
 XMab RV VBPC RA VDD sg13_lv_pmos w=42.5u l=2u ng=5
-* Mcb2c: 7 of Mc2c's 8 um fingers for half its current less Mg's 1/8 (same density)
-XMcb2c RV NG RC VSS sg13_lv_nmos w=56u l=8u ng=7
-XMcb2 RC RC VSS VSS sg13_lv_nmos w=32u l=8u ng=4
+* Mcb2c: 7 of Mc2c's 8 um fingers for half its current less Mg's 1/8 (same density); Mcb2
+* half of Mc2
+XMcb2c RV NG RC VSS sg13_lv_nmos w=56u l=4u ng=7
+XMcb2 RC RC VSS VSS sg13_lv_nmos w=64u l=8u ng=8
 * Ca: OUT to Ma's source. GBW = gm1/Ca; eq. 5 of the compensation paper at CL = 150 pF gave
 * ~3-5 pF; 7 pF (1.5 fF/um2 x 68.3 um x 68.3 um) holds the phase margin at 150 pF at ff_hot
 XCa OUT A cap_cmim w=68.3u l=68.3u
@@ -177,4 +183,19 @@ XMq2 NG V1C SQ SQ sg13_lv_pmos w=8u l=2u ng=2
 XMql1 DQ DQ VSS VSS sg13_lv_nmos w=4u l=8u
 XMql2 NG DQ VSS VSS sg13_lv_nmos w=4u l=8u
 XMqt SQ VBP VDD VDD sg13_lv_pmos w=2u l=8u
+
+* ---- Folding cascodes' bias VCF --------------------------------------------------------------
+* VCF = Vgs of a diode at 13 times M107's current density, fed by half a VBP unit: it follows
+* the overdrives as the bias current spreads, so F1/F2 sit 14-50 mV above the sinks' Vdsat at
+* every corner and crossing (0.19 V at tt, 0.29 V at ss, 125 C, 1.08 V, bcs). VBNC (a cascode
+* copy's Vgs over a triode device) rose to 0.72 V there and put F2 at 0.33 V, M107 in triode
+* (Vds 0.14 V against Vdsat 0.22 V). The diode is four 1.2 x 2 um devices in series (W/L
+* 0.15; the drawn MOS takes fingers of 1.12 um or more): one 1.2 x 8 um device left F2 20 mV
+* under the sinks' Vdsat at ss_cold and 30 mV over it at ff_hot. They stand last so that the
+* mismatch draws above stay as they were
+XMcfp VCF VBP VDD VDD sg13_lv_pmos w=2u l=2u
+XMcf1 VCF VCF CF1 VSS sg13_lv_nmos w=1.2u l=2u
+XMcf2 CF1 VCF CF2 VSS sg13_lv_nmos w=1.2u l=2u
+XMcf3 CF2 VCF CF3 VSS sg13_lv_nmos w=1.2u l=2u
+XMcf4 CF3 VCF VSS VSS sg13_lv_nmos w=1.2u l=2u
 .ends mapli_amp

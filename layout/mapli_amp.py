@@ -167,6 +167,7 @@ P_NEAR = ([("well", "S1"), dummies(5, 2, "S1")] +
           ABBA(unit("M102", 20, 2, "F1", "INN", "S1", 4), unit("M103", 20, 2, "F2", "INP", "S1", 4)) +
           [dummies(5, 2, "S1"), ("well", "VDD"),
            unit("M101", 24, 2, "S1", "VBP", "VDD", 3), unit("Msb", 8, 2, "SN", "VBP", "VDD"),
+           unit("Mcfp", 2, 2, "VCF", "VBP", "VDD"),
            unit("M410", 4, 2, "K", "VBP", "VDD"), unit("Mqt", 2, 8, "SQ", "VBP", "VDD"),
            unit("Mx1", 1.2, 0.5, "V1C", "V1C", "VDD"), dummies(4, 2, "VDD")] +
           ABBA(unit("M108", 4, 2, "Y1", "X1", "VDD"), unit("M109", 4, 2, "Y2", "X1", "VDD")) +
@@ -189,23 +190,26 @@ P_FAR = ([("well", "VDD"), dummies(8, 4, "VDD")] + [MC1, MC1, MCB1, MCP, MCB1, M
 M104, M105 = unit("M104", 16, 8, "F1", "SN", "VSS", 2), unit("M105", 16, 8, "F2", "SN", "VSS", 2)
 N_NEAR = ([dummies(8, 8, "VSS"), M104, M105, unit("Msd", 12.8, 8, "SN", "SN", "VSS", 2), M105, M104,
            dummies(8, 8, "VSS"),
-           unit("M106", 8, 2, "X1", "VBNC", "F1"), unit("M107", 8, 2, "V1", "VBNC", "F2"),
+           unit("M106", 8, 1, "X1", "VCF", "F1"), unit("M107", 8, 1, "V1", "VCF", "F2"),
+           unit("Mcf1", 1.2, 2, "VCF", "VCF", "CF1"), unit("Mcf2", 1.2, 2, "CF1", "VCF", "CF2"),
+           unit("Mcf3", 1.2, 2, "CF2", "VCF", "CF3"), unit("Mcf4", 1.2, 2, "CF3", "VCF", "VSS"),
            unit("Mrs", 4, 2, "PG", "VBN", "VSS"),
            unit("M201", 8, 2, "N2", "N2", "VSS"), unit("M202", 8, 2, "V2", "N2", "VSS"),
            unit("M401", 12, 0.15, "D401", "V2", "VSS", 3), unit("M409", 8, 0.15, "K", "V2", "VSS", 2),
            unit("M301", 24, 0.15, "OUT", "V2", "VSS", 6),
            unit("M401c", 24, 1, "V4", "VBNC", "D401", 3), unit("M408", 4, 4, "VDD", "VBN", "V4"),
            ("Rm1", "rhigh", 0.5, 7.74, 15, "VDD", "VM"), ("Rm2", "rhigh", 0.5, 4.74, 15, "VM", "VSS")])
-MC2, MCB2 = unit("Mc2", 32, 8, "C2", "RC", "VSS", 4), unit("Mcb2", 32, 8, "RC", "RC", "VSS", 4)
+MC2C, MCB2C = unit("Mc2c", 64, 4, "V1", "NG", "C2", 8), unit("Mcb2c", 56, 4, "RV", "NG", "RC", 7)
 N_MID = ([unit("M405", 16, 4, "VDD", "V4", "S4A", 2), unit("M406", 16, 4, "VB4A", "VM", "S4B", 2),
           unit("M407", 8, 2, "S4", "VBN", "VSS"),
           ("Rda", "rppd", 0.5, 1, 0, "S4A", "S4"), ("Rdb", "rppd", 0.5, 1, 0, "S4B", "S4"),
           ("Rlb", "rppd", 0.5, 0.5, 0, "VB4A", "VB4"),
-          dummies(8, 8, "VSS"), MC2, MCB2, MC2, dummies(8, 8, "VSS"),
-          unit("Mxs", 2, 2, "V1G", "VBN", "VSS"),
-          unit("Mql1", 4, 8, "DQ", "DQ", "VSS"), unit("Mql2", 4, 8, "NG", "DQ", "VSS")])
-MC2C, MCB2C = unit("Mc2c", 64, 8, "V1", "NG", "C2", 8), unit("Mcb2c", 56, 8, "RV", "NG", "RC", 7)
-N_FAR = [dummies(8, 8, "VSS"), MC2C, MCB2C, MC2C, dummies(8, 8, "VSS")]
+          # the gap puts the OTA's narrow terminals where N_NEAR leaves room for their stubs
+          ("gap", 3), unit("Mxs", 2, 2, "V1G", "VBN", "VSS"),
+          unit("Mql1", 4, 8, "DQ", "DQ", "VSS"), unit("Mql2", 4, 8, "NG", "DQ", "VSS"),
+          dummies(8, 4, "VSS"), MC2C, MCB2C, MC2C, dummies(8, 4, "VSS")])
+MC2, MCB2 = unit("Mc2", 64, 8, "C2", "RC", "VSS", 8), unit("Mcb2", 64, 8, "RC", "RC", "VSS", 8)
+N_FAR = [dummies(8, 8, "VSS"), MC2, MCB2, MC2, dummies(8, 8, "VSS")]
 CAPS = [("Ca", 68.3, "OUT", "A"), ("Cb", 68.3, "V4", "V2")]
 
 
