@@ -288,11 +288,12 @@ column (``signoff sim signoff/mapli_taps.toml taps_inl --schematic --corner C``,
 Area (CELL.area_um2, the bounding box): 23,706 um2 (266.2 x 89.0 um). Wiring
 (mapli_taps.wiring_fF): 2,150 fF of extracted wiring capacitance, no wire resistance (C-only).
 
-At the crossing corners of runs/crossings.toml (``make taps-crossings``: runs/taps_crossings.toml,
-the same bench, cell and options, same day and commit as above, 30 s with two workers; extracted
-layout): tap_inl 0.0076 LSB at x_ss_cold_hv, 0.0068 at x_ss_cold_bcs, 0.0835 at x_ff_hot_lv and
-0.1298 at x_ff_hot_wcs (i_other_na 5.5 nA at both fast, hot, 1.08 V corners), all within the
-0.5 LSB limit; the worst stays ff_hot at 1.32 V.
+At crossing corners (``make taps-crossings``: runs/taps_crossings.toml, the same bench, cell and
+options, 2026-12-26 on commit 6788c24, whose tap array is the one above, 106 s with two
+workers; extracted layout): tap_inl 0.0076 LSB at x_ss_cold_hv, 0.0068 at x_ss_cold_bcs,
+0.0835 at x_ff_hot_lv, 0.1298 at x_ff_hot_wcs (i_other_na 5.5 nA at both fast, hot, 1.08 V
+corners) and 0.0171 at x_ss_hot_bcs, all within the 0.5 LSB limit; the worst stays ff_hot at
+1.32 V.
 
 At ff_hot the INL is the selected switches' gate leakage: 22.7 nA enter the string other than
 through its pins there (i_other_na: out of the VREFL pin less in at the VREFH pin), against

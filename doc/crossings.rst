@@ -6,7 +6,7 @@ at the crossings that the ranges allow beyond the five locked corners: slow and 
 hot at the low supply, and passives against transistors. Fast and hot at the low supply is
 the locked corner ff_hot_lv since design review S23. ``make crossings`` runs them
 (configuration ``runs/crossings.toml``, outside signoff/ so that CI does not run it; about
-16 minutes on two threads). Each figure is held to the locked limit of the same name, repeated
+11 minutes with CROSSING_JOBS=4). Each figure is held to the locked limit of the same name, repeated
 unchanged in that file; the table of a run is ``build/crossings/spec/table.md``.
 
 Corners
@@ -40,6 +40,13 @@ Corners
 |               |         |       |        |           | the bias current lowest (high rppd, fast    |
 |               |         |       |        |           | transistors), the capacitors large          |
 +---------------+---------+-------+--------+-----------+---------------------------------------------+
+| x_ss_hot_bcs  | ss      | 1.08 V| 125 C  | bcs       | slow and hot with fast passives (ss against |
+|               |         |       |        |           | bcs): the bias cell's unit current, about   |
+|               |         |       |        |           | 1/(mu R^2), at its highest (4.67 uA, 1.9 x  |
+|               |         |       |        |           | tt's), so the largest overdrives at the     |
+|               |         |       |        |           | least supply: the folded stage's stacks     |
+|               |         |       |        |           | under V1 (doc/failures.rst 68)              |
++---------------+---------+-------+--------+-----------+---------------------------------------------+
 
 The HBT corner follows the passives (no bipolar device is used). dac_inl runs at
 x_ff_hot_wcs only (R6: ff, 125 C, 1.08 V with the slow passives; the locked ff_hot_lv has the
@@ -48,10 +55,10 @@ fast ones and runs in CI); every other bench at all four.
 Results
 -------
 
-Run: ``make crossings CROSSING_JOBS=3`` (``signoff sim runs/crossings.toml bias_startup amp_ac
-local_loop dac_settle dac_inl -j 3 --out build/crossings``), 2026-12-26, on the netlists of
-commit e813466 (the amplifier after doc/failures.rst 55, 57 and 61: VM at 0.38 VDD, the
-15 uA tail, the replica loop), ngspice 45, one thread a run, about 13 minutes of wall time.
+Run: ``make crossings CROSSING_JOBS=4`` (``signoff sim runs/crossings.toml bias_startup amp_ac
+local_loop dac_settle dac_inl -j 4 --out build/crossings``), 2026-12-26, on the netlists of
+commit 6788c24 (the amplifier of doc/failures.rst 68: the folding cascodes on VCF, Mc2 and Mc2c
+resized), ngspice 45, one thread a run, 10.6 minutes of wall time on eight cores.
 mapli_amp, mapli_bias and mapli_taps are simulated from their **extracted layouts** (Magic,
 capacitance only); the logic is its synthesised netlist, which is why signoff's table calls the
 whole-DAC rows "met on the schematic".
@@ -59,70 +66,90 @@ whole-DAC rows "met on the schematic".
 +---------------+-------------------+---------------------------------------------+------------------+-----------+
 | crossing      | bench             | figures (worst over the bench's conditions) | locked limit     | status    |
 +===============+===================+=============================================+==================+===========+
-| x_ss_cold_hv  | bias_startup      | start_us 5.31 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
-|               |                   | Iref 6.50 uA                                |                  |           |
+| x_ss_cold_hv  | bias_startup      | start_us 2.99 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 6.51 uA                                |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | amp_ac            | gain 99.7 dB, UGBW 2.09 MHz, PM 77.1 deg    | >= 80 dB,        | met       |
-|               |                   | (150 pF, vin 0.15); gain margin 12.8 dB     | >= 1 MHz, >= 45  |           |
+|               | amp_ac            | gain 97.6 dB, UGBW 2.23 MHz, PM 75.7 deg    | >= 80 dB,        | met       |
+|               |                   | (150 pF, vin 0.15); gain margin 13.2 dB     | >= 1 MHz, >= 45  |           |
 |               |                   | (20 pF, vin 0.45)                           |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | local_loop        | 47.3 dB, 0.49 MHz, PM 92.5 deg              | >= 45 deg        | met       |
+|               | local_loop        | 47.3 dB, 0.49 MHz, PM 92.8 / 92.2 deg       | >= 45 deg        | met       |
+|               |                   | (100 / 150 pF)                              |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | dac_settle        | 100 pF: settle 1.23 us, v4_out_us 0.51;     | settling <= 3 us | met       |
-|               |                   | 150 pF: 1.32 us, 0.63                       |                  |           |
+|               | dac_settle        | 100 pF: settle 1.01 us, v4_out_us 0.50;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 1.11 us, 0.62                       |                  |           |
 +---------------+-------------------+---------------------------------------------+------------------+-----------+
-| x_ss_cold_bcs | bias_startup      | start_us 4.89 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+| x_ss_cold_bcs | bias_startup      | start_us 3.10 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
 |               |                   | Iref 8.36 uA                                |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | amp_ac            | gain 98.7 dB, UGBW 2.85 MHz, PM 69.0 deg    | >= 80 dB,        | met       |
-|               |                   | (150 pF, vin 0.15); gain margin 11.8 dB     | >= 1 MHz, >= 45  |           |
+|               | amp_ac            | gain 96.3 dB, UGBW 3.00 MHz, PM 65.7 deg    | >= 80 dB,        | met       |
+|               |                   | (150 pF, vin 0.15); gain margin 12.1 dB     | >= 1 MHz, >= 45  |           |
 |               |                   | (150 pF, vin 0.3)                           |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | local_loop        | 48.1 dB, 1.22 MHz, PM 86.1 deg              | >= 45 deg        | met       |
+|               | local_loop        | 48.1 dB, 1.21 MHz, PM 87.3 / 85.8 deg       | >= 45 deg        | met       |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | dac_settle        | 100 pF: settle 1.03 us, v4_out_us 0.41;     | settling <= 3 us | met       |
-|               |                   | 150 pF: 1.15 us, 0.54                       |                  |           |
+|               | dac_settle        | 100 pF: settle 0.82 us, v4_out_us 0.40;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 0.91 us, 0.52                       |                  |           |
 +---------------+-------------------+---------------------------------------------+------------------+-----------+
-| x_ff_cold_hv  | bias_startup      | start_us 3.68 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+| x_ff_cold_hv  | bias_startup      | start_us 2.02 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
 |               |                   | Iref 8.46 uA                                |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | amp_ac            | gain 98.8 dB, UGBW 2.89 MHz, PM 71.5 deg    | >= 80 dB,        | met       |
-|               |                   | (150 pF, vin 0.15); gain margin 11.5 dB     | >= 1 MHz, >= 45  |           |
-|               |                   | (150 pF, vin 0.3)                           |                  |           |
+|               | amp_ac            | gain 97.1 dB, UGBW 3.02 MHz, PM 68.4 deg    | >= 80 dB,        | met       |
+|               |                   | (150 pF, vin 0.15); gain margin 11.8 dB     | >= 1 MHz, >= 45  |           |
+|               |                   | (20 pF, vin 0.45)                           |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | local_loop        | 49.3 dB, 1.04 MHz, PM 89.3 deg              | >= 45 deg        | met       |
+|               | local_loop        | 49.3 dB, 1.04 MHz, PM 89.4 / 88.6 deg       | >= 45 deg        | met       |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | dac_settle        | 100 pF: settle 0.97 us, v4_out_us 0.37;     | settling <= 3 us | met       |
-|               |                   | 150 pF: 1.06 us, 0.47                       |                  |           |
+|               | dac_settle        | 100 pF: settle 0.77 us, v4_out_us 0.37;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 0.84 us, 0.46                       |                  |           |
 +---------------+-------------------+---------------------------------------------+------------------+-----------+
-| x_ff_hot_wcs  | bias_startup      | start_us 4.10 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+| x_ff_hot_wcs  | bias_startup      | start_us 2.29 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
 |               |                   | Iref 13.5 uA                                |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | amp_ac            | gain 85.4 dB (vin 0.15), UGBW 2.30 MHz,     | >= 80 dB,        | met       |
-|               |                   | PM 69.6 deg (150 pF, vin 0.15); gain margin | >= 1 MHz, >= 45  |           |
-|               |                   | 16.6 dB (20 pF, vin 0.45)                   |                  |           |
+|               | amp_ac            | gain 82.8 dB (vin 0.15), UGBW 2.28 MHz,     | >= 80 dB,        | met       |
+|               |                   | PM 68.2 deg (150 pF, vin 0.15); gain margin | >= 1 MHz, >= 45  |           |
+|               |                   | 17.3 dB (20 pF, vin 0.45)                   |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | local_loop        | 41.6 dB, 1.25 MHz, PM 87.2 deg              | >= 45 deg        | met       |
+|               | local_loop        | 41.6 dB, 1.26 MHz, PM 86.6 / 84.9 deg       | >= 45 deg        | met       |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | dac_settle        | 100 pF: settle 1.12 us, v4_out_us 0.40;     | settling <= 3 us | met       |
-|               |                   | 150 pF: 1.22 us, 0.44                       |                  |           |
+|               | dac_settle        | 100 pF: settle 0.90 us, v4_out_us 0.38;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 1.10 us, 0.44                       |                  |           |
 +               +-------------------+---------------------------------------------+------------------+-----------+
-|               | dac_inl           | INL 0.154 LSB, DNL 0.108 LSB; buffer input  | inl <= 0.5 LSB   | met       |
-|               |                   | current 120 pA; 9 gmin-stepping episodes    |                  |           |
+|               | dac_inl           | INL 0.155 LSB, DNL 0.108 LSB; buffer input  | inl <= 0.5 LSB   | met       |
+|               |                   | current 121 pA; 9 gmin-stepping episodes    |                  |           |
++---------------+-------------------+---------------------------------------------+------------------+-----------+
+| x_ss_hot_bcs  | bias_startup      | start_us 2.55 (1 us ramp), 0 (100 us);      | startup <= 10 us | met       |
+|               |                   | Iref 18.3 uA                                |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | amp_ac            | gain 84.4 dB (vin 0.15), UGBW 3.10 MHz,     | >= 80 dB,        | met       |
+|               |                   | PM 63.5 deg (150 pF, vin 0.15); gain margin | >= 1 MHz, >= 45  |           |
+|               |                   | 11.5 dB (150 pF, vin 0.45)                  |                  |           |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | local_loop        | 31.1 dB, 1.58 MHz, PM 81.8 / 80.0 deg       | >= 45 deg        | met       |
++               +-------------------+---------------------------------------------+------------------+-----------+
+|               | dac_settle        | 100 pF: settle 1.03 us, v4_out_us 0.29;     | settling <= 3 us | met       |
+|               |                   | 150 pF: 1.14 us, 0.36                       |                  |           |
 +---------------+-------------------+---------------------------------------------+------------------+-----------+
 
 UGBW is the ugbw row's figure (100 pF, worst over vin); the phase margin and gain margin are the
 worst over 20, 50, 100 and 150 pF and vin 0.15, 0.3 and 0.45 V (the gain margin is the project's
-gain_margin row, at least 10 dB); dac_settle's 100 pF run is the settling row, its 150 pF run the
-settling_load_ends row. Every figure meets its locked limit and the project's gain-margin row;
-no crossing missed a row, so none was added. Against the earlier run: S2's aim (v4_out_us
-<= 0.5 us) is missed at x_ss_cold_hv (0.51 and 0.63 us) and x_ss_cold_bcs 150 pF (0.54 us), as
-at the locked slow corners (signoff/pending, recovery_aims); the start-up figure rose from
-1.3-2.1 us to 3.7-5.3 us: the bias cell reaches its current by about 2.7 us, and then the
-amplifier's replica loop (doc/failures.rst 61), whose 0.2-0.6 uA OTA settles last, kicks the
-bias lines by more than 2 % once more (doc/failures.rst 65). A first run of amp_ac, local_loop
-and bias_startup with the bandwidth step alone (57, before 61) met every row as well (start-up
-at most 1.75 us).
+gain_margin row, at least 10 dB); local_loop runs at 100 and 150 pF here (the locked row's bench
+at 100 pF); dac_settle's 100 pF run is the settling row, its 150 pF run the settling_load_ends
+row. Every figure meets its locked limit and the project's gain-margin row.
+
+x_ss_hot_bcs is the row kept from doc/failures.rst 68. Before that mend (commit 12528df, the
+same benches on the extracted amplifier of e813466) it missed dc_gain (72.4 dB, vin 0.15),
+phase_margin (21.4 deg, 150 pF, vin 0.45; 34.9 deg at 100 pF), local_loop_pm at 150 pF
+(37.0 deg; 52.9 at 100 pF) and settling_load_ends (3.16 us, the rising step at 150 pF, 72 mV of
+overshoot); ugbw (1.91 MHz), gain_margin (15.9 dB) and settling at 100 pF (1.72 us) were met.
+
+Against the run before (commit e813466's netlists): the start-up figure fell from 3.7-5.3 us to
+2.0-3.1 us (NG, the replica loop's slow node of doc/failures.rst 65, now carries Mc2c's and
+Mcb2c's gates at half their area, L = 4 um: the likely reason, not isolated by a run); the
+gains at the other four crossings are 1.7-2.6 dB lower and the worst settling is 1.14 us
+(1.32 us before). S2's aim (v4_out_us <= 0.5 us) is still missed at x_ss_cold_hv (0.50 and
+0.62 us) and x_ss_cold_bcs 150 pF (0.52 us), as at the locked slow corners (signoff/pending,
+recovery_aims).
 
 The crossing run before this one (commit 1f2d79b, the earlier bias cell, the amplifier alone
 extracted) found 39.8 deg at the fast, hot, low-supply crossing (doc/failures.rst 35); that

@@ -5,7 +5,7 @@ The plan was reviewed before design; the findings R1..R9 and their fixes are car
 circuits and benches below. S1 is a later case on the start-up bench; S2..S10 come from the
 review of the first landing; S11..S12 from the model's; S13..S19 from the review of the model,
 logic and datasheet landing; S20-S30 from the reviews of the drawn blocks and of the plan for
-the macro, the five corners and the 3.3 V variant. "Covered by" names the bench or row that runs the case; the
+the macro, the five corners and the 3.3 V variant; S31 from a crossing. "Covered by" names the bench or row that runs the case; the
 status is that of the runs recorded in README.md (the amplifier, bias cell and tap array from
 their extracted layouts, the logic as its synthesised netlist).
 
@@ -380,3 +380,8 @@ their extracted layouts, the logic as its synthesised netlist).
      - Planned: a noise bench (.noise, no KLU) on the drawn DAC at code 128, its figures in
        the datasheet, the bias lines' share found by filtering them. Not built yet.
      - Planned: the noise bench. Open: signoff/pending, noise_bench.
+   * - S31
+     - ss, 125 C, 1.08 V, bcs passives: V1's NMOS stacks in triode; 21 deg, 72 dB.
+     - serious
+     - Mc2/Mc2c resized; folding cascodes on their own bias VCF (doc/failures.rst 68).
+     - make crossings, x_ss_hot_bcs: amp_ac, local_loop, dac_settle. Met.

@@ -780,3 +780,42 @@ Model fit and plots at five corners
     figures are in command.log, and the INL plot still read post.log; the datasheet's plots had
     not been drawn since. Fix: the plot reads post.log where there is one, else command.log; the
     plots test's ss_cold INL run writes command.log.
+
+
+Slow and hot with fast passives (make crossings, x_ss_hot_bcs)
+---------------------------------------------------------------
+
+68. x_ss_hot_bcs (ss transistors, bcs passives, 1.08 V, 125 C), added to runs/crossings.toml
+    for this case: phase margin 21.4 deg (150 pF, vin 0.45; 34.9 deg at 100 pF), open-loop
+    gain 72.4 dB (vin 0.15), the local loop 37.0 deg at 150 pF (52.9 at 100 pF) and the rising
+    full-scale step at 150 pF settled in 3.16 us, with 72 mV of overshoot (extracted, ``signoff
+    sim runs/crossings.toml amp_ac local_loop dac_settle --corner x_ss_hot_bcs``). No crossing
+    had paired slow transistors with fast passives when hot. Cause: headroom under V1. The
+    bias cell's unit current goes as 1/(mu R^2): 4.67 uA there against 2.49 uA at tt, into
+    slow devices at the low supply. V1 = VDD - Vsg(M200) fell to 0.47 V, and neither NMOS stack
+    under it fitted. The folding cascode M107 over its sink M105: VBNC (a cascode copy's Vgs
+    over a triode device, whose drop grows as I / mu) rose to 0.72 V and held F2 at 0.33 V
+    against the sink's Vdsat of 0.26 V, leaving M107 0.14 V against 0.22 V. Ava's return Mc2c
+    over Mc2: C2 = Vgs(Mcb2) 0.36 V, Mc2c at 0.12 V against 0.22 V. V1's resistance fell from
+    3.0 MOhm (tt) to 225 kOhm and the first stage's gain from 51 to 30 dB; with Mc2c in triode
+    its gate NG and its source C2 loaded V1, and the nondominant pair moved into the crossover
+    (widening Mc2 alone, which brought Mc2c near its Vdsat, gave back 26 deg, schematic). V1
+    cannot rise instead: at ff_hot Ma (gate at VBPC) and M111 are at their Vdsat with V1 where
+    it is (M200 and M501 1.5 times as wide: 37 deg at x_ss_hot_bcs but 27.5 deg at ff_hot,
+    schematic). Fix, on the NMOS side: Mc2 and
+    Mcb2 twice as wide (W/L 16 at L = 8 um; C2 0.29 V there), Mc2c and Mcb2c at L = 4 um (W/L
+    32, Vdsat 0.18 V), and the folding cascodes at 8 x 1 um (W/L 8) on a gate of their own,
+    VCF: a diode of four 1.2 x 2 um devices in series at 13 times their current density, fed
+    by half a VBP unit, which follows the overdrives with the current and puts F1/F2 14-50 mV
+    above the sinks' Vdsat at every corner and crossing. Tried on the way (schematic,
+    x_ss_hot_bcs, 150 pF): Mc2 widened alone, 47 deg and 76.7 dB; with Mc2c at L = 4 um,
+    61 deg and 78 dB (M107 still in triode); VCF with the cascodes at 16 x 2 um, 85 dB but
+    1 dB less gain margin at the cold corners (their gate on F1/F2); Mc2c 1.5 times as wide at
+    L = 8 um in place of L = 4 um, 62 deg but 10.2-10.4 dB of gain margin at the cold
+    crossings; one 1.2 x 8 um device for the VCF diode, F2 from 20 mV under the sinks' Vdsat
+    (ss_cold) to 30 mV over it (ff_hot). Extracted after the fix: x_ss_hot_bcs 63.5 deg,
+    84.4 dB, gain margin 11.5 dB, the local loop 80.0 deg at 150 pF, settling 1.03 / 1.14 us
+    (100 / 150 pF); every row met at the five locked corners and the other four crossings
+    (README.md, doc/crossings.rst). Costs: 1 uA of supply current at tt, 220 um2 of area, about
+    2 dB of open-loop gain at the fast corners (the 1 um and 4 um cascodes' lower output
+    resistance; 82.3 dB at ff_hot_lv), and M107 still at its Vdsat at x_ss_hot_bcs (0.18 V).

@@ -69,9 +69,8 @@ Make targets
 |                    | a time                                    |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make               | taps_inl on the extracted tap array at tt | build/taps_crossings/spec/      |
-| taps-crossings     | and the four crossing corners of          | table.md; about 30 s            |
-|                    | runs/crossings.toml (runs/                |                                 |
-|                    | taps_crossings.toml), two at a time       |                                 |
+| taps-crossings     | and five crossing corners                 | table.md; about 2 minutes       |
+|                    | (runs/taps_crossings.toml), two at a time |                                 |
 +--------------------+-------------------------------------------+---------------------------------+
 | make mismatch-inl  | scripts/mismatch_inl.tcl, 1000 samples,   | build/mismatch_inl/result.txt   |
 |                    | seed 20261225 (MISMATCH_SAMPLES,          |                                 |
