@@ -205,10 +205,11 @@ control section; schematic: ``signoff sim signoff/mapli_bias.toml bias_startup -
 | start_us, schematic (us)                       | 1.13      | 2.18      | 1.81      | 1.04      |
 +------------------------------------------------+-----------+-----------+-----------+-----------+
 
-With the amplifier of the five-corner pass (doc/failures.rst 55-61) as the load, start_us is
-3.95 / 5.91 / 4.44 / 3.40 / 3.65 us at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv (CI run of
-6c9102f, extracted): the cell is at its current by about 2.7 us, and the amplifier's replica
-loop, coming up last, kicks the bias lines by more than 2 % once more (doc/failures.rst 65).
+With the amplifier of doc/failures.rst 68 as the load, start_us is 2.29 / 3.55 / 2.91 / 2.32 /
+2.58 us at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv (CI run of 6788c24, extracted), against
+3.95 / 5.91 / 4.44 / 3.40 / 3.65 us with the amplifier of the five-corner pass (55-61), whose
+replica loop, coming up last, kicked the bias lines by more than 2 % once more after the cell
+reached its current at about 2.7 us (doc/failures.rst 65).
 
 With M2 as four units IU spreads wider over the corners than with the first schematic (0.61 to
 1.84 times tt, against 0.74 to 1.52), whose Vgs difference across R1 held, besides the K term,

@@ -11,7 +11,7 @@ Every figure below names the run that made it and what that run simulated: **ext
 three analog blocks, mapli_amp, mapli_bias and mapli_taps, from their drawn layouts, Magic,
 capacitance only, with the logic as synthesised standard-cell transistors), **schematic**, or
 **model** (model/mapli_dac.va). "CI run" is ``make test`` (.ci/run) on a clean clone of commit
-6c9102f, 2026-12-26, whose ``signoff run signoff/mapli.toml`` simulated the whole DAC at the
+6788c24, 2026-12-26, whose ``signoff run signoff/mapli.toml`` simulated the whole DAC at the
 five corners of the specification (tt: 1.2 V, 27 C; ss_cold: 1.08 V, -40 C; ss_hot: 1.08 V,
 125 C; ff_hot: 1.32 V, 125 C; ff_hot_lv: ff, 1.08 V, 125 C, fast passives). Limits are the
 specification's (signoff/mapli.limits.toml); README.md's table holds every row at every corner.
@@ -42,7 +42,7 @@ Characteristics
 
 VREFH = 0.45 V and VREFL = 0.15 V (1 LSB = 1.17 mV), load 100 pF || 25 kOhm unless stated. One
 column a corner; each figure is the worst over the loads and input levels stated. Source: the CI
-run of 6c9102f, extracted, unless the last column says otherwise.
+run of 6788c24, extracted, unless the last column says otherwise.
 
 ==================================  ========  ========  ========  ========  =========  ======  ==============================================
 parameter                           tt        ss_cold   ss_hot    ff_hot    ff_hot_lv  unit    bench (source)
@@ -50,30 +50,30 @@ parameter                           tt        ss_cold   ss_hot    ff_hot    ff_h
 resolution                          8                                                  bit
 output, code 0                      0.150                                              V       VREFL, ideal
 output, code 255                    0.449                                              V       VREFL + 255/256 (VREFH - VREFL), ideal
-endpoint INL, all codes             0.030     0.023     0.034     0.163     0.098      LSB     dac_inl (the string's own shunt, 1 TOhm)
-DNL, all codes                      0.031     0.022     0.015     0.088     0.073      LSB     dac_inl
-worst settled error, clocked codes  0.107     0.157     0.168     0.149     0.279      LSB     dac_func
-full-scale settling to 0.59 mV      0.98      1.30      1.15      0.90      0.90       us      dac_settle, both steps, 100 pF
-settling, 20 pF                     0.63      0.76      0.86      0.53      0.60       us      dac_settle
-settling, 150 pF                    1.07      1.41      1.34      0.97      0.98       us      dac_settle
-V4 in its window, 100 / 150 pF      0.36 /    0.54 /    0.37 /    0.26 /    0.28 /     us      dac_settle (the damping stage's node, S2)
-                                    0.46      0.68      0.49      0.34      0.36
-overshoot / undershoot, 100 pF      10 / 92   3 / 82    32 / 83   10 / 93   20 / 90    mV      dac_settle; 150 pF: up to 38 / 112 mV
-slew rate, up / down                2.30 /    1.33 /    1.98 /    4.53 /    3.04 /     V/us    model bench's amplifier step (amp.sp)
-                                    1.85      1.23      1.74      2.50      2.40
-offset, systematic                  0.070     0.095     0.026     -0.074    -0.098     mV      amp_offset --samples 0, on the netlists of
-                                                                                               e813466 (outside CI)
-offset, sigma                       1.22                                               mV      amp_offset, 50 fixed-seed samples
-open-loop DC gain                   95.9      97.5      85.7      85.4      84.5       dB      amp_ac, vin 0.15-0.45 V
-unity-gain bandwidth                2.56      2.05      2.07      3.37      3.32       MHz     amp_ac, vin 0.15-0.45 V
-phase margin, 20-150 pF             74.3      76.8      61.4      51.6      54.6       deg     amp_ac, vin 0.15-0.45 V
-gain margin, 20-150 pF              12.9      12.1      15.5      18.6      17.7       dB      amp_ac, vin 0.15-0.45 V
-local bias loop phase margin        87.8      91.8      81.0      81.1      82.3       deg     local_loop
-supply current, code 128            188.3                                              uA      dac_idd; VDD and VDDD, less the load and the
+endpoint INL, all codes             0.028     0.032     0.052     0.160     0.100      LSB     dac_inl (the string's own shunt, 1 TOhm)
+DNL, all codes                      0.025     0.030     0.034     0.088     0.073      LSB     dac_inl
+worst settled error, clocked codes  0.111     0.173     0.151     0.127     0.268      LSB     dac_func
+full-scale settling to 0.59 mV      0.79      1.06      0.84      0.77      0.83       us      dac_settle, both steps, 100 pF
+settling, 20 pF                     0.55      0.74      0.63      0.52      0.55       us      dac_settle
+settling, 150 pF                    0.87      1.17      0.93      1.08      1.12       us      dac_settle
+V4 in its window, 100 / 150 pF      0.35 /    0.53 /    0.35 /    0.26 /    0.28 /     us      dac_settle (the damping stage's node, S2)
+                                    0.45      0.67      0.46      0.34      0.35
+overshoot / undershoot, 100 pF      4 / 90    1 / 75    15 / 82   12 / 96   11 / 93    mV      dac_settle; 150 pF: up to 30 / 114 mV
+slew rate, up / down                2.27 /    1.47 /    2.71 /    5.06 /    4.04 /     V/us    model bench's amplifier step (amp.sp)
+                                    1.86      1.23      1.75      2.52      2.43
+offset, systematic                  0.066     0.075     0.047     -0.049    -0.085     mV      amp_offset --samples 0, on the netlists of
+                                                                                               6788c24 (outside CI)
+offset, sigma                       1.00                                               mV      amp_offset, 50 fixed-seed samples
+open-loop DC gain                   93.4      94.9      87.5      83.2      82.3       dB      amp_ac, vin 0.15-0.45 V
+unity-gain bandwidth                2.66      2.19      2.37      3.23      3.20       MHz     amp_ac, vin 0.15-0.45 V
+phase margin, 20-150 pF             72.3      75.6      75.8      53.0      57.6       deg     amp_ac, vin 0.15-0.45 V
+gain margin, 20-150 pF              12.9      11.4      13.6      19.8      18.1       dB      amp_ac, vin 0.15-0.45 V
+local bias loop phase margin        88.3      92.5      86.5      79.6      80.9       deg     local_loop
+supply current, code 128            189.4                                              uA      dac_idd; VDD and VDDD, less the load and the
                                                                                                references
-bias start-up after a 1 us ramp     3.95      5.91      4.44      3.40      3.65       us      bias_startup (doc/failures.rst 65)
-THD, 10 kHz full-scale sine         -74.0     -69.5     -71.3     -76.1     -76.3      dBc     model bench (model)
-model's settling against            0.40      0.15      0.009     0.80      1.48       %       model bench (model and extracted)
+bias start-up after a 1 us ramp     2.29      3.55      2.91      2.32      2.58       us      bias_startup (doc/failures.rst 65)
+THD, 10 kHz full-scale sine         -74.8     -69.3     -75.3     -76.2     -76.6      dBc     model bench (model)
+model's settling against            0.42      0.60      1.83      0.92      0.33       %       model bench (model and extracted)
 transistors
 string INL from rhigh mismatch      0.455                                              LSB     make mismatch-inl, 1000 samples, seed
                                                                                                20261225 (model's string equation, kit's
@@ -86,10 +86,10 @@ logic clock period                  20                                          
 ==================================  ========  ========  ========  ========  =========  ======  ==============================================
 
 Figures of merit at tt (amp_ac's unity-gain bandwidth, the model bench's slew rates and dac_idd's
-current, CI run, extracted): FOM_S = GBW CL / P = 2.56 MHz x 100 pF / (1.2 V x 188.3 uA) =
-1.13 MHz pF / uW; FOM_L = SR CL / P, with SR the mean of 2.30 V/us up and 1.85 V/us down, =
-2.08 V/us x 100 pF / 226 uW = 0.92 (V/us) pF / uW (0.91 and 0.87 before the five-corner pass,
-CI run of 93e790c). P is the whole DAC's at mid-scale (bias cell, buffer and logic), not the
+current, CI run, extracted): FOM_S = GBW CL / P = 2.66 MHz x 100 pF / (1.2 V x 189.4 uA) =
+1.17 MHz pF / uW; FOM_L = SR CL / P, with SR the mean of 2.27 V/us up and 1.86 V/us down, =
+2.06 V/us x 100 pF / 227 uW = 0.91 (V/us) pF / uW (1.13 and 0.92 before the stacks under V1
+were mended, doc/failures.rst 68, CI run of 6c9102f). P is the whole DAC's at mid-scale (bias cell, buffer and logic), not the
 buffer's alone.
 
 Plots
@@ -102,14 +102,14 @@ bench, the corner, what the run simulated and the run.
 
 Full-scale steps of the whole DAC (dac_settle, tt, 100 pF || 25 kOhm, extracted): code 255 is
 clocked in at 1 us and code 0 at 6 us; V4, the damping stage's node, on the right axis with
-its window. Settled to 0.59 mV in 0.89 us (rise) and 0.98 us (fall); V4 back in its window
-0.36 us after the edge.
+its window. Settled to 0.59 mV in 0.69 us (rise) and 0.79 us (fall); V4 back in its window
+0.35 us after the edge.
 
 .. image:: img/settle_error.png
 
 The settling error, the size of OUT - its final value, against the time after each clock edge on a log scale
 (dac_settle, 100 pF || 25 kOhm, extracted), at tt and at the corner whose steps settle last,
-ss_cold (1.30 us, the falling step). The first 0.3 us are the slew; the bump near 0.5-0.8 us
+ss_cold (1.06 us, the falling step). The first 0.3 us are the slew; the bump near 0.5-0.9 us
 that keeps the error above 0.59 mV is the damping stage's recovery (design review S18; the
 rising step's cause in doc/failures.rst 62): the load switch re-closes and the local loop
 re-centres V4, which Cb couples into V2 and OUT. The loop alone would be within half an LSB by
@@ -122,7 +122,7 @@ Loop gain of the buffer in unity gain (amp_ac, tt, vin 0.3 V, extracted) at 20, 
 .. image:: img/inl_dnl.png
 
 Endpoint INL and DNL over all codes through the synthesised decoder (dac_inl, extracted, the
-string's own 1 TOhm shunt), at tt (0.030 LSB) and at the worst corner, ff_hot (0.163 LSB): there
+string's own 1 TOhm shunt), at tt (0.028 LSB) and at the worst corner, ff_hot (0.160 LSB): there
 the selected row's gate leakage into the string bows the curve (doc/cells.rst, mapli_taps).
 
 .. image:: img/offset_tt.png
@@ -132,9 +132,10 @@ Input offset of the buffer over 50 fixed-seed mismatch samples (amp_offset, tt, 
 .. image:: img/startup.png
 
 Start-up of the bias cell after a 1 us supply ramp (bias_startup, tt and ss_cold, extracted):
-the cell's current is at its value by about 2.7 us; the later dip (4.5 us at tt, 6.3-6.9 us at
-ss_cold) is the amplifier's replica loop coming up last and kicking the bias lines, and it sets
-start_us (3.95 and 5.91 us; doc/failures.rst 65).
+within 2 % of its settled current 2.29 us (tt) and 3.55 us (ss_cold) after the ramp. The
+amplifier's replica loop, whose OTA drives NG, still comes up last (doc/failures.rst 65). The
+figure fell from 3.95 and 5.91 us when Mc2c and Mcb2c went to half their gate area on NG
+(doc/failures.rst 68), the likely reason; no run isolated it.
 
 .. image:: img/thd_model_tt.png
 
@@ -194,16 +195,16 @@ recovery                    a bump a (4 h (1 - h))^k of input-referred error as 
                             settles when the amplifier's own step does (amp.sp)
 ==========================  ============================================================================
 
-The model bench (CI run of 6c9102f) at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv: fitted GBW
-2.60 / 2.08 / 2.13 / 3.55 / 3.56 MHz; nondominant pair 11.2 / 9.4 / 10.7 / 13.7 / 11.9 MHz with
-damping 0.41 / 0.38 / 0.79 / 1.02 / 0.82 (a zero at 35.5 / 19.7 / none / 89.8 / 47.7 MHz);
-full-scale settling 0.882 / 0.898 / 1.089 / 0.727 / 0.775 us on the model against 0.885 /
-0.897 / 1.089 / 0.722 / 0.786 us on transistors (settle_error_pct 0.40 / 0.15 / 0.009 / 0.80 /
-1.48 %); the model without its recovery settles in 0.42 / 0.58 / 0.37 / 0.23 / 0.23 us; THD
--74.0 / -69.5 / -71.3 / -76.1 / -76.3 dBc. At ff_hot_lv the loop's flat stretch of design
-review S23 is gone (doc/failures.rst 55), and an integrator with one damped pair fits its step
-within 1.5 %; the fit's zero search was mended for the fast corners' loops (a zero searched
-only where a damped pair is left, or none where no zero reaches the loop's gain margin). The
+The model bench (CI run of 6788c24) at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv: fitted GBW
+2.68 / 2.21 / 2.41 / 3.44 / 3.44 MHz; nondominant pair 12.3 / 9.7 / 12.0 / 18.4 / 14.6 MHz with
+damping 0.44 / 0.41 / 0.42 / 1.20 / 0.86 (a zero at 49.0 / 20.8 / 34.5 / none / 92.6 MHz);
+full-scale settling (the rising step) 0.689 / 0.874 / 0.786 / 0.691 / 0.769 us on the model
+against 0.692 / 0.879 / 0.800 / 0.697 / 0.772 us on transistors (settle_error_pct 0.42 / 0.60 /
+1.83 / 0.92 / 0.33 %); the model without its recovery settles in 0.40 / 0.53 / 0.43 / 0.24 /
+0.17 us; THD -74.8 / -69.3 / -75.3 / -76.2 / -76.6 dBc. At ff_hot an integrator with one damped
+pair and no zero fits the loop; the fit's zero search was mended for the fast corners' loops (a
+zero searched only where a damped pair is left, or none where no zero reaches the loop's gain
+margin). The
 recovery is fitted to the amplifier's own step, so the settling row compares the
 assembled model (string, tap, logic and the fitted amplifier) with the whole DAC on transistors,
 not a prediction of the amplifier's large-signal recovery from its small-signal figures
@@ -218,8 +219,8 @@ GBW 2.03 / 1.82 / 1.85 / 2.83 MHz (without the fault 1.98 / 1.77 / 1.76 / 2.55),
 of 7.4 / 7.9 / 10.0 / 18.6 dB; the model's full-scale settling 1.203 / 0.909 / 1.178 /
 0.880 us (1.189 / 0.897 / 1.259 / 1.014) against the transistors' 1.201 / 0.909 / 1.184 /
 0.874 us (settle_error_pct 0.16 / 0.07 / 0.52 / 0.75 %). make fault-model has not been run
-again on the amplifier of the five-corner pass (doc/failures.rst 55-61). In the CI run of
-6c9102f the fault fails phase_margin: 12.4 deg (ss_cold, 20 pF, vin 0.45); cb_to_v1 16.8 deg
+again on the amplifier of the five-corner pass (doc/failures.rst 55-61) or of 68. In the CI run
+of 6788c24 the fault fails phase_margin: 4.7 deg (tt, 20 pF, vin 0.45); cb_to_v1 15.6 deg
 (ff_hot, 150 pF, vin 0.45).
 
 Buffer amplifier (mapli_amp)
@@ -232,14 +233,17 @@ M200 (Av2), the damping-factor stage M401 with Cb and a local bias loop (Av4), a
 push-pull output M301/M501 (Av3/Av5). V1 and V2 move in phase; V1 to OUT inverts; INN sits on
 the mirror's diode side. A replica loop (a slow OTA on the cascode gate NG, doc/failures.rst
 59-61) holds the replica return's drains at V1C, a copy of V1, so that the return Mc2 sits
-where its replica does at every corner (design review S19). The damping stage's local loop
-holds V4 near VM = 0.38 VDD (failure 55).
+where its replica does at every corner (design review S19). The folding cascodes M106/M107
+take their gate from VCF, a diode of the amplifier's own at 13 times their current density,
+which holds the sinks' drains 14-50 mV above their Vdsat as the bias current spreads (design
+review S31, failure 68). The damping stage's local loop holds V4 near VM = 0.38 VDD (failure
+55).
 
 Bias from mapli_bias: unit current IU = 2.5 uA at tt (1.5 to 4.6 uA over the corners;
 doc/cells.rst); VBN is
 an NMOS unit of w = 2 um, l = 2 um and VBP a PMOS unit of w = 4 um, l = 2 um; VBNC and VBPC hold
 a unit's drain 0.19 V and 0.21 V from its rail at tt through a cascode of w = 2 um, l = 1 um (NMOS) or w = 4 um,
-l = 1 um (PMOS) at IU. Every device on those lines keeps the unit's W/L per uA, units repeated
+l = 1 um (PMOS) at IU; in the amplifier VBNC feeds the damping stage's cascode M401c only. Every device on those lines keeps the unit's W/L per uA, units repeated
 as fingers. Junction areas (as, ad, ps, pd) are left to the kit's model, which computes them
 from w and ng. The operating figures in the cell's comments are from an operating point at tt,
 vin = 0.3 V, 100 pF || 25 kOhm.
@@ -252,19 +256,19 @@ PCells with the shared primitives of layout/prims.py (``make layout``); every DA
 simulates their extraction (Magic, capacitance only). The logic stays the synthesised
 standard-cell netlist. Figures from ``signoff run`` on each block's configuration
 (signoff/mapli_amp.toml, mapli_bias.toml, mapli_taps.toml; README.md's run) and ``make rules``
-(scripts/rules.py on each block's GDS), both in the CI run of 6c9102f, 2026-12-26:
+(scripts/rules.py on each block's GDS), both in the CI run of 6788c24, 2026-12-26:
 
 ===========================  ================  ================  ================  =====================
 item                         mapli_amp         mapli_bias        mapli_taps        note
 ===========================  ================  ================  ================  =====================
-area                         29,243 um2        1,694 um2         23,706 um2        aims 25,000 / 3,000 /
+area                         29,463 um2        1,694 um2         23,706 um2        aims 25,000 / 3,000 /
                                                                                    25,000 um2
-size                         389.1 x 75.2 um   78.5 x 21.6 um    266.2 x 89.0 um
+size                         388.4 x 75.9 um   78.5 x 21.6 um    266.2 x 89.0 um
 kit DRC (KLayout deck)       0 errors          0 errors          0 errors          antenna, density not
                                                                                    run
 LVS (Magic, netgen)          match             match             match
-wiring capacitance           1,640 fF          126 fF            2,150 fF          signoff's pex figure
-LU.b, worst N+ point to tie  9.61 um           1.89 um           1.92 um           limit 20 um
+wiring capacitance           1,710 fF          126 fF            2,150 fF          signoff's pex figure
+LU.b, worst N+ point to tie  9.58 um           1.89 um           1.92 um           limit 20 um
 wide-metal spacing           0 violations      0 violations      0 violations      both lines wide or
                                                                                    not
 least space beside wide      M1 0.26, M4       M4 0.43 um        none under        up to twice each
@@ -279,8 +283,9 @@ mapli_amp
 Drawn by ``make layout`` (layout/mapli_amp.py, KLayout with the kit's SG13_dev PCells): the
 input pair (ABBA, its own n-well on S1 with S1 dummies), the mirrors and the other PMOS devices,
 and the Mc1/Mcb1/Mcp group (common centroid, with dummies) above one channel of Metal4 tracks;
-the folding sinks with Msd, the local loop's devices, and the replica return Mc2/Mcb2 and
-Mc2c/Mcb2c (common centroid, with dummies) below it; Ca (OUT on TopMetal1, A on Metal5) and Cb (V4 on
+below it, the folding sinks with Msd, the cascodes and VCF's diode stack (the nearest row), the
+local loop's devices, the OTA's NMOS and Mc2c/Mcb2c (the middle row), and Mc2/Mcb2 (the far
+row; both groups in common centroid, with dummies); Ca (OUT on TopMetal1, A on Metal5) and Cb (V4 on
 TopMetal1, V2 on Metal5) beside. Figures from ``signoff run signoff/mapli_amp.toml``
 (README.md's run) and ``make rules``:
 
@@ -311,48 +316,52 @@ Offset budget (R2)
 
 Input offset per +1 mV of threshold on each device of mapli_amp (``signoff sim
 signoff/mapli.toml amp_sens --corner tt --schematic``, 2026-12-26, on the deck that
-scripts/gen_amp_sens.tcl types out from the cell of commit e813466; schematic, tt) times the
+scripts/gen_amp_sens.tcl types out from the cell of commit 6788c24; schematic, tt) times the
 device's sigma(Vth) = A_VT / sqrt(W L), A_VT 3.9 mV um NMOS and 2.2 mV um PMOS: the sigma with
 which the kit's statistical models draw each device's threshold (a pair's difference has
 sqrt(2) times it). Table by ``tclsh scripts/sens_table.tcl`` on that run's log; the devices
-below 0.01 mV are left out (the replica loop's devices, doc/failures.rst 61, among them). Its
-root sum of squares is 1.14 mV (1.41 mV before the 15 uA tail raised gm1), within the plan's
+below 0.01 mV are left out (the replica loop's devices, doc/failures.rst 61, and VCF's diode
+stack among them). Its root sum of squares is 1.08 mV (1.14 mV before Mc2 and Mcb2 were
+widened, doc/failures.rst 68; 1.41 mV before the 15 uA tail raised gm1), within the plan's
 budget of 1.4 mV and the 2.0 mV limit; the 50-sample mismatch run of the locked row
-(offset_sigma, CI run of 6c9102f, extracted) gives 1.22 mV, and 50 samples carry about 10 % of
+(offset_sigma, CI run of 6788c24, extracted) gives 1.00 mV, and 50 samples carry about 10 % of
 error.
 
 ======== ==== ======== ======== ============ ============ ==============
 device   type W (um)   L (um)   mV per mV    sigma Vth    contribution
                                               (mV)         (mV)
 ======== ==== ======== ======== ============ ============ ==============
-MCB2     n    32       8        2.711        0.244        0.661
-MC2      n    64       8        -2.690       0.172        0.464
-MCB1     p    96       4        -3.103       0.112        0.348
-M105     n    32       8        -1.327       0.244        0.323
-M104     n    32       8        1.323        0.244        0.323
-M109     p    8        2        0.451        0.550        0.248
-M108     p    8        2        -0.450       0.550        0.248
+MCB2     n    64       8        3.454        0.172        0.595
+MC2      n    128      8        -3.417       0.122        0.416
+MCB1     p    96       4        -3.101       0.112        0.348
+M105     n    32       8        -1.311       0.244        0.320
+M104     n    32       8        1.306        0.244        0.318
 M103     p    40       2        1.005        0.246        0.247
 M102     p    40       2        -1.005       0.246        0.247
-MC1      p    192      4        3.096        0.079        0.246
-M107     n    8        2        -0.034       0.975        0.033
-M106     n    8        2        0.034        0.975        0.033
-MCB2C    n    56       8        0.055        0.184        0.010
+MC1      p    192      4        3.094        0.079        0.246
+M109     p    8        2        0.446        0.550        0.245
+M108     p    8        2        -0.444       0.550        0.244
+M107     n    8        1        -0.040       1.379        0.056
+M106     n    8        1        0.040        1.379        0.056
+MCB2C    n    56       4        0.072        0.261        0.019
+MC2C     n    128      4        -0.072       0.172        0.012
 ======== ==== ======== ======== ============ ============ ==============
 
 Systematic offset (amp_offset without mismatch, ``signoff sim signoff/mapli.toml amp_offset
---samples 0`` on the extracted amplifier of commit e813466's netlists, 2026-12-26): 0.070 /
-0.095 / 0.026 / -0.074 / -0.098 mV at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, below the
+--samples 0`` on the extracted amplifier of commit 6788c24's netlists, 2026-12-26): 0.066 /
+0.075 / 0.047 / -0.049 / -0.085 mV at tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, below the
 0.4 mV the plan aims at (design review S6, S19). Before the replica loop the return Mc2c's
 drain was V1, which follows VDD, and its replica's (Mcb2c) was NG, two NMOS Vgs above VSS; V1 -
 NG ran from -0.16 V (ss_cold) to +0.31 V (ff_hot), and Mc2 returned up to 56 nA more than twice
 the replica's current: 0.58 mV at ff_hot, -0.46 mV at ss_hot (doc/failures.rst 29-31). The
 replica's drains now sit on RV, which the OTA holds at V1C, an M200 copy within a few mV of V1
-(operating points at code 255, 150 pF, schematic: V1 0.537 / 0.512 / 0.819 / 0.579 V against
-RV 0.562 / 0.564 / 0.851 / 0.621 V at ss_cold / ss_hot / ff_hot / ff_hot_lv; the OTA's own
-offset and Mg's drop set the difference). function_corners: dac_func's worst error 0.107 /
-0.157 / 0.168 / 0.149 / 0.279 LSB (tt / ss_cold / ss_hot / ff_hot / ff_hot_lv, CI run), against
-0.76 LSB at ff_hot before.
+(operating points of the amplifier in unity gain at code 255's level, 0.449 V, 150 pF,
+schematic, commit 6788c24: V1 0.537 / 0.512 / 0.819 / 0.579 V against RV 0.562 / 0.562 /
+0.848 / 0.618 V at ss_cold / ss_hot / ff_hot / ff_hot_lv; the OTA's own offset and Mg's drop
+set the difference).
+function_corners: dac_func's worst error 0.111 / 0.173 / 0.151 / 0.127 / 0.268 LSB (tt /
+ss_cold / ss_hot / ff_hot / ff_hot_lv, CI run), against 0.76 LSB at ff_hot before the replica
+loop.
 
 Switches and string
 -------------------
@@ -404,20 +413,25 @@ moved to another D bit.
 Known limits of this cut
 ------------------------
 
-- Settling: 1.41 us at worst (ss_cold, 150 pF, the falling step), against S18's aim of 0.8 us;
-  the damping stage's recovery, not the loop, sets it (doc/failures.rst 62-64). After a
-  full-scale step V4 is out of its window for up to 0.68 us (ss_cold, 150 pF; aim 0.5 us).
-  The falling step undershoots the code-0 level by 82-93 mV at 100 pF and up to 112 mV at
-  150 pF, more than before the 15 uA tail (doc/failures.rst 57).
-- The stretch bandwidth is met with little room: 2.05 MHz at ss_cold (vin 0.15 V), 2.07 MHz at
-  ss_hot; the phase margin's worst, 51.6 deg at ff_hot, 150 pF, is 1.6 deg above the 50 deg
-  aimed at.
-- The bias cell's start-up figure (5.91 us at ss_cold, 1 us ramp) is set by the amplifier's
+- Settling: 1.17 us at worst (ss_cold, 150 pF, the falling step), against S18's aim of 0.8 us,
+  which tt meets at 100 pF (0.79 us); the damping stage's recovery, not the loop, sets it
+  (doc/failures.rst 62-64). After a full-scale step V4 is out of its window for up to 0.67 us
+  (ss_cold, 150 pF; aim 0.5 us). The falling step undershoots the code-0 level by 75-96 mV at
+  100 pF and up to 114 mV at 150 pF, more than before the 15 uA tail (doc/failures.rst 57).
+- The stretch bandwidth is met with little room at ss_cold: 2.19 MHz (vin 0.15 V); the phase
+  margin's worst, 53.0 deg at ff_hot, 150 pF, is 3 deg above the 50 deg aimed at; the gain
+  margin's worst is 11.4 dB (ss_cold, 20 pF; limit 10 dB).
+- The bias cell's start-up figure (3.55 us at ss_cold, 1 us ramp) is set by the amplifier's
   replica loop coming up last, not by the cell (doc/failures.rst 65).
-- Drawn area 29,243 um2 against the plan's 25,000 um2.
-- M402c, the damping stage's PMOS cascode, is still near its Vdsat at the hot corners with
-  1.08 V at code 255 (V4 0.60 V at ff_hot_lv; doc/failures.rst 55), where V4's window is
-  0.49-0.60 V; the phase margin there is 54.6 deg.
+- Drawn area 29,463 um2 against the plan's 25,000 um2.
+- Headroom at 125 C and 1.08 V: M402c, the damping stage's PMOS cascode, is still near its
+  Vdsat at code 255 (V4 0.60 V at ff_hot_lv; doc/failures.rst 55), where V4's window is
+  0.49-0.60 V; the phase margin there is 57.6 deg. With slow transistors and fast passives
+  (the crossing x_ss_hot_bcs, doc/crossings.rst) V1's stacks fit with no room left: M107 and
+  Mc2c sit at their Vdsat (0.18 V) and M402c 50 mV under its own at code 255; the rows hold
+  there (63.5 deg, 84.4 dB, extracted; doc/failures.rst 68).
+- Open-loop gain at the fast, hot corners is 82.3-83.2 dB against the 80 dB limit (the 1 um
+  folding cascodes and the 4 um Mc2c of doc/failures.rst 68 took about 2 dB).
 - Whole-DAC transients: with each 1 ns logic edge as one PWL segment, ngspice crossed it in a few
   long steps, Newton iterates in the standard cells ran away (the kit's PSP103 has no junction
   voltage limiting) and a run could stop with "Timestep too small" (design review S10, S13;
@@ -425,9 +439,8 @@ Known limits of this cut
   and takes gear, reltol 1e-4 and KLU from benches/tran_options.sp; with it every run of
   dac_settle, dac_func and dac_idd at the five corners (CI) and of make prbs and make walk at
   the four earlier corners reached its end (doc/long_runs.rst; the long runs were not repeated
-  on the amplifier of the five-corner pass), and the settling figures moved by at most
+  on the amplifier of the five-corner pass or of doc/failures.rst 68), and the settling figures moved by at most
   0.003 us at tighter tolerances.
 - The model's large-signal recovery is fitted to the amplifier's own step at each corner, not
-  predicted (Model, above); its loop fit matches amp_ac's gain margin at tt, ss_cold, ff_hot
-  and ff_hot_lv and is 2.0 dB more stable at ss_hot (17.9 against 15.9 dB; the pair alone
-  there, no zero), CI run of 6c9102f.
+  predicted (Model, above); its loop fit matches amp_ac's gain margin (100 pF, vin 0.3 V) at
+  all five corners, CI run of 6788c24.

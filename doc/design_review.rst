@@ -310,7 +310,7 @@ their extracted layouts, the logic as its synthesised netlist).
        near the crossover) and Cb at 7 pF (doc/failures.rst 56-58). Five units alone gave
        1.94 MHz at ss_hot and 44.8 deg at ff_hot (56).
      - ugbw_2mhz (stretch) met at the five corners; phase_margin and gain_margin at ff_hot
-       and ss_hot, 150 pF; supply_current and dac_idd (188 uA at tt, aim 190).
+       and ss_hot, 150 pF; supply_current and dac_idd (189 uA at tt, aim 190).
    * - S23
      - ff, 1.08 V, 125 C, 150 pF, input 0.45 V: phase margin 27-28 deg, gain margin 8.3-8.7 dB;
        the four locked corners did not reach that point.
