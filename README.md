@@ -162,7 +162,9 @@ scripts and cells in doc/benches.rst, doc/scripts.rst and doc/cells.rst.
 
 CI wall time: 1460 s (24 min 20 s) on 8 cores, ngspice one thread a run, with nothing else
 running (the run before doc/failures.rst 68, of commit 6c9102f, took 1518 s; clean-clone runs
-of later commits with its netlists took 1440-1469 s). signoff run signoff/mapli.toml's spec
+of later commits with its netlists took 1440-1469 s). A second clean-clone run, of commit
+d65d8f0 (the same netlists; documents changed), took 1422 s (spec check 1264 s, faults 118 s)
+and gave the same table, verdicts and 374 passed tests. signoff run signoff/mapli.toml's spec
 check took 1316 s and its faults 106 s; the three block configurations ran beside it (spec 43,
 83 and 48 s; drc 31, 33 and 38 s). Each bench's time in that run (the span of its run folder's
 files, so a run that waited for a core counts its wait; dac_inl's eight parts share a corner's
