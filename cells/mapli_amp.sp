@@ -16,7 +16,7 @@ XM103 F2 INP S1 S1 sg13_lv_pmos w=40u l=2u ng=8
 * fed by 2 PMOS units. With the sinks at 10 uA the cascode branch fell to 2.5 uA and the gain
 * margin to 9.1 dB (ss_cold, 100 pF, schematic). Their mismatch is referred to the input with
 * weight gm_sink/gm1 ~ 1.3, and headroom holds their W/L at 4 (Vdsat 0.25 V at ff_hot under
-* F1/F2, Vds 0.28 V): L = 8 um at that W/L, 256 um2 each (4 x the 4 um cut), halves their
+* F1/F2, Vds 0.30 V there as VCF sets it): L = 8 um at that W/L, 256 um2 each (4 x the 4 um cut), halves their
 * term; longer L also lowers Vgs here
 XMsb SN VBP VDD VDD sg13_lv_pmos w=8u l=2u
 XMsd SN SN VSS VSS sg13_lv_nmos w=12.8u l=8u ng=2

@@ -137,6 +137,15 @@ gain_margin row, at least 10 dB); local_loop runs at 100 and 150 pF here (the lo
 at 100 pF); dac_settle's 100 pF run is the settling row, its 150 pF run the settling_load_ends
 row. Every figure meets its locked limit and the project's gain-margin row.
 
+Waveforms looked at (OUT and V4 of dac_settle, gnuplot on the run folders): at x_ss_hot_bcs the
+rising step overshoots by 35 mV (100 pF) and 45 mV (150 pF) and rings for two to three cycles
+near 5 MHz; on the falling step V4 ripples near 10 MHz for about 0.3 us and dips to 0.16 V
+(100 pF) and 0.09 V (150 pF; the clamp M408's range) before OUT's last 2 mV tail, settled
+within 1.14 us. No sustained ringing and no node held at a rail, here or at the locked
+corners' 150 pF steps of the CI run of 6788c24 (ss_cold, ss_hot, ff_hot, ff_hot_lv: V4 down to
+0.11-0.24 V; at ss_cold it waits near 0.16 V while the load switch is open on the rising
+step, as designed, S2).
+
 x_ss_hot_bcs is the row kept from doc/failures.rst 68. Before that mend (commit 12528df, the
 same benches on the extracted amplifier of e813466) it missed dc_gain (72.4 dB, vin 0.15),
 phase_margin (21.4 deg, 150 pF, vin 0.45; 34.9 deg at 100 pF), local_loop_pm at 150 pF

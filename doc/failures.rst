@@ -819,3 +819,13 @@ Slow and hot with fast passives (make crossings, x_ss_hot_bcs)
     (README.md, doc/crossings.rst). Costs: 1 uA of supply current at tt, 220 um2 of area, about
     2 dB of open-loop gain at the fast corners (the 1 um and 4 um cascodes' lower output
     resistance; 82.3 dB at ff_hot_lv), and M107 still at its Vdsat at x_ss_hot_bcs (0.18 V).
+69. Drawing 68's amplifier, layout/mapli_amp.py stopped twice. First, VCF's diode as one
+    0.3 x 2 um device (the schematic's first sizing) cannot be drawn: the shared MOS primitive
+    (layout/prims.py) needs fingers of 1.12 um or more for its two bars; fix in the schematic,
+    four 1.2 x 2 um devices in series (same W/L, F1/F2 14-50 mV above the sinks' Vdsat). Then
+    "no room for a stub" of VBN (Mxs's gate) and of NG (Mql2's drain): with Mc2 twice as long
+    and Mc2c half as long, the rows' new contents put the OTA's narrow terminals where the
+    nearest row's Metal5 stubs leave less than 0.62 um to them. Fix: the middle row holds the local
+    loop's devices, the OTA's NMOS and Mc2c/Mcb2c, the far row Mc2/Mcb2 alone (few terminals,
+    long bars), and a 3 um gap before Mxs (1.5 to 5 um all drew; 3 um is mid-range). DRC, LVS
+    and extraction pass (signoff/mapli_amp.toml, CI run of 6788c24).
